@@ -1,0 +1,31 @@
+* ==============================================================================
+* biapa.spice: biapa transmit driver top level
+* ==============================================================================
+
+.include biapa_xfmr.spice
+.include biapa_balun_in.spice
+.include biapa_interstage.spice
+.include biapa_balun_out.spice
+
+.subckt biapa rfin rfout iref vdd vss
+
+* signal path
+Xbin  rfin gdp gdn ctd vss                biapa_balun_in
+Xdrv  gdp  gdn ddp ddn vss                biapa_drv_pair
+Xist  ddp  ddn vdd gpp gpn ctp vss        biapa_interstage
+Xpa   gpp  gpn dpp dpn vss                biapa_pa_pair
+Xbout dpp  dpn vdd rfout vss              biapa_balun_out
+
+* bias
+Xbias iref ctd ctp vdd vss                biapa_bias
+
+* centre-tap decoupling, damped
+Xcdt  ctd  ndt sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xrdt  ndt  vss sky130_fd_pr__res_generic_po W=5 L=2
+Xcpt  ctp  npt sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xrpt  npt  vss sky130_fd_pr__res_generic_po W=5 L=2
+
+* supply decoupling, damped
+Xcvd1 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=8
+Xrvd  nvd  vss sky130_fd_pr__res_generic_po W=20 L=2
+.ends biapa

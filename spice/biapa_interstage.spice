@@ -1,0 +1,13 @@
+* ==============================================================================
+* biapa_interstage.spice: interstage transformer T2 with tuning capacitors
+* ==============================================================================
+
+.subckt biapa_interstage dp dn vdd gp gn ct vss
+
+* T2, supply on the primary tap, power pair bias on the secondary tap
+Xt2 dp dn vdd gp gn ct biapa_xfmr lp=5.7n ls=12n k=0.86
+
+* tuning capacitors
+Xcd dp dn sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
+Xcg gp gn sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
+.ends biapa_interstage

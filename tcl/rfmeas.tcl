@@ -1,0 +1,586 @@
+# ==============================================================================
+# rfmeas.tcl: waveform and network measurements for the benches
+# ==============================================================================
+
+namespace eval rfmeas {
+    namespace export read_table fourier nonharmonic mean peak_to_peak \
+        maximum minimum db10 db20 dbm_of_watts watts_of_dbm power_of_peak \
+        cadd csub cmul cdiv cabs conj mu extreme compression print_figure
+    variable pi [expr {acos(-1.0)}]
+}
+
+# ==============================================================================
+# Argument checks
+# ==============================================================================
+
+proc rfmeas::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    # NaN raises an error inside expr, Inf compares false
+    if {[catch {expr {abs(double($value)) < Inf}} result]} {
+        return 0
+    }
+    return $result
+}
+
+proc rfmeas::number {value what} {
+    if {![finite $value]} {
+        error "rfmeas: $what is not a finite number: \"$value\""
+    }
+    return [expr {double($value)}]
+}
+
+proc rfmeas::positive {value what} {
+    set value [number $value $what]
+    if {$value <= 0} {
+        error "rfmeas: $what must be positive: $value"
+    }
+    return $value
+}
+
+proc rfmeas::count {value what} {
+    if {![string is integer -strict $value] || $value < 1} {
+        error "rfmeas: $what must be a positive integer: \"$value\""
+    }
+    return [expr {int($value)}]
+}
+
+proc rfmeas::complex {value what} {
+    if {![string is list $value] || [llength $value] != 2} {
+        error "rfmeas: $what is not a complex {re im}: \"$value\""
+    }
+    lassign $value re im
+    return [list [number $re "real part of $what"] [number $im "imaginary part of $what"]]
+}
+
+proc rfmeas::numbers {values what} {
+    if {![string is list $values] || [llength $values] == 0} {
+        error "rfmeas: $what is not a non-empty list"
+    }
+    set result {}
+    foreach value $values {
+        lappend result [number $value "entry of $what"]
+    }
+    return $result
+}
+
+proc rfmeas::waveform {times values} {
+    set times [numbers $times times]
+    set values [numbers $values values]
+    if {[llength $times] != [llength $values]} {
+        error "rfmeas: [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "rfmeas: waveform needs at least two samples"
+    }
+    set previous [lindex $times 0]
+    foreach t [lrange $times 1 end] {
+        if {$t <= $previous} {
+            error "rfmeas: times not strictly increasing at $t"
+        }
+        set previous $t
+    }
+    return [list $times $values]
+}
+
+# ==============================================================================
+# Windowing and integration
+# ==============================================================================
+
+proc rfmeas::sample_at {times values t} {
+    set index [lsearch -sorted -real -bisect $times $t]
+    if {$index >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    return [expr {$v0 + ($v1 - $v0)*($t - $t0)/($t1 - $t0)}]
+}
+
+# Returns the samples strictly inside [start, stop] with interpolated samples
+# added at both edges.
+proc rfmeas::window {times values start stop} {
+    if {$stop <= $start} {
+        error "rfmeas: empty window \[$start, $stop\]"
+    }
+
+    # Edges up to 1e-9 of the window beyond the data are clamped, so a window
+    # computed as start + cycles/freq can end on the last sample.
+    set slack [expr {1e-9*($stop - $start)}]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$start < $first - $slack || $stop > $last + $slack} {
+        error "rfmeas: window \[$start, $stop\] outside data \[$first, $last\]"
+    }
+    set start [expr {max($start, $first)}]
+    set stop [expr {min($stop, $last)}]
+
+    set low [lsearch -sorted -real -bisect $times $start]
+    set high [lsearch -sorted -real -bisect $times $stop]
+    if {[lindex $times $high] == $stop} {
+        incr high -1
+    }
+    set window_times [list $start {*}[lrange $times $low+1 $high] $stop]
+    set window_values [list [sample_at $times $values $start] \
+        {*}[lrange $values $low+1 $high] [sample_at $times $values $stop]]
+    return [list $window_times $window_values]
+}
+
+proc rfmeas::check_density {times period} {
+    set longest 0.0
+    set previous [lindex $times 0]
+    foreach t [lrange $times 1 end] {
+        set longest [expr {max($longest, $t - $previous)}]
+        set previous $t
+    }
+    if {$longest > $period/16.0*(1.0 + 1e-6)} {
+        error "rfmeas: fewer than 16 samples per period of\
+            [format %.6g [expr {1.0/$period}]] Hz (longest step $longest)"
+    }
+}
+
+# Trapezoid rule on v(t) exp(-j omega t), scaled by 2/span
+proc rfmeas::phasor {times values omega span} {
+    set sum_re 0.0
+    set sum_im 0.0
+    set t_prev [lindex $times 0]
+    set v_prev [lindex $values 0]
+    set re_prev [expr {$v_prev*cos($omega*$t_prev)}]
+    set im_prev [expr {-$v_prev*sin($omega*$t_prev)}]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set re [expr {$v*cos($omega*$t)}]
+        set im [expr {-$v*sin($omega*$t)}]
+        set half_step [expr {0.5*($t - $t_prev)}]
+        set sum_re [expr {$sum_re + $half_step*($re + $re_prev)}]
+        set sum_im [expr {$sum_im + $half_step*($im + $im_prev)}]
+        set t_prev $t
+        set re_prev $re
+        set im_prev $im
+    }
+    return [list [expr {2.0*$sum_re/$span}] [expr {2.0*$sum_im/$span}]]
+}
+
+# ==============================================================================
+# ngspice wrdata tables
+# ==============================================================================
+
+# Reads wrdata output written with wr_singlescale and wr_vecnames set. A name
+# given twice in a row in the header is a complex vector (real, imaginary).
+proc rfmeas::read_table {path} {
+    if {![file isfile $path]} {
+        error "rfmeas: no such file: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "rfmeas: empty file: $path"
+    }
+
+    # Header
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[finite [lindex $header 0]]} {
+        error "rfmeas: no header line in $path (wr_vecnames not set?)"
+    }
+    set names [list [lindex $header 0]]
+    set kinds [list real]
+    for {set column 1} {$column < [llength $header]} {incr column} {
+        set name [lindex $header $column]
+        if {$name in $names} {
+            error "rfmeas: vector $name repeated in header of $path\
+                (wr_singlescale not set?)"
+        }
+        lappend names $name
+        if {[lindex $header $column+1] eq $name} {
+            lappend kinds complex
+            incr column
+        } else {
+            lappend kinds real
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "rfmeas: no data rows in $path"
+    }
+
+    # Data rows
+    set width [llength $header]
+    for {set column 0} {$column < $width} {incr column} {
+        set data($column) {}
+    }
+    set row_number 1
+    foreach line [lrange $lines 1 end] {
+        incr row_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "rfmeas: line $row_number of $path has [llength $fields]\
+                fields, header has $width"
+        }
+        set column 0
+        foreach field $fields {
+            if {![finite $field]} {
+                error "rfmeas: line $row_number of $path: \"$field\" is not\
+                    a finite number"
+            }
+            lappend data($column) $field
+            incr column
+        }
+    }
+
+    # Vectors
+    set table [dict create]
+    set column 0
+    foreach name $names kind $kinds {
+        if {$kind eq "real"} {
+            dict set table $name $data($column)
+            incr column
+        } else {
+            set pairs {}
+            foreach re $data($column) im $data([expr {$column + 1}]) {
+                lappend pairs [list $re $im]
+            }
+            dict set table $name $pairs
+            incr column 2
+        }
+    }
+    return $table
+}
+
+# ==============================================================================
+# Spectral measurements
+# ==============================================================================
+
+# Peak phasor of harmonic h over whole cycles, so A cos(w t + phi) gives
+# A exp(j phi) with t measured from time zero.
+proc rfmeas::fourier {times values freq start cycles {harmonic 1}} {
+    variable pi
+    lassign [waveform $times $values] times values
+    set freq [positive $freq frequency]
+    set start [number $start start]
+    set cycles [count $cycles cycles]
+    set harmonic [count $harmonic harmonic]
+
+    set span [expr {$cycles/$freq}]
+    lassign [window $times $values $start [expr {$start + $span}]] \
+        window_times window_values
+    check_density $window_times [expr {1.0/($harmonic*$freq)}]
+    return [phasor $window_times $window_values \
+        [expr {2.0*$pi*$harmonic*$freq}] $span]
+}
+
+# Largest DFT bin at m freq/cycles that is not a harmonic or DC
+proc rfmeas::nonharmonic {times values freq start cycles maxharmonic} {
+    variable pi
+    lassign [waveform $times $values] times values
+    set freq [positive $freq frequency]
+    set start [number $start start]
+    set cycles [count $cycles cycles]
+    set maxharmonic [count $maxharmonic maxharmonic]
+    if {$cycles < 2} {
+        error "rfmeas: one cycle has no non-harmonic bins"
+    }
+
+    set span [expr {$cycles/$freq}]
+    lassign [window $times $values $start [expr {$start + $span}]] \
+        window_times window_values
+    check_density $window_times [expr {1.0/($maxharmonic*$freq)}]
+
+    set best_amplitude -1.0
+    set best_freq 0.0
+    for {set bin 1} {$bin <= $maxharmonic*$cycles} {incr bin} {
+        if {$bin % $cycles == 0} {
+            continue
+        }
+        set bin_freq [expr {$bin*$freq/$cycles}]
+        set amplitude [cabs [phasor $window_times $window_values \
+            [expr {2.0*$pi*$bin_freq}] $span]]
+        if {$amplitude > $best_amplitude} {
+            set best_amplitude $amplitude
+            set best_freq $bin_freq
+        }
+    }
+    return [list $best_amplitude $best_freq]
+}
+
+# ==============================================================================
+# Window statistics
+# ==============================================================================
+
+proc rfmeas::window_of {times values start stop} {
+    lassign [waveform $times $values] times values
+    return [window $times $values [number $start start] [number $stop stop]]
+}
+
+proc rfmeas::mean {times values start stop} {
+    lassign [window_of $times $values $start $stop] window_times window_values
+    set area 0.0
+    set t_prev [lindex $window_times 0]
+    set v_prev [lindex $window_values 0]
+    foreach t [lrange $window_times 1 end] v [lrange $window_values 1 end] {
+        set area [expr {$area + 0.5*($t - $t_prev)*($v + $v_prev)}]
+        set t_prev $t
+        set v_prev $v
+    }
+    return [expr {$area/([lindex $window_times end] - [lindex $window_times 0])}]
+}
+
+proc rfmeas::maximum {times values start stop} {
+    lassign [window_of $times $values $start $stop] window_times window_values
+    return [tcl::mathfunc::max {*}$window_values]
+}
+
+proc rfmeas::minimum {times values start stop} {
+    lassign [window_of $times $values $start $stop] window_times window_values
+    return [tcl::mathfunc::min {*}$window_values]
+}
+
+proc rfmeas::peak_to_peak {times values start stop} {
+    lassign [window_of $times $values $start $stop] window_times window_values
+    return [expr {[tcl::mathfunc::max {*}$window_values]
+                  - [tcl::mathfunc::min {*}$window_values]}]
+}
+
+# ==============================================================================
+# Unit conversions
+# ==============================================================================
+
+proc rfmeas::db10 {x} {
+    return [expr {10.0*log10([positive $x "db10 argument"])}]
+}
+
+proc rfmeas::db20 {x} {
+    return [expr {20.0*log10([positive $x "db20 argument"])}]
+}
+
+proc rfmeas::dbm_of_watts {watts} {
+    return [expr {10.0*log10([positive $watts power]/1e-3)}]
+}
+
+proc rfmeas::watts_of_dbm {dbm} {
+    return [expr {1e-3*pow(10.0, [number $dbm power]/10.0)}]
+}
+
+proc rfmeas::power_of_peak {vpk rload} {
+    set vpk [number $vpk "peak voltage"]
+    if {$vpk < 0} {
+        error "rfmeas: peak voltage must not be negative: $vpk"
+    }
+    return [expr {$vpk*$vpk/(2.0*[positive $rload "load resistance"])}]
+}
+
+# ==============================================================================
+# Complex arithmetic
+# ==============================================================================
+
+proc rfmeas::cadd {a b} {
+    lassign [complex $a a] a_re a_im
+    lassign [complex $b b] b_re b_im
+    return [list [expr {$a_re + $b_re}] [expr {$a_im + $b_im}]]
+}
+
+proc rfmeas::csub {a b} {
+    lassign [complex $a a] a_re a_im
+    lassign [complex $b b] b_re b_im
+    return [list [expr {$a_re - $b_re}] [expr {$a_im - $b_im}]]
+}
+
+proc rfmeas::cmul {a b} {
+    lassign [complex $a a] a_re a_im
+    lassign [complex $b b] b_re b_im
+    return [list [expr {$a_re*$b_re - $a_im*$b_im}] \
+        [expr {$a_re*$b_im + $a_im*$b_re}]]
+}
+
+proc rfmeas::cdiv {a b} {
+    lassign [complex $a a] a_re a_im
+    lassign [complex $b b] b_re b_im
+    set magnitude2 [expr {$b_re*$b_re + $b_im*$b_im}]
+    if {$magnitude2 == 0} {
+        error "rfmeas: complex division by zero"
+    }
+    return [list [expr {($a_re*$b_re + $a_im*$b_im)/$magnitude2}] \
+        [expr {($a_im*$b_re - $a_re*$b_im)/$magnitude2}]]
+}
+
+proc rfmeas::cabs {a} {
+    lassign [complex $a a] re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc rfmeas::conj {a} {
+    lassign [complex $a a] re im
+    return [list $re [expr {-$im}]]
+}
+
+# ==============================================================================
+# Two-port stability
+# ==============================================================================
+
+# Edwards-Sinsky mu factor, mu > 1 means unconditionally stable
+proc rfmeas::mu {s11 s12 s21 s22} {
+    set s11 [complex $s11 s11]
+    set s12 [complex $s12 s12]
+    set s21 [complex $s21 s21]
+    set s22 [complex $s22 s22]
+    set feedback [cmul $s12 $s21]
+    set delta [csub [cmul $s11 $s22] $feedback]
+    set denominator [expr {[cabs [csub $s22 [cmul [conj $s11] $delta]]]
+                           + [cabs $feedback]}]
+    if {$denominator == 0} {
+        error "rfmeas: mu undefined, denominator is zero"
+    }
+    return [expr {(1.0 - [cabs $s11]**2)/$denominator}]
+}
+
+# ==============================================================================
+# Selection
+# ==============================================================================
+
+# Returns {value index}, the first index on a tie
+proc rfmeas::extreme {which values} {
+    if {$which ni {min max}} {
+        error "rfmeas: extreme takes min or max, not \"$which\""
+    }
+    set values [numbers $values values]
+    set best_index 0
+    set best [lindex $values 0]
+    set index 0
+    foreach value $values {
+        if {($which eq "max" && $value > $best)
+                || ($which eq "min" && $value < $best)} {
+            set best $value
+            set best_index $index
+        }
+        incr index
+    }
+    return [list $best $best_index]
+}
+
+# ==============================================================================
+# Gain compression
+# ==============================================================================
+
+proc rfmeas::lagrange {xs ys x} {
+    set sum 0.0
+    foreach xi $xs yi $ys {
+        set term $yi
+        foreach xj $xs {
+            if {$xj != $xi} {
+                set term [expr {$term*($x - $xj)/($xi - $xj)}]
+            }
+        }
+        set sum [expr {$sum + $term}]
+    }
+    return $sum
+}
+
+# Levels are {pin_dbm pout_dbm pdc_w} with the small-signal reference first.
+proc rfmeas::compression {levels} {
+    if {![string is list $levels] || [llength $levels] < 3} {
+        error "rfmeas: compression needs at least three levels"
+    }
+
+    # Levels
+    set pins {}
+    set compressions {}
+    set pdcs {}
+    foreach level $levels {
+        if {![string is list $level] || [llength $level] != 3} {
+            error "rfmeas: level is not {pin_dbm pout_dbm pdc_w}: \"$level\""
+        }
+        lassign $level pin pout pdc
+        set pin [number $pin pin_dbm]
+        set pout [number $pout pout_dbm]
+        set pdc [positive $pdc pdc_w]
+        if {[llength $pins] > 0 && $pin <= [lindex $pins end]} {
+            error "rfmeas: pin not strictly increasing at $pin dBm"
+        }
+        if {[llength $pins] == 0} {
+            set gain [expr {$pout - $pin}]
+        }
+        lappend pins $pin
+        lappend compressions [expr {$gain - ($pout - $pin)}]
+        lappend pdcs $pdc
+    }
+    if {[lindex $compressions 1] >= 0.3} {
+        error "rfmeas: second level already compressed by\
+            [format %.3g [lindex $compressions 1]] dB"
+    }
+
+    # Crossing
+    set upper 0
+    for {set index 1} {$index < [llength $pins]} {incr index} {
+        if {[lindex $compressions $index] >= 1.0} {
+            set upper $index
+            break
+        }
+    }
+    if {$upper == 0} {
+        error "rfmeas: compression never reaches 1 dB"
+    }
+
+    # A quadratic through the two levels below the crossing and the upper one
+    # keeps the Rapp p = 1 error near 0.03 dB, where linear interpolation in
+    # dBm errs by up to 0.2 dB. The reference level is too far below to serve
+    # as a fit point.
+    if {$upper >= 3} {
+        set fit [list [expr {$upper - 2}] [expr {$upper - 1}] $upper]
+    } elseif {$upper + 1 < [llength $pins]} {
+        set fit [list [expr {$upper - 1}] $upper [expr {$upper + 1}]]
+    } else {
+        set fit [list [expr {$upper - 1}] $upper]
+    }
+    set xs {}
+    set cs {}
+    set ps {}
+    foreach index $fit {
+        lappend xs [lindex $pins $index]
+        lappend cs [lindex $compressions $index]
+        lappend ps [lindex $pdcs $index]
+    }
+
+    # The fit passes below 1 dB at the lower level and at or above it at the
+    # upper level, so bisection finds the single root in between.
+    set low [lindex $pins $upper-1]
+    set high [lindex $pins $upper]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5*($low + $high)}]
+        if {[lagrange $xs $cs $middle] < 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set icp [expr {0.5*($low + $high)}]
+    set ocp [expr {$icp + $gain - 1.0}]
+    set pdc [lagrange $xs $ps $icp]
+    if {$pdc <= 0} {
+        error "rfmeas: interpolated pdc is not positive: $pdc"
+    }
+    set pae [expr {100.0*([watts_of_dbm $ocp] - [watts_of_dbm $icp])/$pdc}]
+
+    return [dict create ocp1db_dbm $ocp icp1db_dbm $icp pae_pct $pae \
+        gain_db $gain interval $upper]
+}
+
+# ==============================================================================
+# Reporting
+# ==============================================================================
+
+proc rfmeas::print_figure {name value} {
+    if {$name eq ""} {
+        error "rfmeas: figure name is empty"
+    }
+    puts "$name = [format %.6g [number $value $name]]"
+}
+
+package provide rfmeas 1.0
