@@ -21,9 +21,9 @@ Xbias iref ctd ctp vdd vss                biapa_bias
 
 * centre-tap decoupling, damped
 Xcdt  ctd  ndt sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-Xrdt  ndt  vss sky130_fd_pr__res_generic_po W=5 L=2
+Xrdt  ndt  vss sky130_fd_pr__res_generic_po W=5 L=10
 Xcpt  ctp  npt sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-Xrpt  npt  vss sky130_fd_pr__res_generic_po W=5 L=2
+Xrpt  npt  vss sky130_fd_pr__res_generic_po W=5 L=10
 
 * supply decoupling, damped
 Xcvd1 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=8

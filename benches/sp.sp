@@ -1,0 +1,32 @@
+biapa small-signal S-parameters from 0.1 to 10 GHz
+* ==============================================================================
+* sp.sp: S-parameters and stability of the whole chain
+* ==============================================================================
+
+.include spice/biapa.spice
+
+* supply feed and reference
+Vsup  vsup  0     {vdd}
+Lfeed vsup  vfeed 1n
+Rfeed vfeed vdd   0.3
+Iref  vdd   iref  50u
+
+* ports
+Vin   rfin  0 dc 0 ac 1 portnum 1 z0 50
+Vout  rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+Xdut rfin rfout iref vdd 0 biapa
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+sp lin 1 2.4g 2.4g
+wrdata sp_point.txt S_1_1 S_1_2 S_2_1 S_2_2
+
+sp dec 40 0.1g 10g
+wrdata sp_sweep.txt S_1_1 S_1_2 S_2_1 S_2_2
+.endc
+.end
