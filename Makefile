@@ -1,0 +1,40 @@
+# ==============================================================================
+# Makefile: netlists, tests and sign-off of biapa
+# ==============================================================================
+
+CELLS    := biapa_drv_pair biapa_pa_pair biapa_bias
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+TOPS     := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists test check signoff run clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem writes the top schematic as a real .subckt only with top_is_subckt
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	    --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+signoff: netlists
+	@status=0; for config in $(TOPS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+run: netlists
+	signoff sim signoff/biapa.toml pcomp --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {biapa_bias.sch: replica-mirror bias of both pairs} 0 -400 0 0 0.4 0.4 {}
+T {iref 50 uA sunk, L = 1 um mirrors} 0 -360 0 0 0.25 0.25 {}
+T {pfet unit 4 um at 25 uA} 0 -335 0 0 0.25 0.25 {}
+T {replicas keep the stages' 4 um by 0.15 um fingers} 0 -310 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -300 -180 0 0 {name=p1 lab=iref}
+C {devices/iopin.sym} -300 -150 0 0 {name=p2 lab=vb_drv}
+C {devices/iopin.sym} -300 -120 0 0 {name=p3 lab=vb_pa}
+C {devices/iopin.sym} -300 -90 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -300 -60 0 0 {name=p5 lab=vss}
+T {reference diode, 50 uA} -40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {twice iref, 100 uA into the pfet diode} 110 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 0 0 0 {name=M2 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 170 -30 0 0 {name=l5 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 130 0 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 170 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 170 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {pfet diode, four units} 260 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M3 L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l10 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l11 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {ten units, 250 uA into the driver replica} 410 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -200 0 0 {name=M4 L=1 W=40 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 430 -200 0 0 {name=l14 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 470 -170 0 0 {name=l15 sig_type=std_logic lab=rep_drv}
+C {devices/lab_pin.sym} 470 -200 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {eleven units, 275 uA into the power replica} 610 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -200 0 0 {name=M5 L=1 W=44 nf=11 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 630 -200 0 0 {name=l18 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 670 -170 0 0 {name=l19 sig_type=std_logic lab=rep_pa}
+C {devices/lab_pin.sym} 670 -200 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {one driver finger, 1:10 per side, 2.5 mA} 410 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 -30 0 0 {name=l21 sig_type=std_logic lab=rep_drv}
+C {devices/lab_pin.sym} 430 0 0 0 {name=l22 sig_type=std_logic lab=rep_drv}
+C {devices/lab_pin.sym} 470 30 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 0 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {two power fingers, 1:15 per side, 4.1 mA} 610 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=M7 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 -30 0 0 {name=l25 sig_type=std_logic lab=rep_pa}
+C {devices/lab_pin.sym} 630 0 0 0 {name=l26 sig_type=std_logic lab=rep_pa}
+C {devices/lab_pin.sym} 670 30 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 670 0 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {feed resistors, about 4.5 kohm, keep the replicas
+off the RF-grounded centre taps} 800 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 850 0 0 0 {name=R1 L=10 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 850 -30 0 0 {name=l29 sig_type=std_logic lab=rep_drv}
+C {devices/lab_pin.sym} 850 30 0 0 {name=l30 sig_type=std_logic lab=vb_drv}
+C {devices/lab_pin.sym} 830 0 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 950 0 0 0 {name=R2 L=10 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 950 -30 0 0 {name=l32 sig_type=std_logic lab=rep_pa}
+C {devices/lab_pin.sym} 950 30 0 0 {name=l33 sig_type=std_logic lab=vb_pa}
+C {devices/lab_pin.sym} 930 0 0 0 {name=l34 sig_type=std_logic lab=vss}
