@@ -14,11 +14,12 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem writes the top schematic as a real .subckt only with top_is_subckt
+# xschem writes the top schematic as a real .subckt only with top_is_subckt,
+# and a second --tcl option replaces the first one
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
-	    --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 test:

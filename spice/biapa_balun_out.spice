@@ -5,10 +5,9 @@
 .subckt biapa_balun_out dp dn vdd rfout vss
 
 * T3, supply on the primary tap, single-ended secondary
-Xt3 dp dn vdd rfout vss t3ct biapa_xfmr lp=3.2n ls=1.6n k=0.81
+Xt3 dp dn vdd rfout vss t3ct biapa_xfmr lp=5n ls=1.5n k=0.81
 
-* matching capacitors for 100 ohm differential at the drains
-Xcd  dp    dn  sky130_fd_pr__cap_mim_m3_1 W=19 L=19
-Xco1 rfout vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-Xco2 rfout vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* matching capacitors for 200 ohm differential at the drains
+Xcd  dp    dn  sky130_fd_pr__cap_mim_m3_1 W=18.5 L=18.5
+Xco  rfout vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 .ends biapa_balun_out

@@ -583,4 +583,95 @@ proc rfmeas::print_figure {name value} {
     puts "$name = [format %.6g [number $value $name]]"
 }
 
+# ==============================================================================
+# Neutralization
+# ==============================================================================
+
+# Capacitance from a driven node to a gate held at AC ground. The current is
+# the one flowing into the gate, so a capacitor C reads -j omega C v.
+proc rfmeas::coupling {omega drive current} {
+    set ratio [cdiv [complex $current "gate current"] [complex $drive "drain drive"]]
+    return [expr {-[lindex $ratio 1]/$omega}]
+}
+
+# One side of a pair: its own drain's drive and its gate's current, once with
+# the drains driven differentially and once in common mode. Returns the
+# capacitances in farads and the residual |Cgd - Cn| in percent of Cgd.
+proc rfmeas::neutralization {omega dm_drive dm_current cm_drive cm_current} {
+    set omega [positive $omega omega]
+    set dm [coupling $omega $dm_drive $dm_current]
+    set cm [coupling $omega $cm_drive $cm_current]
+    set cgd [expr {0.5*($cm + $dm)}]
+    set cn [expr {0.5*($cm - $dm)}]
+    if {$cgd <= 0} {
+        error "rfmeas: Cgd is not positive ($cgd F from C_dm $dm F and\
+            C_cm $cm F), check the sign of the gate current"
+    }
+    return [dict create c_dm $dm c_cm $cm cgd $cgd cn $cn \
+        residual_pct [expr {100.0*abs($dm)/$cgd}]]
+}
+
+# Sides are {name result ...} of neutralization results. Returns the name and
+# result of the largest residual, the first on a tie.
+proc rfmeas::worst_side {sides} {
+    if {![string is list $sides] || [llength $sides] == 0
+            || [llength $sides] % 2 != 0} {
+        error "rfmeas: sides are not {name result ...}: \"$sides\""
+    }
+    set residuals {}
+    foreach {name result} $sides {
+        if {![string is list $result] || [llength $result] % 2 != 0
+                || ![dict exists $result residual_pct]} {
+            error "rfmeas: side $name has no residual_pct"
+        }
+        lappend residuals [dict get $result residual_pct]
+    }
+    set index [expr {2*[lindex [extreme max $residuals] 1]}]
+    return [lrange $sides $index $index+1]
+}
+
+# ==============================================================================
+# Pair modes and ringing
+# ==============================================================================
+
+# Differential (first - second) and common-mode (mean) waveforms of a pair
+proc rfmeas::pair_modes {first second} {
+    set first [numbers $first "first side"]
+    set second [numbers $second "second side"]
+    if {[llength $first] != [llength $second]} {
+        error "rfmeas: sides have [llength $first] and [llength $second] samples"
+    }
+    set differential {}
+    set common {}
+    foreach a $first b $second {
+        lappend differential [expr {$a - $b}]
+        lappend common [expr {0.5*($a + $b)}]
+    }
+    return [list $differential $common]
+}
+
+# Frequency from the rising crossings of the window's mean level, timed by
+# linear interpolation. Two whole periods are the least it accepts.
+proc rfmeas::ringing_frequency {times values start stop} {
+    set level [mean $times $values $start $stop]
+    lassign [window_of $times $values $start $stop] window_times window_values
+    set crossings {}
+    set t_prev [lindex $window_times 0]
+    set v_prev [lindex $window_values 0]
+    foreach t [lrange $window_times 1 end] v [lrange $window_values 1 end] {
+        if {$v_prev < $level && $v >= $level} {
+            lappend crossings [expr {$t_prev
+                + ($level - $v_prev)*($t - $t_prev)/($v - $v_prev)}]
+        }
+        set t_prev $t
+        set v_prev $v
+    }
+    if {[llength $crossings] < 3} {
+        error "rfmeas: [llength $crossings] rising crossings from $start to\
+            $stop, two whole periods needed"
+    }
+    return [expr {([llength $crossings] - 1)
+                  /([lindex $crossings end] - [lindex $crossings 0])}]
+}
+
 package provide rfmeas 1.0

@@ -77,4 +77,282 @@ proc xfmr::cross_coupling {k kh} {
     return [expr {$k*(1.0 + $kh)/2.0}]
 }
 
+# ==============================================================================
+# Netlist values
+# ==============================================================================
+
+namespace eval xfmr {
+    namespace export spice_number read_subckt network windings mim_capacitance
+
+    # cap_mim_m3_1 at the typical corner of libs.tech/combined, the models
+    # that the benches simulate. continuous/models_capacitors.spice gives
+    # C = sw_cap_mim_ca (W + sw_cap_mim_dw)(L + sw_cap_mim_dw), and
+    # continuous/parameters_cap_nom.spice sets sw_cap_mim_ca = 2e-15 F/um^2 and
+    # sw_cap_mim_dw = 0.15 um. The growth dw takes the place of a perimeter
+    # term. The libs.tech/ngspice model (camimc = 2.00e-15 F/um^2 and
+    # cpmimc = 0.19e-15 F/um in r+c/res_typical__cap_typical__lin.spice) reads
+    # 1% higher for 7 um sides and 0.4% higher for 20 um sides.
+    variable mim_area  2e-15
+    variable mim_grow  0.15
+
+    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6
+                     n 1e-9 p 1e-12 f 1e-15}
+}
+
+# Plain SPICE number with an optional scale suffix. Expressions and trailing
+# units are refused, so that a value is never read differently from ngspice.
+proc xfmr::spice_number {text what} {
+    variable scales
+    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|mil|[tgkmunpf])?$}
+    if {![regexp $pattern [string tolower $text] -> mantissa suffix]} {
+        error "xfmr: $what is not a plain SPICE number: \"$text\""
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value*[dict get $scales $suffix]}]
+    }
+    return [number $value $what]
+}
+
+# One subcircuit of a SPICE file: ports, default parameters and element lines,
+# in lower case. Each element is a dict of name, nodes, model and params, where
+# model is the last bare token of an X line and empty for other elements.
+proc xfmr::read_subckt {path name} {
+    if {![file isfile $path]} {
+        error "xfmr: no such file: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set name [string tolower $name]
+
+    # logical lines
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        regsub {(;|\s\$\s|//).*$} $line {} line
+        set line [string trim [string tolower $line]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "xfmr: $path:$number: continuation with no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $number $line]
+        }
+    }
+
+    # subcircuit body
+    set body {}
+    set inside 0
+    set found 0
+    foreach entry $lines {
+        lassign $entry number line
+        regsub -all {\s*=\s*} $line = line
+        set tokens [regexp -all -inline {[^\s=]+=\{[^\}]*\}|\S+} $line]
+        set first [lindex $tokens 0]
+        if {$first eq ".subckt"} {
+            if {$inside} {
+                error "xfmr: $path:$number: .subckt inside .subckt"
+            }
+            if {[lindex $tokens 1] eq $name} {
+                if {$found} {
+                    error "xfmr: $path:$number: second .subckt $name"
+                }
+                set inside 1
+                set found 1
+                set header [list $number [lrange $tokens 2 end]]
+            } else {
+                set inside 2
+            }
+        } elseif {$first eq ".ends"} {
+            if {!$inside} {
+                error "xfmr: $path:$number: .ends with no .subckt"
+            }
+            set inside 0
+        } elseif {$inside == 1} {
+            lappend body [list $number $tokens]
+        }
+    }
+    if {!$found} {
+        error "xfmr: no .subckt $name in $path"
+    }
+    if {$inside} {
+        error "xfmr: .subckt in $path has no .ends"
+    }
+
+    lassign $header number tokens
+    lassign [split_tokens $tokens "$path:$number"] ports params
+    set elements {}
+    foreach entry $body {
+        lassign $entry number tokens
+        set where "$path:$number"
+        lassign [split_tokens [lrange $tokens 1 end] $where] nodes element_params
+        set model ""
+        if {[string index [lindex $tokens 0] 0] eq "x"} {
+            if {[llength $nodes] < 2} {
+                error "xfmr: $where: instance [lindex $tokens 0] has no model"
+            }
+            set model [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+        }
+        lappend elements [dict create name [lindex $tokens 0] nodes $nodes \
+            model $model params $element_params where $where]
+    }
+    return [dict create ports $ports params $params elements $elements]
+}
+
+# Bare tokens, then key=value pairs, each key once
+proc xfmr::split_tokens {tokens where} {
+    set bare {}
+    set params [dict create]
+    foreach token $tokens {
+        if {$token eq "params:"} {
+            continue
+        }
+        set equals [string first = $token]
+        if {$equals < 0} {
+            if {[dict size $params] > 0} {
+                error "xfmr: $where: \"$token\" after the parameters"
+            }
+            lappend bare $token
+            continue
+        }
+        set key [string range $token 0 $equals-1]
+        set value [string range $token $equals+1 end]
+        if {$key eq "" || $value eq ""} {
+            error "xfmr: $where: garbled parameter \"$token\""
+        }
+        if {[dict exists $params $key]} {
+            error "xfmr: $where: parameter $key given twice"
+        }
+        dict set params $key $value
+    }
+    return [list $bare $params]
+}
+
+# A matching network: exactly one biapa_xfmr with lp, ls and k, and MIM
+# capacitors with W and L in um. Any other element fails, because the network
+# would then hold something that its impedance leaves out.
+proc xfmr::network {path name} {
+    set subckt [read_subckt $path $name]
+    set transformer {}
+    set capacitors {}
+    foreach element [dict get $subckt elements] {
+        set where [dict get $element where]
+        set nodes [dict get $element nodes]
+        set params [dict get $element params]
+        switch -- [dict get $element model] {
+            biapa_xfmr {
+                if {[llength $transformer]} {
+                    error "xfmr: $where: second biapa_xfmr in $name"
+                }
+                if {[llength $nodes] != 6} {
+                    error "xfmr: $where: biapa_xfmr needs 6 nodes, has [llength $nodes]"
+                }
+                set transformer [dict create name [dict get $element name]]
+                foreach port {p1 p2 pct s1 s2 sct} node $nodes {
+                    dict set transformer $port $node
+                }
+                foreach key [dict keys $params] {
+                    if {$key ni {lp ls k kh qw fq}} {
+                        error "xfmr: $where: unknown biapa_xfmr parameter $key"
+                    }
+                    dict set transformer $key \
+                        [spice_number [dict get $params $key] "$where $key"]
+                }
+                foreach key {lp ls k} {
+                    if {![dict exists $params $key]} {
+                        error "xfmr: $where: biapa_xfmr has no $key"
+                    }
+                }
+            }
+            sky130_fd_pr__cap_mim_m3_1 {
+                if {[llength $nodes] != 2} {
+                    error "xfmr: $where: MIM capacitor needs 2 nodes, has [llength $nodes]"
+                }
+                set capacitor [dict create name [dict get $element name] \
+                    nodes $nodes m 1.0]
+                foreach key [dict keys $params] {
+                    if {$key ni {w l m}} {
+                        error "xfmr: $where: unknown MIM parameter $key"
+                    }
+                    dict set capacitor $key \
+                        [spice_number [dict get $params $key] "$where $key"]
+                }
+                foreach key {w l} {
+                    if {![dict exists $params $key]} {
+                        error "xfmr: $where: MIM capacitor has no [string toupper $key]"
+                    }
+                }
+                lappend capacitors $capacitor
+            }
+            default {
+                error "xfmr: $where: [dict get $element name] is neither\
+                    biapa_xfmr nor a MIM capacitor"
+            }
+        }
+    }
+    if {![llength $transformer]} {
+        error "xfmr: no biapa_xfmr in $name of $path"
+    }
+    return [dict create transformer $transformer capacitors $capacitors]
+}
+
+# Winding values of one instance, with kh, qw and fq from the model's defaults
+# where the instance leaves them out. Returns lp ls k kh qw fq and the series
+# resistance rp, rs of each whole winding, 2 pi fq L / qw.
+proc xfmr::windings {transformer model_path} {
+    set defaults [dict get [read_subckt $model_path biapa_xfmr] params]
+    set result [dict create]
+    foreach key {lp ls k kh qw fq} {
+        if {[dict exists $transformer $key]} {
+            set value [dict get $transformer $key]
+        } elseif {[dict exists $defaults $key]} {
+            set value [spice_number [dict get $defaults $key] "biapa_xfmr default $key"]
+        } else {
+            error "xfmr: biapa_xfmr in $model_path has no default $key"
+        }
+        dict set result $key $value
+    }
+    foreach key {lp ls qw fq} {
+        if {[dict get $result $key] <= 0} {
+            error "xfmr: biapa_xfmr $key must be positive: [dict get $result $key]"
+        }
+    }
+    set k [dict get $result k]
+    set kh [dict get $result kh]
+    if {$k < 0 || $k > 1} {
+        error "xfmr: coupling k must lie in \[0, 1\]: $k"
+    }
+    if {$kh < 0 || $kh >= 1} {
+        error "xfmr: half-winding coupling kh must lie in \[0, 1): $kh"
+    }
+    set scale [expr {2*acos(-1.0)*[dict get $result fq]/[dict get $result qw]}]
+    dict set result rp [expr {$scale*[dict get $result lp]}]
+    dict set result rs [expr {$scale*[dict get $result ls]}]
+    return $result
+}
+
+# Typical capacitance in farads of m parallel MIM capacitors, sides in um
+proc xfmr::mim_capacitance {w l {m 1}} {
+    variable mim_area
+    variable mim_grow
+    foreach side [list $w $l] what {W L} {
+        set side [number $side $what]
+        if {$side < 1 || $side > 1000} {
+            error "xfmr: MIM $what = $side is not a side in um"
+        }
+    }
+    set m [number $m m]
+    if {$m < 1 || $m != round($m)} {
+        error "xfmr: MIM multiplier must be a whole number of 1 or more: $m"
+    }
+    return [expr {$mim_area*($w + $mim_grow)*($l + $mim_grow)*$m}]
+}
+
 package provide xfmr 1.0

@@ -169,4 +169,167 @@ test cross-coupling-garbled {bad k fails} -body {
     list [catch {xfmr::cross_coupling 1.2 0.5}] [catch {xfmr::cross_coupling x 0.5}]
 } -result {1 1}
 
+# ==============================================================================
+# Netlist values
+# ==============================================================================
+
+# Netlist text in a file of its own, removed by remove_netlists
+set netlist_folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    xfmr_test.[pid]]
+file mkdir $netlist_folder
+proc netlist {name text} {
+    global netlist_folder
+    set path [file join $netlist_folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set model_path [netlist model.spice {
+* model defaults
+.subckt biapa_xfmr p1 p2 pct s1 s2 sct lp=1n ls=1n k=0.8 kh=0.4 qw=10 fq=2.4e9
+.param lph = {lp/(2*(1+kh))}
+Lp1 p1 np1 {lph}
+.ends biapa_xfmr
+}]
+
+set network_text {
+* other cell first
+.subckt other a b
+R1 a b 1k
+.ends other
+
+.subckt net_a dp dn vdd rfout vss
+* transformer, split over a continuation
+Xt3 dp dn vdd rfout vss t3ct biapa_xfmr lp = 3.2n
++ ls=1.6n k=0.81   ; inline comment
+Xcd dp dn sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XCO1 rfout vss Sky130_fd_pr__cap_mim_m3_1 w=10 l=20 m=2
+.ends net_a
+}
+
+test spice-number-values {suffixes and exponents} -body {
+    lmap text {5n 3.2N 0.75 1e-9 1meg 1m 2k .5p 1.5e3u 7f -2g 25mil 1t} {
+        xfmr::spice_number $text value
+    }
+} -match each1e-12 -result {5e-9 3.2e-9 0.75 1e-9 1e6 1e-3 2e3 5e-13 1.5e-3 7e-15 -2e9
+    6.35e-4 1e12}
+
+test spice-number-garbled {expressions, units and junk fail} -body {
+    set failures 0
+    foreach text {3.2x {{lp}} {} 1e 5nh . abc 1..2 1meg5} {
+        incr failures [catch {xfmr::spice_number $text value}]
+    }
+    set failures
+} -result 9
+
+test read-subckt-lines {continuations, comments, case and spaced =} -body {
+    set subckt [xfmr::read_subckt [netlist a.spice $network_text] NET_A]
+    set element [lindex [dict get $subckt elements] 0]
+    list [dict get $subckt ports] [dict get $element name] [dict get $element nodes] \
+        [dict get $element model] [dict get $element params] \
+        [dict get [lindex [dict get $subckt elements] 2] model]
+} -result {{dp dn vdd rfout vss} xt3 {dp dn vdd rfout vss t3ct} biapa_xfmr {lp 3.2n ls 1.6n k 0.81} sky130_fd_pr__cap_mim_m3_1}
+
+test read-subckt-header {default parameters, with params: accepted} -body {
+    set path [netlist b.spice ".subckt cell a b params: x=1 y = 2n\nR1 a b 1k\n.ends\n"]
+    dict get [xfmr::read_subckt $path cell] params
+} -result {x 1 y 2n}
+
+test read-subckt-missing-file {no file fails} -body {
+    xfmr::read_subckt [file join $netlist_folder nokit.spice] net_a
+} -returnCodes error -match glob -result {xfmr: no such file: *nokit.spice}
+
+test read-subckt-missing {no such subcircuit fails} -body {
+    xfmr::read_subckt [netlist a.spice $network_text] net_b
+} -returnCodes error -match glob -result {xfmr: no .subckt net_b in *}
+
+test read-subckt-unterminated {no .ends fails} -body {
+    xfmr::read_subckt [netlist c.spice [string map {{.ends net_a} {}} $network_text]] net_a
+} -returnCodes error -match glob -result {*has no .ends}
+
+test read-subckt-twice {a parameter given twice fails} -body {
+    xfmr::read_subckt [netlist d.spice [string map {k=0.81 {k=0.81 k=0.8}} $network_text]] net_a
+} -returnCodes error -match glob -result {*parameter k given twice}
+
+test read-subckt-orphan {a continuation with no line before it fails} -body {
+    xfmr::read_subckt [netlist e.spice "+ ls=1n\n.subckt net_a a\n.ends\n"] net_a
+} -returnCodes error -match glob -result {*continuation with no line before it}
+
+test network-values {transformer and capacitors read} -body {
+    set network [xfmr::network [netlist a.spice $network_text] net_a]
+    set transformer [dict get $network transformer]
+    list [dict get $transformer p1] [dict get $transformer s2] [dict get $transformer lp] \
+        [dict get $transformer ls] [dict get $transformer k] \
+        [lmap capacitor [dict get $network capacitors] {
+            list [dict get $capacitor nodes] [dict get $capacitor w] \
+                [dict get $capacitor l] [dict get $capacitor m]
+        }]
+} -match glob -result {dp vss 3.2*e-9 1.6*e-9 0.81 {{{dp dn} 19.0 19.0 1.0} {{rfout vss} 10.0 20.0 2.0}}}
+
+test network-stray-element {an element other than the transformer and MIM fails} -body {
+    xfmr::network [netlist f.spice [string map {{Xcd dp} {Rcd dp}} $network_text]] net_a
+} -returnCodes error -match glob -result {*rcd is neither biapa_xfmr nor a MIM capacitor}
+
+test network-second-transformer {two transformers fail} -body {
+    set text [string map {{Xcd dp dn sky130_fd_pr__cap_mim_m3_1 W=19 L=19}
+        {Xt4 dp dn vdd a vss b biapa_xfmr lp=1n ls=1n k=0.5}} $network_text]
+    xfmr::network [netlist g.spice $text] net_a
+} -returnCodes error -match glob -result {*second biapa_xfmr in net_a}
+
+test network-missing-lp {a transformer without lp fails} -body {
+    xfmr::network [netlist h.spice [string map {{lp = 3.2n} {}} $network_text]] net_a
+} -returnCodes error -match glob -result {*biapa_xfmr has no lp}
+
+test network-unknown-parameter {an unknown transformer parameter fails} -body {
+    xfmr::network [netlist i.spice [string map {k=0.81 {k=0.81 q=10}} $network_text]] net_a
+} -returnCodes error -match glob -result {*unknown biapa_xfmr parameter q}
+
+test network-node-count {a MIM capacitor with three nodes fails} -body {
+    xfmr::network [netlist j.spice [string map {{Xcd dp dn} {Xcd dp dn vss}} $network_text]] net_a
+} -returnCodes error -match glob -result {*MIM capacitor needs 2 nodes, has 3}
+
+test network-expression {a parameter expression fails} -body {
+    xfmr::network [netlist k.spice [string map {ls=1.6n ls={lt3}} $network_text]] net_a
+} -returnCodes error -match glob -result {*ls is not a plain SPICE number: "{lt3}"}
+
+# Q = 10 at 2.4 GHz: rp = 2 pi 2.4e9 5e-9 / 10 = 7.5398223686 ohm. With qw = 20
+# and fq = 1 GHz on the instance: rs = 2 pi 1e9 2e-9 / 20 = 0.6283185307 ohm.
+test windings-defaults {model defaults fill kh, qw and fq} -body {
+    set windings [xfmr::windings {lp 5e-9 ls 8e-9 k 0.75} $model_path]
+    lmap key {kh qw fq rp rs} {dict get $windings $key}
+} -match each1e-12 -result {0.4 10 2.4e9 7.5398223686155 12.063715789785}
+
+test windings-override {instance values win over the defaults} -body {
+    set windings [xfmr::windings {lp 2e-9 ls 2e-9 k 0.5 qw 20 fq 1e9 kh 0.2} $model_path]
+    lmap key {kh qw fq rp rs} {dict get $windings $key}
+} -match each1e-12 -result {0.2 20 1e9 0.62831853071796 0.62831853071796}
+
+test windings-bad-k {k above one fails} -body {
+    xfmr::windings {lp 5e-9 ls 8e-9 k 1.2} $model_path
+} -returnCodes error -match glob -result {*k must lie*}
+
+test windings-no-model {a model without defaults fails} -body {
+    xfmr::windings {lp 5e-9 ls 8e-9 k 0.5} [netlist l.spice ".subckt biapa_xfmr a b\n.ends\n"]
+} -returnCodes error -match glob -result {*has no default kh}
+
+# 2e-15 F/um^2 with sides grown by 0.15 um:
+#   20 x 20 = 2e-15 * 20.15^2       = 812.045 fF
+#   10 x 20 = 2e-15 * 10.15 * 20.15 = 409.045 fF
+test mim-capacitance-values {typical MIM values, both orders of W and L} -body {
+    list [xfmr::mim_capacitance 20 20] [xfmr::mim_capacitance 10 20] \
+        [xfmr::mim_capacitance 20 10] [xfmr::mim_capacitance 10 20 2]
+} -match each1e-12 -result {812.045e-15 409.045e-15 409.045e-15 818.09e-15}
+
+test mim-capacitance-metres {a side given in metres fails} -body {
+    xfmr::mim_capacitance 20e-6 20
+} -returnCodes error -match glob -result {*is not a side in um}
+
+test mim-capacitance-multiplier {a fractional multiplier fails} -body {
+    xfmr::mim_capacitance 20 20 1.5
+} -returnCodes error -match glob -result {*whole number*}
+
+file delete -force $netlist_folder
+
 cleanupTests

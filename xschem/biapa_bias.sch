@@ -31,25 +31,25 @@ C {devices/lab_pin.sym} 320 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l10 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l11 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {ten units, 250 uA into the driver replica} 410 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -200 0 0 {name=M4 L=1 W=40 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+T {twelve units, 300 uA into the driver replica} 410 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -200 0 0 {name=M4 L=1 W=48 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 430 -200 0 0 {name=l14 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 470 -170 0 0 {name=l15 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 470 -200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {eleven units, 275 uA into the power replica} 610 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 -200 0 0 {name=M5 L=1 W=44 nf=11 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two units, 50 uA into the power replica} 610 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -200 0 0 {name=M5 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 630 -200 0 0 {name=l18 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 670 -170 0 0 {name=l19 sig_type=std_logic lab=rep_pa}
 C {devices/lab_pin.sym} 670 -200 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {one driver finger, 1:10 per side, 2.5 mA} 410 60 0 0 0.2 0.2 {}
+T {one driver finger, 1:12 per side, 3.6 mA} 410 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -30 0 0 {name=l21 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l22 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 470 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {two power fingers, 1:15 per side, 4.1 mA} 610 60 0 0 0.2 0.2 {}
+T {two power fingers, 1:20 per side, 1 mA, deep class AB} 610 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=M7 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -30 0 0 {name=l25 sig_type=std_logic lab=rep_pa}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l26 sig_type=std_logic lab=rep_pa}

@@ -1,0 +1,102 @@
+biapa gain compression at eight input levels, 2.4 GHz
+* ==============================================================================
+* pcomp.sp: large-signal sweep of the whole chain
+* ==============================================================================
+
+.include spice/biapa.spice
+
+.param amp = 0
+
+* supply feed and reference
+Vsup  vsup  0     {vdd}
+Lfeed vsup  vfeed 1n
+Rfeed vfeed vdd   0.3
+Iref  vdd   iref  50u
+
+* source and load
+Vsrc  src   0 dc 0 sin(0 {amp} 2.4g)
+Rsrc  src   rfin  50
+Rload rfout 0     50
+
+Xdut rfin rfout iref vdd 0 biapa
+
+.save v(src) v(rfout) v(vsup) i(vsup)
++ v(xdut.ddp) v(xdut.ddn) v(xdut.gpp) v(xdut.gpn) v(xdut.dpp) v(xdut.dpn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+
+* 20 cycles settle, 30 are measured
+let fc     = 2.4e9
+let tfrom  = 20/fc
+let tto    = 50/fc
+let tstop  = 50.5/fc
+let tsave  = 19/fc
+let tstep  = 1/(128*fc)
+
+* probe ladder
+* Loop vectors are made here in the const plot, because a vector first made
+* after a transient belongs to that transient's plot and is lost with it.
+* A level is probed by the rfout fundamental alone, taken by integration
+* inside ngspice. It only places the measured levels, which the post script
+* measures again from the written waveforms.
+let ref_dbm   = -25
+let probe_dbm = ref_dbm
+let gain_ref  = 0
+let found     = 0
+let tries     = 0
+let level     = 0
+let pin_dbm   = 0
+let top_dbm   = 0
+let bottom_dbm = 0
+let spacing   = 0
+while tries < 12
+  let amp = sqrt(8*50*1e-3*10^(probe_dbm/10))
+  alterparam amp = $&amp
+  reset
+  tran $&tstep $&tstop $&tsave $&tstep
+  let cosine = v(rfout)*cos(2*pi*fc*time)
+  let sine   = v(rfout)*sin(2*pi*fc*time)
+  meas tran out_re integ cosine from=$&tfrom to=$&tto
+  meas tran out_im integ sine from=$&tfrom to=$&tto
+  let out_amp = 2*sqrt(out_re^2 + out_im^2)/(tto - tfrom)
+  let gain = 10*log10(out_amp^2/100/1e-3) - probe_dbm
+  if tries = 0
+    let gain_ref = gain
+    wrdata level0.txt v(src) v(rfout) v(vsup) i(vsup) v(xdut.ddp) v(xdut.ddn) v(xdut.gpp) v(xdut.gpn) v(xdut.dpp) v(xdut.dpn)
+    let probe_dbm = ref_dbm + 3
+  else
+    if gain < gain_ref - 1
+      let found = 1
+      break
+    end
+    let probe_dbm = probe_dbm + 3
+  end
+  let tries = tries + 1
+end
+echo "pcomp: probe found $&found at $&probe_dbm dBm"
+
+* Seven measured levels end 1 dB above the first probe that was compressed
+* by 1 dB. They are 2 dB apart, or closer where the gain is so high that the
+* ladder would reach down to the reference level.
+let top_dbm    = probe_dbm + 1
+let bottom_dbm = top_dbm - 12
+if bottom_dbm < ref_dbm + 2
+  let bottom_dbm = ref_dbm + 2
+end
+let spacing = (top_dbm - bottom_dbm)/6
+let level = 1
+while level <= 7
+  let pin_dbm = bottom_dbm + spacing*(level - 1)
+  let amp = sqrt(8*50*1e-3*10^(pin_dbm/10))
+  alterparam amp = $&amp
+  reset
+  tran $&tstep $&tstop $&tsave $&tstep
+  wrdata level{$&level}.txt v(src) v(rfout) v(vsup) i(vsup) v(xdut.ddp) v(xdut.ddn) v(xdut.gpp) v(xdut.gpn) v(xdut.dpp) v(xdut.dpn)
+  let level = level + 1
+end
+.endc
+.end

@@ -1,0 +1,221 @@
+# ==============================================================================
+# match.tcl: matching networks and their impedances at 2.4 GHz
+# ==============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here xfmr.tcl]
+source [file join $here rfmeas.tcl]
+
+# ==============================================================================
+# Transistor loads
+# ==============================================================================
+
+# Each load is per side, to AC ground, and can be given on the command line as
+# "name value". The defaults come from a 2.4 GHz .ac of each schematic pair
+# alone at tt, biased by biapa_bias, once with its gates driven and its drains
+# at AC ground and once the other way round (driver W = 40 um, power pair
+# W = 120 um, Cn included).
+#   name           default   unit   meaning
+set load_table {
+    drv_gate_c     62e-15    F      "driver pair gate capacitance"
+    drv_gate_r     930e3     ohm    "driver pair gate parallel resistance"
+    drv_drain_c    31e-15    F      "driver pair drain capacitance"
+    drv_drain_r    1150      ohm    "driver pair drain parallel resistance"
+    pa_gate_c      182e-15   F      "power pair gate capacitance"
+    pa_gate_r      180e3     ohm    "power pair gate parallel resistance"
+    pa_drain_c     90e-15    F      "power pair drain capacitance"
+    pa_drain_r     530       ohm    "power pair drain parallel resistance"
+}
+
+set frequency 2.4e9
+set port      50.0
+set omega     [expr {2*acos(-1.0)*$frequency}]
+
+# ==============================================================================
+# Complex arithmetic
+# ==============================================================================
+
+proc inverse {z} {
+    return [rfmeas::cdiv {1.0 0.0} $z]
+}
+
+proc capacitor_admittance {capacitance} {
+    global omega
+    return [list 0.0 [expr {$omega*$capacitance}]]
+}
+
+# Differential admittance of a pair whose sides each load their node to AC
+# ground, so the two sides are in series across the winding.
+proc pair_admittance {loads prefix} {
+    set conductance [expr {1.0/[dict get $loads ${prefix}_r]}]
+    set side [rfmeas::cadd [list $conductance 0.0] \
+        [capacitor_admittance [dict get $loads ${prefix}_c]]]
+    return [list [expr {[lindex $side 0]/2}] [expr {[lindex $side 1]/2}]]
+}
+
+# Lines are held until every network has been read, so a failure prints
+# nothing but its message.
+proc say {line} {
+    global report
+    lappend report $line
+}
+
+proc format_impedance {z} {
+    lassign $z re im
+    set sign [expr {$im < 0 ? "-" : "+"}]
+    return [format "%8.2f %s j%.2f ohm" $re $sign [expr {abs($im)}]]
+}
+
+# ==============================================================================
+# Networks
+# ==============================================================================
+
+# Capacitance across each winding, in farads. A capacitor across neither
+# winding fails, because its effect on the impedance is not modelled here.
+proc winding_capacitance {network} {
+    set transformer [dict get $network transformer]
+    set primary   [lsort [list [dict get $transformer p1] [dict get $transformer p2]]]
+    set secondary [lsort [list [dict get $transformer s1] [dict get $transformer s2]]]
+    set totals [dict create primary 0.0 secondary 0.0]
+    set rows {}
+    foreach capacitor [dict get $network capacitors] {
+        set nodes [lsort [dict get $capacitor nodes]]
+        if {$nodes eq $primary} {
+            set side primary
+        } elseif {$nodes eq $secondary} {
+            set side secondary
+        } else {
+            error "[dict get $capacitor name] on [join $nodes -] is across\
+                neither winding of [dict get $transformer name]"
+        }
+        set value [xfmr::mim_capacitance [dict get $capacitor w] \
+            [dict get $capacitor l] [dict get $capacitor m]]
+        dict set totals $side [expr {[dict get $totals $side] + $value}]
+        lappend rows [list [dict get $capacitor name] [join [dict get $capacitor nodes] -] \
+            [dict get $capacitor w] [dict get $capacitor l] [dict get $capacitor m] $value]
+    }
+    return [list $totals $rows]
+}
+
+# Prints the windings and capacitors and returns the primary impedance with
+# the given admittance across the secondary, the primary's capacitors included.
+proc report_network {title path subckt model_path secondary_load} {
+    global omega
+    set network [xfmr::network $path $subckt]
+    set transformer [dict get $network transformer]
+    set windings [xfmr::windings $transformer $model_path]
+    lassign [winding_capacitance $network] totals rows
+
+    say "$title, $subckt in [file join [file tail [file dirname $path]] [file tail $path]]"
+    dict with windings {
+        say [format "  %-8s lp %6.3f nH   ls %6.3f nH   k %5.3f   rp %6.3f ohm   rs %6.3f ohm" \
+            [dict get $transformer name] [expr {$lp*1e9}] [expr {$ls*1e9}] $k $rp $rs]
+    }
+    foreach row $rows {
+        lassign $row name nodes w l m value
+        set multiplier [expr {$m == 1 ? "" : " m=[format %g $m]"}]
+        say [format "  %-8s %-12s W %5.2f  L %5.2f%-6s %9.1f fF" \
+            $name $nodes $w $l $multiplier [expr {$value*1e15}]]
+    }
+
+    set secondary [rfmeas::cadd $secondary_load \
+        [capacitor_admittance [dict get $totals secondary]]]
+    dict with windings {
+        set primary [xfmr::zin $omega $lp $rp $ls $rs $k [inverse $secondary]]
+    }
+    return [inverse [rfmeas::cadd [inverse $primary] \
+        [capacitor_admittance [dict get $totals primary]]]]
+}
+
+proc print_impedance {text z} {
+    say [format "  %-44s %s" $text [format_impedance $z]]
+}
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+proc parse_arguments {arguments spice_default} {
+    global load_table
+    set loads [dict create]
+    set sources [dict create]
+    foreach {name default unit meaning} $load_table {
+        dict set loads $name $default
+        dict set sources $name default
+    }
+    set spice $spice_default
+    if {[llength $arguments] % 2} {
+        error "arguments come in pairs: ?-spice folder? ?name value ...?"
+    }
+    foreach {name value} $arguments {
+        if {$name eq "-spice"} {
+            set spice $value
+        } elseif {[dict exists $loads $name]} {
+            if {![rfmeas::finite $value] || $value <= 0} {
+                error "$name must be a positive number: \"$value\""
+            }
+            dict set loads $name [expr {double($value)}]
+            dict set sources $name given
+        } else {
+            error "unknown load $name, known are: [dict keys $loads]"
+        }
+    }
+    return [list $spice $loads $sources]
+}
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+proc main {arguments} {
+    global here load_table port frequency report
+    set report {}
+    lassign [parse_arguments $arguments [file join $here .. spice]] spice loads sources
+    set model_path [file join $spice biapa_xfmr.spice]
+
+    say [format "biapa matching networks at %.2f GHz" [expr {$frequency/1e9}]]
+    say "MIM capacitance at the typical corner of cap_mim_m3_1."
+    say "Transistor loads are inputs, not read from the pair netlists:"
+    foreach {name default unit meaning} $load_table {
+        set value [dict get $loads $name]
+        if {$unit eq "F"} {
+            set shown [format "%8.1f fF " [expr {$value*1e15}]]
+        } else {
+            set shown [format "%8.0f ohm" $value]
+        }
+        say [format "  %-12s %s  %-8s %s, per side" $name $shown \
+            [dict get $sources $name] $meaning]
+    }
+    say ""
+
+    # T1, driver gates across the secondary
+    set z [report_network "T1 input balun" [file join $spice biapa_balun_in.spice] \
+        biapa_balun_in $model_path [pair_admittance $loads drv_gate]]
+    set gamma [rfmeas::cdiv [rfmeas::csub $z [list $port 0]] \
+        [rfmeas::cadd $z [list $port 0]]]
+    print_impedance "at rfin, driver gates on gp-gn" $z
+    say [format "  %-44s %8.2f dB" "s11 into 50 ohm" \
+        [rfmeas::db20 [rfmeas::cabs $gamma]]]
+    say ""
+
+    # T2, power gates across the secondary
+    set z [report_network "T2 interstage" [file join $spice biapa_interstage.spice] \
+        biapa_interstage $model_path [pair_admittance $loads pa_gate]]
+    print_impedance "at the driver drains, power gates on gp-gn" $z
+    set tank [inverse [rfmeas::cadd [inverse $z] [pair_admittance $loads drv_drain]]]
+    print_impedance "the same with the driver drains" $tank
+    say ""
+
+    # T3, 50 ohm at rfout
+    set z [report_network "T3 output balun" [file join $spice biapa_balun_out.spice] \
+        biapa_balun_out $model_path [list [expr {1.0/$port}] 0.0]]
+    print_impedance "at the power drains, 50 ohm at rfout" $z
+    set tank [inverse [rfmeas::cadd [inverse $z] [pair_admittance $loads pa_drain]]]
+    print_impedance "the same with the power drains" $tank
+    puts [join $report \n]
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "match.tcl: $message"
+    exit 1
+}
