@@ -39,3 +39,5 @@ run: netlists
 
 clean:
 	rm -rf build
+
+include mk/records.mk

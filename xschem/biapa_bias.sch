@@ -7,7 +7,7 @@ E {}
 T {biapa_bias.sch: replica-mirror bias of both pairs} 0 -400 0 0 0.4 0.4 {}
 T {iref 50 uA sunk, L = 1 um mirrors} 0 -360 0 0 0.25 0.25 {}
 T {pfet unit 4 um at 25 uA} 0 -335 0 0 0.25 0.25 {}
-T {replicas keep the stages' 4 um by 0.15 um fingers} 0 -310 0 0 0.25 0.25 {}
+T {replicas keep the stages' fingers, 4 um wide} 0 -310 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -180 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} -300 -150 0 0 {name=p2 lab=vb_drv}
 C {devices/iopin.sym} -300 -120 0 0 {name=p3 lab=vb_pa}
@@ -37,8 +37,8 @@ C {devices/lab_pin.sym} 470 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 430 -200 0 0 {name=l14 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 470 -170 0 0 {name=l15 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 470 -200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {two units, 50 uA into the power replica} 610 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 -200 0 0 {name=M5 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {three units, 75 uA into the power replica} 610 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -200 0 0 {name=M5 L=1 W=12 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 630 -200 0 0 {name=l18 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 670 -170 0 0 {name=l19 sig_type=std_logic lab=rep_pa}
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 470 -30 0 0 {name=l21 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l22 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 470 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {two power fingers, 1:20 per side, 1 mA, deep class AB} 610 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=M7 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two power fingers, 1:20 per side, 1.5 mA, class AB} 610 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=M7 L=0.18 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -30 0 0 {name=l25 sig_type=std_logic lab=rep_pa}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l26 sig_type=std_logic lab=rep_pa}
 C {devices/lab_pin.sym} 670 30 0 0 {name=l27 sig_type=std_logic lab=vss}

@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {biapa_pa_pair.sch: neutralized power pair} 0 -300 0 0 0.4 0.4 {}
-T {160 um a side at 4 mA idle, 25 uA/um, class AB} 0 -260 0 0 0.25 0.25 {}
-T {forty 4 um fingers, so the bias replica is two fingers} 0 -235 0 0 0.25 0.25 {}
+T {160 um a side at 1.5 mA idle, class AB near threshold} 0 -260 0 0 0.25 0.25 {}
+T {forty 4 um fingers, so the bias replica is two fingers.
+L = 0.18 um, because at 0.15 um DIBL raised the idle current
+at 1.98 V and cold and the pair compressed early} 0 -235 0 0 0.25 0.25 {}
 T {Cn crossed drain to opposite gate, about 2% under the
 Cgd that the neut bench measures at tt, to centre the MIM corners} 300 -260 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -180 0 0 {name=p1 lab=gp}
@@ -14,12 +16,12 @@ C {devices/iopin.sym} -200 -150 0 0 {name=p2 lab=gn}
 C {devices/iopin.sym} -200 -120 0 0 {name=p3 lab=dp}
 C {devices/iopin.sym} -200 -90 0 0 {name=p4 lab=dn}
 C {devices/iopin.sym} -200 -60 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=160 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.18 W=160 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.15 W=160 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.18 W=160 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=vss}

@@ -1,0 +1,95 @@
+==============================================================================
+biapa quiet record: oscillation under a raised Cn
+==============================================================================
+
+1. Design
+---------
+
+Each pair of biapa is neutralized by two cross-coupled cap_mim_m3_1
+capacitors (Cn), sized just under the pair's own Cgd. When Cn is well above
+Cgd, the pair sees a net negative gate-drain capacitance in differential mode
+and oscillates. The quiet row bounds ripple_mv, the largest peak-to-peak
+swing left by the end of the idle run, to 10 mV. This record shows that the
+row fails when the power pair's Cn is raised.
+
+2. Testbench
+------------
+
+The idle testbench (benches/idle.sp) runs the whole chain for 400 ns. The
+supply is fed from an ideal source through 1 nH and 0.3 ohm and ramps from
+0 V to vdd in 100 ns, while iref draws 50 uA from vdd from the start. At
+150 ns, a 100 mV, 100 ps pulse behind 50 ohm at rfin kicks the differential
+mode, and a 100 mV, 100 ps step on the supply source kicks the common mode.
+rfout is loaded by 50 ohm. tcl/post_idle.tcl prints the figures below.
+
+The figures are listed in the following table.
+
+================== ==================================================================
+Figure             Content
+================== ==================================================================
+iq_ma              Mean supply current from 350 to 400 ns, iref included
+kick_dm_mv         Differential peak-to-peak at the driver drains, 150 to 160 ns
+kick_cm_mv         Common-mode peak-to-peak at the driver drains, 150 to 160 ns
+ripple_drv_dm_mv   Differential peak-to-peak at the driver drains, 380 to 400 ns
+ripple_drv_cm_mv   Common-mode peak-to-peak at the driver drains, 380 to 400 ns
+ripple_pa_dm_mv    Differential peak-to-peak at the power drains, 380 to 400 ns
+ripple_pa_cm_mv    Common-mode peak-to-peak at the power drains, 380 to 400 ns
+ripple_rfout_mv    Peak-to-peak of rfout, 380 to 400 ns
+ripple_mv          Largest of the five ripple figures, judged by the quiet row
+ripple_ghz         Frequency of the largest ripple, given from 1 mV upward
+================== ==================================================================
+
+The post script fails when either kick moves the driver drains by less than
+1 mV, because a chain that was never excited would pass the quiet row without
+having been tested. It also logs which of the five swings is the largest.
+
+3. Planted fault
+----------------
+
+tests/cases/raised_cn.patch raises C1 and C2 of the power pair
+(xschem/biapa_pa_pair.sch) from W = L = 4.25 um (38.7 fF) to W = L = 8.7 um
+(157 fF), about four times the pair's Cgd of 39.3 fF that the neut bench gives
+at tt. The patch is applied to a copy of the tree and never to the working
+tree. The record is made with the following command from the project's root.
+
+.. code-block:: sh
+
+   make quiet-record
+
+The target copies the tree without build/ and .git to build/quiet_record/,
+applies the patch there, writes the netlists and runs
+``signoff sim signoff/biapa.toml idle --corner tt`` in the copy. It prints
+the figures and passes only when the quiet row is missed.
+
+4. Results
+----------
+
+Both runs are schematic simulations at tt (1.80 V, 27 C) of commit COMMIT.
+The clean run is ``signoff sim signoff/biapa.toml idle --corner tt`` on the
+working tree. Their figures are compared in the following table.
+
+================== ============ ============ =============
+Figure             Clean        Raised Cn    Limit
+================== ============ ============ =============
+iq_ma              12.43        34.19        at most 30
+kick_dm_mv         116.6        122.1
+kick_cm_mv         97.6         91.9
+ripple_drv_dm_mv   1e-07        2026
+ripple_drv_cm_mv   1e-07        141.0
+ripple_pa_dm_mv    1e-07        6214
+ripple_pa_cm_mv    1e-07        455.4
+ripple_rfout_mv    2.6e-11      2684
+ripple_mv          1e-07        6214         at most 10
+ripple_ghz         not timed    2.616
+Largest swing      drv_dm       pa_dm
+quiet row          met          missed
+iq row             met          missed
+================== ============ ============ =============
+
+In the clean run every swing has decayed to the resolution of the written
+waveforms (about 0.1 nV on a 1.8 V node), so the node named as the largest
+is arbitrary. Under the raised Cn, the power pair holds a differential
+oscillation at 2.6 GHz of 6.2 V peak-to-peak that reaches rfout and the
+driver drains. The quiet row fails by a factor of more than 600. The
+oscillation is rectified by the power pair, which also lifts the supply
+current past the iq limit.
