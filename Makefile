@@ -36,6 +36,7 @@ check: test signoff
 
 run: netlists
 	signoff sim signoff/biapa.toml pcomp --corner tt
+	@sed -n '/^level /,/^level0_/p' build/signoff/biapa.sim.pcomp/spec/pcomp/tt/post.log | sed '$$d'
 
 clean:
 	rm -rf build

@@ -27,3 +27,72 @@ level on. Each later transient started with the driver drains at -4.5 V, so
 its operating point was not the circuit's. The bench now sets the amplitude
 with alterparam followed by reset, so that every level starts from a fresh
 operating point.
+
+3. First cut compressed at 3 dBm
+--------------------------------
+
+The first cut (driver 40 um at 2.5 mA a side, power pair 120 um at 4 mA a
+side, about 100 ohm differential at the power drains) gave an OCP1dB of
+3.2 dBm and a PAE of 5.5% at tt (``signoff sim signoff/biapa.toml pcomp
+--corner tt``, schematic). The power pair's gain fell from the lowest level
+on. Its devices are velocity-saturated at that bias, so the fundamental drain
+current cannot grow much past the idle current before each side cuts off,
+and 100 ohm needs 14 mA of fundamental for 10 dBm. The output balun was
+changed to about 200 ohm differential (T3 lp 5 nH, ls 1.5 nH) and the bias
+was swept from 0.5 to 8 mA a side. Near threshold the rise of the
+transconductance with drive offsets the cut-off, and 1 mA a side gave
+12.0 dBm at tt. The pair now idles at 1.5 mA a side, which keeps 19 dB of
+gain at tt.
+
+4. Chain tuned near 2.75 GHz
+----------------------------
+
+An .ac sweep of the node voltages at tt showed the interstage peaking at
+2.75 GHz with a loaded Q near 9, so the gain at 2.4 GHz sat on the slope of
+the tank. Its MIM capacitors had been sized for other pair loads. They were
+raised to 9 by 9 um, which put the peak at 2.4 GHz, and a poly resistor
+(res_high_po_0p69, L = 1.5 um) across the driver drains brought the loaded Q
+near 5. The gain at tt went from 22.1 dB with a sharp peak to 18.7 dB with
+the damped tank.
+
+5. OCP1dB and PAE missed at ff_cold
+-----------------------------------
+
+``signoff run signoff/biapa.toml`` gave an OCP1dB of 7.6 dBm and a PAE of
+11.8% at ff_cold, with every other corner above 11 dBm. The idle supply
+current at ff_cold was 19 mA against 14 mA at tt. The replica sits at
+Vds = Vgs while the power pair sits at Vds = vdd, and at L = 0.15 um and
+1.98 V the barrier lowering raised the pair's current well above the mirror
+ratio. Near threshold and at -40 C that shift is exponential, so the pair ran
+class A and compressed early. The power pair and its replica were moved to
+L = 0.18 um. The same run then gave 11.2 dBm and 21.6% at ff_cold.
+
+6. Compression ladder below the reference level
+-----------------------------------------------
+
+With 22 dB of gain the first 1 dB compressed probe was at -16 dBm, and the
+seven levels 2 dB apart below it reached down to -27 dBm, under the -25 dBm
+reference. The OCP proc rightly refused input powers that do not increase.
+The ladder now starts at least 2 dB above the reference and narrows its
+spacing below 2 dB where the gain is that high.
+
+7. Schematic netlists written as comments
+-----------------------------------------
+
+``make netlists`` stopped with "no .subckt biapa_drv_pair" after a second
+``--tcl`` option (``set undo_type memory``) was added to the xschem call.
+xschem keeps only the last ``--tcl`` option, so ``top_is_subckt`` was lost
+and the subcircuit came out commented. Both settings now go in one option,
+and the Makefile checks that each netlist holds its .subckt.
+
+8. S11 above -10 dB at tt
+-------------------------
+
+S11 is -9.0 dB at tt and -7.5 dB at ff_hot (stretch row, gates nothing). T1
+is matched by shunt MIM capacitors alone, at rfin and across the driver
+gates. An xfmr::zin sweep of that topology at k = 0.75 found no match into
+capacitive gates with more than about 0.39 V of gate swing a side per volt of
+source, because the transformer's input must be both under 50 ohm and
+inductive. Larger capacitors (20 by 20 um at rfin and 30 by 30 um across the
+gates) gave -13.4 dB at tt but 1.9 dB less gain, which ss_hot cannot spare,
+so they were not kept.

@@ -47,8 +47,8 @@ having been tested. It also logs which of the five swings is the largest.
 ----------------
 
 tests/cases/raised_cn.patch raises C1 and C2 of the power pair
-(xschem/biapa_pa_pair.sch) from W = L = 4.25 um (38.7 fF) to W = L = 8.7 um
-(157 fF), about four times the pair's Cgd of 39.3 fF that the neut bench gives
+(xschem/biapa_pa_pair.sch) from W = L = 4.25 um (38.7 fF) to W = L = 10 um
+(about 205 fF), about five times the pair's Cgd of 39.0 fF that the neut bench gives
 at tt. The patch is applied to a copy of the tree and never to the working
 tree. The record is made with the following command from the project's root.
 
@@ -64,24 +64,25 @@ the figures and passes only when the quiet row is missed.
 4. Results
 ----------
 
-Both runs are schematic simulations at tt (1.80 V, 27 C) of commit COMMIT.
+Both runs are schematic simulations at tt (1.80 V, 27 C) of the circuits
+of commit ce95379, the second with the patch committed beside this record.
 The clean run is ``signoff sim signoff/biapa.toml idle --corner tt`` on the
 working tree. Their figures are compared in the following table.
 
 ================== ============ ============ =============
 Figure             Clean        Raised Cn    Limit
 ================== ============ ============ =============
-iq_ma              12.43        34.19        at most 30
-kick_dm_mv         116.6        122.1
-kick_cm_mv         97.6         91.9
-ripple_drv_dm_mv   1e-07        2026
-ripple_drv_cm_mv   1e-07        141.0
-ripple_pa_dm_mv    1e-07        6214
-ripple_pa_cm_mv    1e-07        455.4
-ripple_rfout_mv    2.6e-11      2684
-ripple_mv          1e-07        6214         at most 10
-ripple_ghz         not timed    2.616
-Largest swing      drv_dm       pa_dm
+iq_ma              12.90        35.53        at most 30
+kick_dm_mv         114.3        2295
+kick_cm_mv         97.7         148.6
+ripple_drv_dm_mv   0            2439
+ripple_drv_cm_mv   0            140.4
+ripple_pa_dm_mv    0            6433
+ripple_pa_cm_mv    0            491.1
+ripple_rfout_mv    3.1e-11      2788
+ripple_mv          3.1e-11      6433         at most 10
+ripple_ghz         not timed    2.571
+Largest swing      rfout        pa_dm
 quiet row          met          missed
 iq row             met          missed
 ================== ============ ============ =============
@@ -89,7 +90,7 @@ iq row             met          missed
 In the clean run every swing has decayed to the resolution of the written
 waveforms (about 0.1 nV on a 1.8 V node), so the node named as the largest
 is arbitrary. Under the raised Cn, the power pair holds a differential
-oscillation at 2.6 GHz of 6.2 V peak-to-peak that reaches rfout and the
+oscillation at 2.57 GHz of 6.4 V peak-to-peak that reaches rfout and the
 driver drains. The quiet row fails by a factor of more than 600. The
 oscillation is rectified by the power pair, which also lifts the supply
 current past the iq limit.
