@@ -11,20 +11,22 @@ source [file join $here rfmeas.tcl]
 # ==============================================================================
 
 # Each load is per side, to AC ground, and can be given on the command line as
-# "name value". The defaults come from a 2.4 GHz .ac of each schematic pair
-# alone at tt, biased by biapa_bias, once with its gates driven and its drains
-# at AC ground and once the other way round (driver W = 40 um, power pair
-# W = 120 um, Cn included).
+# "name value". The defaults come from one .ac at 2.4 GHz with the combined
+# models at tt, 27 C and 1.8 V, of the netlisted schematic pairs alone and
+# biased by biapa_bias, each once with its gates driven differentially and its
+# drains at AC ground and once the other way round. The driver pair was
+# W = 48 um, nf = 12, L = 0.15 um at 4.29 mA a side and the power pair
+# W = 160 um, nf = 40, L = 0.18 um at 1.94 mA a side, Cn included.
 #   name           default   unit   meaning
 set load_table {
-    drv_gate_c     62e-15    F      "driver pair gate capacitance"
-    drv_gate_r     930e3     ohm    "driver pair gate parallel resistance"
-    drv_drain_c    31e-15    F      "driver pair drain capacitance"
-    drv_drain_r    1150      ohm    "driver pair drain parallel resistance"
-    pa_gate_c      182e-15   F      "power pair gate capacitance"
-    pa_gate_r      180e3     ohm    "power pair gate parallel resistance"
-    pa_drain_c     90e-15    F      "power pair drain capacitance"
-    pa_drain_r     530       ohm    "power pair drain parallel resistance"
+    drv_gate_c     71.7e-15  F      "driver pair gate capacitance"
+    drv_gate_r     742e3     ohm    "driver pair gate parallel resistance"
+    drv_drain_c    34.2e-15  F      "driver pair drain capacitance"
+    drv_drain_r    913       ohm    "driver pair drain parallel resistance"
+    pa_gate_c      259e-15   F      "power pair gate capacitance"
+    pa_gate_r      87.7e3    ohm    "power pair gate parallel resistance"
+    pa_drain_c     115e-15   F      "power pair drain capacitance"
+    pa_drain_r     1870      ohm    "power pair drain parallel resistance"
 }
 
 set frequency 2.4e9
@@ -70,14 +72,18 @@ proc format_impedance {z} {
 # Networks
 # ==============================================================================
 
-# Capacitance across each winding, in farads. A capacitor across neither
-# winding fails, because its effect on the impedance is not modelled here.
-proc winding_capacitance {network} {
+# Admittance across each winding and one printed row per capacitor and
+# resistor. A capacitor across neither winding fails, because its effect on
+# the impedance is not modelled here. xfmr::network has already placed each
+# resistor on its winding.
+proc winding_admittance {network} {
     set transformer [dict get $network transformer]
     set primary   [lsort [list [dict get $transformer p1] [dict get $transformer p2]]]
     set secondary [lsort [list [dict get $transformer s1] [dict get $transformer s2]]]
-    set totals [dict create primary 0.0 secondary 0.0]
+    set totals [dict create primary {0.0 0.0} secondary {0.0 0.0}]
     set rows {}
+
+    # capacitors
     foreach capacitor [dict get $network capacitors] {
         set nodes [lsort [dict get $capacitor nodes]]
         if {$nodes eq $primary} {
@@ -90,21 +96,38 @@ proc winding_capacitance {network} {
         }
         set value [xfmr::mim_capacitance [dict get $capacitor w] \
             [dict get $capacitor l] [dict get $capacitor m]]
-        dict set totals $side [expr {[dict get $totals $side] + $value}]
-        lappend rows [list [dict get $capacitor name] [join [dict get $capacitor nodes] -] \
-            [dict get $capacitor w] [dict get $capacitor l] [dict get $capacitor m] $value]
+        dict set totals $side [rfmeas::cadd [dict get $totals $side] \
+            [capacitor_admittance $value]]
+        set m [dict get $capacitor m]
+        set multiplier [expr {$m == 1 ? "" : " m=[format %g $m]"}]
+        lappend rows [format "  %-8s %-12s W %5.2f  L %5.2f%-6s %9.1f fF" \
+            [dict get $capacitor name] [join [dict get $capacitor nodes] -] \
+            [dict get $capacitor w] [dict get $capacitor l] $multiplier \
+            [expr {$value*1e15}]]
+    }
+
+    # resistors
+    foreach resistor [dict get $network resistors] {
+        set value [dict get $resistor resistance]
+        set side [dict get $resistor winding]
+        dict set totals $side [rfmeas::cadd [dict get $totals $side] \
+            [list [expr {1.0/$value}] 0.0]]
+        lappend rows [format "  %-8s %-12s W %5.2f  L %5.2f%-6s %9.1f ohm" \
+            [dict get $resistor name] [join [dict get $resistor nodes] -] \
+            [dict get $resistor w] [dict get $resistor l] "" $value]
     }
     return [list $totals $rows]
 }
 
-# Prints the windings and capacitors and returns the primary impedance with
-# the given admittance across the secondary, the primary's capacitors included.
+# Prints the windings, capacitors and resistors and returns the primary
+# impedance with the given admittance across the secondary, the primary's own
+# capacitors and resistors included.
 proc report_network {title path subckt model_path secondary_load} {
     global omega
     set network [xfmr::network $path $subckt]
     set transformer [dict get $network transformer]
     set windings [xfmr::windings $transformer $model_path]
-    lassign [winding_capacitance $network] totals rows
+    lassign [winding_admittance $network] totals rows
 
     say "$title, $subckt in [file join [file tail [file dirname $path]] [file tail $path]]"
     dict with windings {
@@ -112,19 +135,14 @@ proc report_network {title path subckt model_path secondary_load} {
             [dict get $transformer name] [expr {$lp*1e9}] [expr {$ls*1e9}] $k $rp $rs]
     }
     foreach row $rows {
-        lassign $row name nodes w l m value
-        set multiplier [expr {$m == 1 ? "" : " m=[format %g $m]"}]
-        say [format "  %-8s %-12s W %5.2f  L %5.2f%-6s %9.1f fF" \
-            $name $nodes $w $l $multiplier [expr {$value*1e15}]]
+        say $row
     }
 
-    set secondary [rfmeas::cadd $secondary_load \
-        [capacitor_admittance [dict get $totals secondary]]]
+    set secondary [rfmeas::cadd $secondary_load [dict get $totals secondary]]
     dict with windings {
         set primary [xfmr::zin $omega $lp $rp $ls $rs $k [inverse $secondary]]
     }
-    return [inverse [rfmeas::cadd [inverse $primary] \
-        [capacitor_admittance [dict get $totals primary]]]]
+    return [inverse [rfmeas::cadd [inverse $primary] [dict get $totals primary]]]
 }
 
 proc print_impedance {text z} {
@@ -174,7 +192,7 @@ proc main {arguments} {
     set model_path [file join $spice biapa_xfmr.spice]
 
     say [format "biapa matching networks at %.2f GHz" [expr {$frequency/1e9}]]
-    say "MIM capacitance at the typical corner of cap_mim_m3_1."
+    say "MIM capacitance and poly resistance at the typical corner, 27 C."
     say "Transistor loads are inputs, not read from the pair netlists:"
     foreach {name default unit meaning} $load_table {
         set value [dict get $loads $name]

@@ -82,7 +82,8 @@ proc xfmr::cross_coupling {k kh} {
 # ==============================================================================
 
 namespace eval xfmr {
-    namespace export spice_number read_subckt network windings mim_capacitance
+    namespace export spice_number read_subckt network windings mim_capacitance \
+        poly_resistance
 
     # cap_mim_m3_1 at the typical corner of libs.tech/combined, the models
     # that the benches simulate. continuous/models_capacitors.spice gives
@@ -94,6 +95,47 @@ namespace eval xfmr {
     # 1% higher for 7 um sides and 0.4% higher for 20 um sides.
     variable mim_area  2e-15
     variable mim_grow  0.15
+
+    # Poly resistors at tt and 27 C in libs.tech/combined. The fixed widths of
+    # rescap/sky130_fd_pr__model__res.model.spice call res_high_po of
+    # continuous/models_resistors.spice, which gives
+    #   R = rhead_ps / (weff + 0.1558) + rs (L + 0.247) / weff
+    #   weff = W + rbody_dw - 0.0672 max(0.69 - W, 0)
+    # with rhead_ps = 345.8312 ohm, rbody_dw = -0.001 um at sw_polycd = 0 and
+    # rs = sw_sky130_fd_pr__res_high_po_rs = 325 ohm from
+    # continuous/parameters_res_nom.spice, the body scaled by tc1 = 0.514e-3
+    # and tc2 = 0.122e-5 from tnom = 30 C. res_generic_po is
+    # sw_rp1 L / (W - 0.056) with sw_rp1 = 48.2 ohm, its tc1 and tc2 taken at
+    # the default tnom of 27 C. The DC resistance in ngspice 45 with the
+    # combined tt models is 1232.16 ohm for res_high_po_0p69 at L = 1.5 and
+    # 5235.46 ohm at L = 10, as this formula gives to within 0.01 ohm, which
+    # also holds for 0p35, 5p73, res_high_po at W = 1.41 and res_generic_po.
+    # The libs.tech/ngspice models (libs.ref res_high_po_0p69 with
+    # rcon = 389.9 ohm, rsheet = 491.36 ohm/um and voltage coefficients on the
+    # ends) read 1287.56 and 5327.60 ohm, 4.5% and 1.8% higher.
+    variable poly_head       345.8312
+    variable poly_head_grow  0.1558
+    variable poly_sheet      325.0
+    variable poly_body_dw    -0.001
+    variable poly_narrow     0.0672
+    variable poly_body_dl    0.247
+    variable poly_tc1        0.514e-3
+    variable poly_tc2        0.122e-5
+    variable poly_tnom       30.0
+    variable generic_sheet   48.2
+    variable generic_dw      0.056
+    variable temperature     27.0
+
+    # model and its {fixed W, node count}
+    variable poly_models {
+        sky130_fd_pr__res_high_po_0p35   {0.35  3}
+        sky130_fd_pr__res_high_po_0p69   {0.69  3}
+        sky130_fd_pr__res_high_po_1p41   {1.41  3}
+        sky130_fd_pr__res_high_po_2p85   {2.85  3}
+        sky130_fd_pr__res_high_po_5p73   {5.73  3}
+        sky130_fd_pr__res_high_po        {-     3}
+        sky130_fd_pr__res_generic_po     {-     2}
+    }
 
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6
                      n 1e-9 p 1e-12 f 1e-15}
@@ -235,13 +277,16 @@ proc xfmr::split_tokens {tokens where} {
     return [list $bare $params]
 }
 
-# A matching network: exactly one biapa_xfmr with lp, ls and k, and MIM
-# capacitors with W and L in um. Any other element fails, because the network
-# would then hold something that its impedance leaves out.
+# A matching network: exactly one biapa_xfmr with lp, ls and k, MIM
+# capacitors with W and L in um, and poly resistors across a winding. Any other
+# element fails, because the network would then hold something that its
+# impedance leaves out.
 proc xfmr::network {path name} {
+    variable poly_models
     set subckt [read_subckt $path $name]
     set transformer {}
     set capacitors {}
+    set resistors {}
     foreach element [dict get $subckt elements] {
         set where [dict get $element where]
         set nodes [dict get $element nodes]
@@ -292,15 +337,83 @@ proc xfmr::network {path name} {
                 lappend capacitors $capacitor
             }
             default {
-                error "xfmr: $where: [dict get $element name] is neither\
-                    biapa_xfmr nor a MIM capacitor"
+                if {![dict exists $poly_models [dict get $element model]]} {
+                    error "xfmr: $where: [dict get $element name] is not biapa_xfmr,\
+                        a MIM capacitor or a poly resistor"
+                }
+                lappend resistors [poly_resistor $element]
             }
         }
     }
     if {![llength $transformer]} {
         error "xfmr: no biapa_xfmr in $name of $path"
     }
-    return [dict create transformer $transformer capacitors $capacitors]
+
+    # winding of each resistor
+    set primary   [lsort [list [dict get $transformer p1] [dict get $transformer p2]]]
+    set secondary [lsort [list [dict get $transformer s1] [dict get $transformer s2]]]
+    set placed {}
+    foreach resistor $resistors {
+        set ends [lsort [dict get $resistor nodes]]
+        if {$ends eq $primary} {
+            dict set resistor winding primary
+        } elseif {$ends eq $secondary} {
+            dict set resistor winding secondary
+        } else {
+            error "xfmr: [dict get $resistor where]: [dict get $resistor name] on\
+                [join [dict get $resistor nodes] -] is across neither winding of\
+                [dict get $transformer name]"
+        }
+        lappend placed $resistor
+    }
+    return [dict create transformer $transformer capacitors $capacitors \
+        resistors $placed]
+}
+
+# One poly resistor line: its two ends, W and L in um and the typical
+# resistance. The body must be vss. Multipliers other than 1 fail, because the
+# combined and ngspice models disagree on them (mult=2 m=2 on res_high_po_0p69
+# at L = 1.5 reads 1232 ohm in one and 644 ohm in the other).
+proc xfmr::poly_resistor {element} {
+    variable poly_models
+    set where [dict get $element where]
+    set name  [dict get $element name]
+    set model [dict get $element model]
+    set nodes [dict get $element nodes]
+    set params [dict get $element params]
+    lassign [dict get $poly_models $model] fixed_width node_count
+
+    if {[llength $nodes] != $node_count} {
+        error "xfmr: $where: $model needs $node_count nodes, has [llength $nodes]"
+    }
+    if {$node_count == 3 && [lindex $nodes 2] ne "vss"} {
+        error "xfmr: $where: body of $name is on [lindex $nodes 2], not vss"
+    }
+
+    set required [expr {$fixed_width eq "-" ? {w l} : {l}}]
+    set values [dict create]
+    foreach key [dict keys $params] {
+        if {$key ni [concat $required m mult]} {
+            error "xfmr: $where: unknown $model parameter $key"
+        }
+        dict set values $key [spice_number [dict get $params $key] "$where $key"]
+    }
+    foreach key {m mult} {
+        if {[dict exists $values $key] && [dict get $values $key] != 1} {
+            error "xfmr: $where: $key of $name must be 1: [dict get $values $key]"
+        }
+    }
+    foreach key $required {
+        if {![dict exists $values $key]} {
+            error "xfmr: $where: poly resistor $name has no [string toupper $key]"
+        }
+    }
+
+    set width [expr {$fixed_width eq "-" ? [dict get $values w] : $fixed_width}]
+    set length [dict get $values l]
+    return [dict create name $name model $model nodes [lrange $nodes 0 1] \
+        w $width l $length resistance [poly_resistance $model $width $length] \
+        where $where]
 }
 
 # Winding values of one instance, with kh, qw and fq from the model's defaults
@@ -353,6 +466,46 @@ proc xfmr::mim_capacitance {w l {m 1}} {
         error "xfmr: MIM multiplier must be a whole number of 1 or more: $m"
     }
     return [expr {$mim_area*($w + $mim_grow)*($l + $mim_grow)*$m}]
+}
+
+# Typical resistance in ohms of one poly resistor, W and L in um. A
+# fixed-width model takes only its own W.
+proc xfmr::poly_resistance {model w l} {
+    variable poly_models
+    variable poly_head
+    variable poly_head_grow
+    variable poly_sheet
+    variable poly_body_dw
+    variable poly_narrow
+    variable poly_body_dl
+    variable poly_tc1
+    variable poly_tc2
+    variable poly_tnom
+    variable generic_sheet
+    variable generic_dw
+    variable temperature
+    if {![dict exists $poly_models $model]} {
+        error "xfmr: $model is not a poly resistor model"
+    }
+    foreach side [list $w $l] what {W L} {
+        set side [number $side $what]
+        if {$side < 0.15 || $side > 1000} {
+            error "xfmr: poly resistor $what = $side is not a size in um"
+        }
+    }
+    set fixed_width [lindex [dict get $poly_models $model] 0]
+    if {$fixed_width ne "-" && $w != $fixed_width} {
+        error "xfmr: $model is $fixed_width um wide, not $w"
+    }
+
+    if {$model eq "sky130_fd_pr__res_generic_po"} {
+        return [expr {$generic_sheet*$l/($w - $generic_dw)}]
+    }
+    set weff [expr {$w + $poly_body_dw - $poly_narrow*max(0.69 - $w, 0.0)}]
+    set rise [expr {$temperature - $poly_tnom}]
+    set body [expr {$poly_sheet*($l + $poly_body_dl)/$weff
+                    *(1 + $poly_tc1*$rise + $poly_tc2*$rise*$rise)}]
+    return [expr {$poly_head/($weff + $poly_head_grow) + $body}]
 }
 
 package provide xfmr 1.0

@@ -206,6 +206,7 @@ Xt3 dp dn vdd rfout vss t3ct biapa_xfmr lp = 3.2n
 + ls=1.6n k=0.81   ; inline comment
 Xcd dp dn sky130_fd_pr__cap_mim_m3_1 W=19 L=19
 XCO1 rfout vss Sky130_fd_pr__cap_mim_m3_1 w=10 l=20 m=2
+Xrd dn dp vss sky130_fd_pr__res_high_po_0p69 L=1.5 mult=1 m=1
 .ends net_a
 }
 
@@ -268,9 +269,95 @@ test network-values {transformer and capacitors read} -body {
         }]
 } -match glob -result {dp vss 3.2*e-9 1.6*e-9 0.81 {{{dp dn} 19.0 19.0 1.0} {{rfout vss} 10.0 20.0 2.0}}}
 
-test network-stray-element {an element other than the transformer and MIM fails} -body {
+# ------------------------------------------------------------------------------
+# Poly resistors
+# ------------------------------------------------------------------------------
+
+customMatch each1e-5 [list each 1e-5]
+
+proc resistor_network {name map} {
+    global network_text
+    set text [string map $map $network_text]
+    if {$map ne {} && $text eq $network_text} {
+        error "map $map does not change the network"
+    }
+    return [xfmr::network [netlist $name $text] net_a]
+}
+
+# Known answers are the DC resistance in ngspice 45 with the combined tt
+# models at 27 C, matched to 1e-5.
+test network-resistor {res_high_po_0p69 across the primary} -body {
+    set resistor [lindex [dict get [resistor_network r1.spice {}] resistors] 0]
+    lmap key {name nodes winding w l} {dict get $resistor $key}
+} -result {xrd {dn dp} primary 0.69 1.5}
+
+test network-resistor-value {L = 1.5 reads ngspice's 1232.16 ohm} -body {
+    dict get [lindex [dict get [resistor_network r1.spice {}] resistors] 0] resistance
+} -match each1e-5 -result 1232.16
+
+test network-resistor-secondary {a resistor across the secondary} -body {
+    set network [resistor_network r2.spice {{Xrd dn dp vss} {Xrd rfout vss vss}}]
+    dict get [lindex [dict get $network resistors] 0] winding
+} -result secondary
+
+test poly-resistance-values {each model against ngspice, 1e-5} -body {
+    list \
+        [xfmr::poly_resistance sky130_fd_pr__res_high_po_0p69 0.69 1.5] \
+        [xfmr::poly_resistance sky130_fd_pr__res_high_po_0p69 0.69 10] \
+        [xfmr::poly_resistance sky130_fd_pr__res_high_po_0p35 0.35 3] \
+        [xfmr::poly_resistance sky130_fd_pr__res_high_po_5p73 5.73 20] \
+        [xfmr::poly_resistance sky130_fd_pr__res_high_po 1.41 4] \
+        [xfmr::poly_resistance sky130_fd_pr__res_generic_po 0.5 5]
+} -match each1e-5 -result {1232.160 5235.455 3948.141 1205.599 1199.120 542.7928}
+
+test network-resistor-missing-l {a resistor without L fails} -body {
+    resistor_network r3.spice {{0p69 L=1.5} 0p69}
+} -returnCodes error -match glob -result {*poly resistor xrd has no L}
+
+test network-resistor-garbled-l {a garbled L fails} -body {
+    resistor_network r4.spice {L=1.5 L=1.5x}
+} -returnCodes error -match glob -result {* l is not a plain SPICE number: "1.5x"}
+
+test network-resistor-metres {an L in metres fails} -body {
+    resistor_network r5.spice {L=1.5 L=1.5u}
+} -returnCodes error -match glob -result {*L = 1.5e-* is not a size in um}
+
+test network-resistor-stray {a resistor across neither winding fails} -body {
+    resistor_network r6.spice {{Xrd dn dp} {Xrd dn vdd}}
+} -returnCodes error -match glob -result {*xrd on dn-vdd is across neither winding of xt3}
+
+test network-resistor-body {a body off vss fails} -body {
+    resistor_network r7.spice {{dp vss sky130} {dp vdd sky130}}
+} -returnCodes error -match glob -result {*body of xrd is on vdd, not vss}
+
+test network-resistor-multiplier {a multiplier other than 1 fails} -body {
+    resistor_network r8.spice {m=1 m=2}
+} -returnCodes error -match glob -result {*m of xrd must be 1: 2.0}
+
+test network-resistor-fixed-width {W on a fixed-width resistor fails} -body {
+    resistor_network r9.spice {L=1.5 {W=1 L=1.5}}
+} -returnCodes error -match glob -result {*unknown sky130_fd_pr__res_high_po_0p69 parameter w}
+
+test network-resistor-no-width {a scalable resistor without W fails} -body {
+    resistor_network r10.spice {res_high_po_0p69 res_high_po}
+} -returnCodes error -match glob -result {*poly resistor xrd has no W}
+
+test network-resistor-nodes {a generic poly resistor with a body fails} -body {
+    resistor_network r11.spice {res_high_po_0p69 {res_generic_po W=1}}
+} -returnCodes error -match glob -result {*sky130_fd_pr__res_generic_po needs 2 nodes, has 3}
+
+test poly-resistance-unknown {a model that is not a poly resistor fails} -body {
+    xfmr::poly_resistance sky130_fd_pr__res_nokit_po 1 1
+} -returnCodes error -result {xfmr: sky130_fd_pr__res_nokit_po is not a poly resistor model}
+
+test poly-resistance-wrong-width {a fixed-width model at another W fails} -body {
+    xfmr::poly_resistance sky130_fd_pr__res_high_po_0p69 1.41 1.5
+} -returnCodes error -match glob -result {*0.69 um wide, not 1.41}
+
+test network-stray-element {an element other than the transformer, MIM and poly fails} -body {
     xfmr::network [netlist f.spice [string map {{Xcd dp} {Rcd dp}} $network_text]] net_a
-} -returnCodes error -match glob -result {*rcd is neither biapa_xfmr nor a MIM capacitor}
+} -returnCodes error -match glob \
+    -result {*rcd is not biapa_xfmr, a MIM capacitor or a poly resistor}
 
 test network-second-transformer {two transformers fail} -body {
     set text [string map {{Xcd dp dn sky130_fd_pr__cap_mim_m3_1 W=19 L=19}

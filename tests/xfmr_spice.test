@@ -331,6 +331,45 @@ test match-known-loads {T1 impedance with capacitors and gate loads} -body {
     list $status [string match "* $expected" $line]
 } -result {0 1}
 
+# Printed impedance as {re im}
+proc printed_impedance {output label} {
+    set line [lindex [printed $output $label] 0]
+    if {![regexp {(-?[0-9.]+) ([+-]) j([0-9.]+) ohm$} $line -> re sign im]} {
+        error "no impedance on \"$label\" in: $output"
+    }
+    return [list $re [expr {$sign eq "-" ? -$im : $im}]]
+}
+
+# T2 fixture with res_high_po_0p69 at L = 1.5 across the driver drains, taken
+# as ngspice's 1232.16 ohm, in parallel with the primary and its capacitor.
+# The gates are in series across gp-gn, so each side's 200 fF and 100 kohm
+# count as 100 fF and 200 kohm.
+test match-resistor {T2 impedance with the damping resistor} -body {
+    set map {{W=7.7 L=7.7} "W=7.7 L=7.7\nXrd dp dn vss sky130_fd_pr__res_high_po_0p69 L=1.5"}
+    lassign [run_match_on biapa_interstage.spice $map pa_gate_c 200e-15 pa_gate_r 100e3] \
+        status output
+    set omega [expr {2*$pi*2.4e9}]
+    set load [rfmeas::cdiv {1 0} [list 5e-6 [expr {$omega*100e-15}]]]
+    set primary [xfmr::zin $omega 5.7e-9 [expr {$omega*5.7e-10}] \
+        12e-9 [expr {$omega*12e-10}] 0.86 $load]
+    set across [list [expr {1/1232.16}] [expr {$omega*2e-15*7.85*7.85}]]
+    set expected [rfmeas::cdiv {1 0} \
+        [rfmeas::cadd [rfmeas::cdiv {1 0} $primary] $across]]
+    set measured [printed_impedance $output "at the driver drains, power gates on gp-gn"]
+    list $status [printed $output xrd] \
+        [expr {[rfmeas::cabs [rfmeas::csub $measured $expected]] < 0.01}]
+} -match glob -result {0 {{  xrd * dp-dn * W  0.69  L  1.50 * 1232.2 ohm}} 1}
+
+test match-stray-resistor {a resistor across neither winding fails} -body {
+    run_match_on biapa_interstage.spice \
+        {{W=7.7 L=7.7} "W=7.7 L=7.7\nXrd dp vdd vss sky130_fd_pr__res_high_po_0p69 L=1.5"}
+} -match glob -result {1 {match.tcl: xfmr: *xrd on dp-vdd is across neither winding of xt2}}
+
+test match-resistor-missing-l {a resistor without L fails} -body {
+    run_match_on biapa_interstage.spice \
+        {{W=7.7 L=7.7} "W=7.7 L=7.7\nXrd dp dn vss sky130_fd_pr__res_high_po_0p69"}
+} -match glob -result {1 {match.tcl: xfmr: *poly resistor xrd has no L}}
+
 test match-capacitance {MIM value at the typical corner} -body {
     lassign [run_match_on none {}] status output
     list $status [printed $output xcsh1]
