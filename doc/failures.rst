@@ -41,7 +41,7 @@ and 100 ohm needs 14 mA of fundamental for 10 dBm. The output balun was
 changed to about 200 ohm differential (T3 lp 5 nH, ls 1.5 nH) and the bias
 was swept from 0.5 to 8 mA a side. Near threshold the rise of the
 transconductance with drive offsets the cut-off, and 1 mA a side gave
-12.0 dBm at tt. The pair now idles at 1.5 mA a side, which keeps 19 dB of
+12.0 dBm at tt. The pair now idles at 1.5 mA a side by the mirror ratio, which keeps 19 dB of
 gain at tt.
 
 4. Chain tuned near 2.75 GHz

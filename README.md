@@ -41,30 +41,30 @@ The pins of the IP are listed in the following table.
 
 ## 2. Operating point
 
-The driver pair runs class A at about 3.6 mA a side (4.3 mA at vdd, through channel-length modulation). The power pair is biased class AB near threshold at about 1.5 mA a side, where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The output balun presents about 200 ohm differential to the power drains, which allows a drain swing near 1 V a side at the compression point.
+The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The output balun presents about 200 ohm differential to the power drains, which allows a drain swing near 1 V a side at the compression point.
 
 ## 3. Results
 
-Every figure below comes from `signoff run signoff/biapa.toml` on commit ce95379, schematic netlists with junction areas, at the corners of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. The rows and their worst corners are given in the following table.
+Every figure below comes from `signoff run signoff/biapa.toml` on commit 3bba244, schematic netlists with junction areas and estimated wire loads, at the corners of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. The rows and their worst corners are given in the following table.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Gain (sp.s21_db), dB | at least 12 | 19.17 | 17.63 | 14.99 | 23.82 | 19.16 | met, worst ss_hot |
-| OCP1dB (pcomp.ocp1db_dbm), dBm | at least 8 | 11.65 | 11.64 | 11.02 | 11.18 | 11.69 | met, worst ss_hot |
-| PAE at OCP1dB (pcomp.pae_pct), % | at least 12 | 28.1 | 31.9 | 28.4 | 21.6 | 23.7 | met, worst ff_cold |
-| S12 (sp.s12_db), dB, 30 mismatch samples at tt | at most -25 | -127.3 worst sample | | | | | met |
+| Gain (sp.s21_db), dB | at least 12 | 19.08 | 17.19 | 14.52 | 23.95 | 19.36 | met, worst ss_hot |
+| OCP1dB (pcomp.ocp1db_dbm), dBm | at least 8 | 11.77 | 11.72 | 11.07 | 11.42 | 11.78 | met, worst ss_hot |
+| PAE at OCP1dB (pcomp.pae_pct), % | at least 12 | 28.6 | 32.1 | 28.4 | 22.5 | 24.1 | met, worst ff_cold |
+| S12 (sp.s12_db), dB, 30 mismatch samples at tt | at most -25 | -127.4 worst sample | | | | | met |
 | Least mu, 0.1 to 10 GHz (sp.mu_min) | above 1 | 1.095 | 1.095 | 1.095 | 1.095 | 1.095 | met, least at 0.1 GHz |
 | Quiescent current (idle.iq_ma), mA | at most 30 at tt | 12.90 | 10.61 | 10.95 | 16.08 | 15.08 | met |
 | Driver residual \|Cgd - Cn\|/Cgd (neut), % | at most 30 | 2.2 | 22.6 | 22.9 | 23.0 | 22.7 | met, worst ff_cold |
 | Power pair residual (neut), % | at most 30 | 0.8 | 22.4 | 22.4 | 19.2 | 19.0 | met, worst ss_cold |
-| Transient gain at -25 dBm (pcomp.gain_db), dB | at least 12 | 19.14 | 17.60 | 14.99 | 23.60 | 19.19 | met |
-| Ripple after kicks (idle.ripple_mv), mV | at most 10 | 3e-11 | 3.3e-6 | 4.4e-6 | 9e-12 | 4e-11 | met |
-| Non-harmonic spur under drive (pcomp.spur_dbc), dBc | at most -30 | -60.8 | -64.7 | -65.6 | -57.9 | -59.3 | met (project row) |
-| S11 (sp.s11_db), dB, stretch | at most -10 | -8.99 | -11.00 | -11.00 | -7.49 | -7.47 | missed, gates nothing |
+| Transient gain at -25 dBm (pcomp.gain_db), dB | at least 12 | 19.06 | 17.16 | 14.51 | 23.73 | 19.39 | met |
+| Ripple after kicks (idle.ripple_mv), mV | at most 10 | 3e-11 | 3.8e-6 | 5.1e-6 | 2e-11 | 4e-11 | met |
+| Non-harmonic spur under drive (pcomp.spur_dbc), dBc | at most -30 | -61.1 | -65.1 | -65.6 | -58.1 | -59.4 | met (project row) |
+| S11 (sp.s11_db), dB, stretch | at most -10 | -9.01 | -11.03 | -11.04 | -7.52 | -7.50 | missed, gates nothing |
 | Model OCP1dB and model error | | | | | | | not built |
 | OIP3 margin, stretch | | | | | | | not built |
 
-The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.89 to 3.26 V and the peak drain-gate voltage 2.84 to 3.23 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, about 3 dB past the input compression point, they reach 3.65 and 3.92 V at ff_hot. No bound is set on them yet (signoff/pending).
+The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.90 to 3.28 V and the peak drain-gate voltage 2.87 to 3.26 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.68 and 3.97 V at ff_hot. The available input power should therefore stay at or below the top level of that run, which is -3 dBm at tt and -9 dBm at ff_cold. No bound is set on them yet (signoff/pending).
 
 ## 4. Use
 
@@ -90,6 +90,8 @@ The measurement procs (Fourier over whole cycles, OCP1dB interpolation, PAE, Edw
 
 ## 6. Open items
 
-The following parts are not built yet and stand in signoff/pending: the real-number SystemVerilog model with its bench and the model rows, the layout of both pairs with their analog configurations, the planted faults swapped_output_balun and layout_uncrossed_cn, a bound on the power pair's voltage stress, and S11, which is a stretch row. Corners were closed only as far as the table shows, and the crossings and the neut and idle mismatch runs have not been run.
+The following parts are not built yet and stand in signoff/pending: the real-number SystemVerilog model with its bench and the model rows, the layout of both pairs with their analog configurations, the planted faults swapped_output_balun and layout_uncrossed_cn, a bound on the power pair's voltage stress, and S11, which is a stretch row. Corners were closed only as far as the table shows, and the crossings have not been run.
+
+The neut and idle benches were run once at tt with 30 mismatch samples (`signoff sim signoff/biapa.toml neut idle --corner tt --samples 30`, circuits of commit ce95379 before the wire loads were added, schematic). The worst residual was 2.64% for the driver and 0.97% for the power pair, the worst ripple was 1e-7 mV, and iq_ma ranged from 12.3 to 13.9 mA.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
