@@ -64,6 +64,12 @@ Every figure below comes from `signoff run signoff/biapa.toml` on commit 3bba244
 | Model OCP1dB and model error | | | | | | | not built |
 | OIP3 margin, stretch | | | | | | | not built |
 
+The compression curves and the S-parameters of the same run are plotted below (`make plots`, which needs matplotlib from PyPI and reads the last sign-off run).
+
+![Output power and gain against input power at 2.4 GHz, five corners](doc/compression.png)
+
+![S21 and S11 from 0.1 to 10 GHz, five corners](doc/sparameters.png)
+
 The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.90 to 3.28 V and the peak drain-gate voltage 2.87 to 3.26 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.68 and 3.97 V at ff_hot. The available input power should therefore stay at or below the top level of that run, which is -3 dBm at tt and -9 dBm at ff_cold. No bound is set on them yet (signoff/pending).
 
 ## 4. Use
