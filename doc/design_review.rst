@@ -49,9 +49,11 @@ are listed in the following table. The runs are those of
 |    | detuning take up to 6 dB at      | margin      | loaded Q of 5 or less             | ss_hot, 23.8 dB at ff_cold        |
 |    | ss_hot                           |             |                                   |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| R8 | The power drain reaches 2.8 V at | reliability | pcomp prints peak Vds and Vdg at  | pcomp at every corner: 2.89 to    |
-|    | OCP1dB with the gate near 0 V    |             | OCP1dB and at the top level       | 3.26 V Vds at OCP1dB; the bound   |
-|    |                                  |             |                                   | is not set yet (signoff/pending)  |
+| R8 | The power drain reaches 2.8 V at | reliability | pcomp prints peak Vds and Vdg at  | stretch rows stress_vds and       |
+|    | OCP1dB with the gate near 0 V    |             | OCP1dB and at the top level,      | stress_vdg at every corner: 2.90  |
+|    |                                  |             | held against the kit's documented | to 3.28 V Vds at OCP1dB, missed   |
+|    |                                  |             | 1.95 V; README states the stress  | (signoff/pending)                 |
+|    |                                  |             | and a maximum input               |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | R9 | PAE near 12% at the 1.98 V       | costs       | PAE budgeted at each corner's own | pcomp: 21.6% at ff_cold, 23.7% at |
 |    | corners                          | margin      | vdd                               | ff_hot                            |

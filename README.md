@@ -70,7 +70,7 @@ The compression curves and the S-parameters of the same run are plotted below (`
 
 ![S21 and S11 from 0.1 to 10 GHz, five corners](doc/sparameters.png)
 
-The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.90 to 3.28 V and the peak drain-gate voltage 2.87 to 3.26 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.68 and 3.97 V at ff_hot. The available input power should therefore stay at or below the top level of that run, which is -3 dBm at tt and -9 dBm at ff_cold. No bound is set on them yet (signoff/pending).
+The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.90 to 3.28 V and the peak drain-gate voltage 2.87 to 3.26 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.68 and 3.97 V at ff_hot. The available input power should therefore stay at or below the top level of that run, which is -3 dBm at tt and -9 dBm at ff_cold. The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
 
 ## 4. Use
 
@@ -96,7 +96,7 @@ The measurement procs (Fourier over whole cycles, OCP1dB interpolation, PAE, Edw
 
 ## 6. Open items
 
-The following parts are not built yet and stand in signoff/pending: the real-number SystemVerilog model with its bench and the model rows, the layout of both pairs with their analog configurations, the planted faults swapped_output_balun and layout_uncrossed_cn, a bound on the power pair's voltage stress, and S11, which is a stretch row. Corners were closed only as far as the table shows, and the crossings have not been run.
+The following parts are not built yet and stand in signoff/pending: the real-number SystemVerilog model with its bench and the model rows, the layout of both pairs with their analog configurations, the planted faults swapped_output_balun and layout_uncrossed_cn, the power pair's voltage stress, which misses its stretch rows, and S11, which is a stretch row. Corners were closed only as far as the table shows, and the crossings have not been run.
 
 The neut and idle benches were run once at tt with 30 mismatch samples (`signoff sim signoff/biapa.toml neut idle --corner tt --samples 30`, circuits of commit ce95379 before the wire loads were added, schematic). The worst residual was 2.64% for the driver and 0.97% for the power pair, the worst ripple was 1e-7 mV, and iq_ma ranged from 12.3 to 13.9 mA.
 
