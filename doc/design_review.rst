@@ -80,3 +80,55 @@ for the plan and was fixed as shown.
 |    | hides from rfout and no row sees |             | of the same stage is the figure   |                                   |
 |    |                                  |             | pcomp.spur_dbc                    |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+
+3. Review of the changed operating point
+----------------------------------------
+
+The first transistor-level cut changed the plan's operating point: the power
+pair went to 160 um at L = 0.18 um, biased class AB near threshold at 1.5 mA
+a side by the mirror ratio, the output balun to about 200 ohm differential,
+the driver pair to 48 um, and a poly resistor now damps the interstage. The
+changed plan was reviewed in the same way, by a reviewer given only the
+specification and the changed plan. The reviewer checked cases in ngspice on
+a model built from the plan's values, with ideal drive at the driver gates
+and without the input balun or the bias generator's circuit. The findings and
+their disposition, against the project's own runs
+(``signoff run signoff/biapa.toml``, schematic), are listed in the following
+table.
+
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| Id | Failing case                     | Severity    | Fix or disposition                | Test or run                       |
++====+==================================+=============+===================================+===================================+
+| C1 | One level grid for all corners,  | blocks      | Already handled: pcomp probes the | pcomp gives OCP1dB at all five    |
+|    | topped 4 dB past the ICP of the  | ocp1db, pae | knee of each run and ends its own | corners; top levels from -9 dBm   |
+|    | highest-gain corner, never       |             | ladder 1 dB past it, so every     | (ff_cold) to 0 dBm (ss_hot)       |
+|    | compresses ss_hot, whose ICP is  |             | corner has its own grid           |                                   |
+|    | 10 dB higher                     |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| C2 | The stage runs at 1.2 to 1.8     | blocks      | Did not hold on the full chain:   | pcomp at ff_cold: OCP1dB          |
+|    | times the mirror ratio, so at    | ocp1db, pae | the reviewer's model lacked the   | 11.4 dBm, PAE 22.5%; idle iq      |
+|    | ff_cold the pair idles at 2.6 mA |             | input balun and the bias circuit. | 16.1 mA at ff_cold against 12.9   |
+|    | a side and compresses softly,    |             | The drift of the idle current     | mA at tt                          |
+|    | OCP1dB near 8 dBm                |             | with vdd is real and stays a      |                                   |
+|    |                                  |             | margin item for closing corners   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| C3 | A tt gain of 18.5 dB leaves      | costs       | The chain gives 19.1 dB at tt     | sp: 19.1 dB tt, 14.5 dB ss_hot,   |
+|    | ss_hot near 13.3 dB, MIM         | margin      |                                   | 24.0 dB ff_cold                   |
+|    | detuning of the interstage       |             |                                   |                                   |
+|    | included                         |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| C4 | Power pair peaks near 3.3 V Vds  | reliability | Stress held against the kit's     | stretch rows stress_vds and       |
+|    | and Vdg at OCP1dB, the driver    |             | 1.95 V in stretch rows, stated in | stress_vdg, missed; pcomp prints  |
+|    | drains at vdd + 0.42 V, none of  |             | the README with a maximum input;  | drv_vds_peak_v (2.17 V at tt)     |
+|    | it printed for the driver        |             | pcomp now prints the driver's     |                                   |
+|    |                                  |             | peak drain voltage at OCP1dB      |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| C5 | The output budget left out T3's  | minor       | The README gives the operating    | README section 2                  |
+|    | 1.7 dB loss, so 10 mA a side     |             | point without that sentence       |                                   |
+|    | gives 8.3 dBm, not 10 dBm        |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+
+The reviewer's cases that held were the quiescent current, the 200 ohm load,
+the damping resistor and T2's tuning, neutralization at the corners and at
+the crossings of its model, driver headroom and driver compression. Common-mode
+stability and mu were not checked in that review.

@@ -78,6 +78,11 @@ for {set index 0} {$index < 8} {incr index} {
         set across [combine $table v(xdut.dp$side) v(xdut.gp$side) difference]
         set vdg [expr {max($vdg, [rfmeas::maximum $times $across $start $stop])}]
     }
+    set driver_vds 0.0
+    foreach side {p n} {
+        set drain [dict get $table v(xdut.dd$side)]
+        set driver_vds [expr {max($driver_vds, [rfmeas::maximum $times $drain $start $stop])}]
+    }
 
     # non-harmonic content, common mode at both pairs' drains and rfout,
     # each against the fundamental of its own node
@@ -98,17 +103,17 @@ for {set index 0} {$index < 8} {incr index} {
     }
 
     lappend rows [list $index $pin $pout [expr {$pout - $pin}] \
-        [expr {1e3*$pdc}] $driver_drain $pa_gate $vds $vdg]
+        [expr {1e3*$pdc}] $driver_drain $pa_gate $vds $vdg $driver_vds]
 }
 
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
-puts [format "%-6s %9s %9s %8s %9s %10s %10s %8s %8s" level pin_dbm \
-    pout_dbm gain_db pdc_mw drv_drain_v pa_gate_v vds_v vdg_v]
+puts [format "%-6s %9s %9s %8s %9s %10s %10s %8s %8s %9s" level pin_dbm \
+    pout_dbm gain_db pdc_mw drv_drain_v pa_gate_v vds_v vdg_v drv_vds_v]
 foreach row $rows {
-    puts [format "%-6d %9.2f %9.2f %8.2f %9.2f %10.3f %10.3f %8.3f %8.3f" \
+    puts [format "%-6d %9.2f %9.2f %8.2f %9.2f %10.3f %10.3f %8.3f %8.3f %9.3f" \
         {*}$row]
 }
 
@@ -117,7 +122,7 @@ foreach row $rows {
 # ------------------------------------------------------------------------------
 
 foreach row $rows {
-    lassign $row index pin pout gain pdc driver_drain pa_gate vds vdg
+    lassign $row index pin pout gain pdc driver_drain pa_gate vds vdg driver_vds
     rfmeas::print_figure level${index}_pin_dbm $pin
     rfmeas::print_figure level${index}_pout_dbm $pout
     rfmeas::print_figure level${index}_drv_drain_v $driver_drain
@@ -149,7 +154,7 @@ rfmeas::print_figure pae_pct [dict get $result pae_pct]
 set below [lindex $rows $upper-1]
 set above [lindex $rows $upper]
 set share [expr {($icp - [lindex $below 1])/([lindex $above 1] - [lindex $below 1])}]
-foreach {name column} {vds_peak_v 7 vdg_peak_v 8} {
+foreach {name column} {vds_peak_v 7 vdg_peak_v 8 drv_vds_peak_v 9} {
     set low [lindex $below $column]
     set high [lindex $above $column]
     rfmeas::print_figure $name [expr {$low + $share*($high - $low)}]

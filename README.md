@@ -41,7 +41,7 @@ The pins of the IP are listed in the following table.
 
 ## 2. Operating point
 
-The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The output balun presents about 200 ohm differential to the power drains, which allows a drain swing near 1 V a side at the compression point.
+The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The output balun presents about 200 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.14 V at tt).
 
 ## 3. Results
 
@@ -89,7 +89,7 @@ The testbenches are plain ngspice decks in benches/, and their post scripts in t
 |---|---|---|
 | sp | .sp from 0.1 to 10 GHz with a point at 2.4 GHz | s21_db, s12_db, s11_db, s22_db, mu_min, mu_min_ghz |
 | neut | .ac at 2.4 GHz of each pair alone at its bias, drains driven differentially and in common mode | drv_residual_pct, pa_residual_pct, drv_cgd_ff, pa_cgd_ff, drv_cn_ff, pa_cn_ff |
-| pcomp | Transients at -25 dBm and seven levels at most 2 dB apart across the knee, 20 cycles to settle and 30 measured | gain_db, ocp1db_dbm, icp1db_dbm, pae_pct, pout_max_dbm, vds_peak_v, vdg_peak_v, drv_compression_db, spur_dbc, per-level fundamentals |
+| pcomp | Transients at -25 dBm and seven levels at most 2 dB apart across the knee, 20 cycles to settle and 30 measured | gain_db, ocp1db_dbm, icp1db_dbm, pae_pct, pout_max_dbm, vds_peak_v, vdg_peak_v, drv_vds_peak_v, drv_compression_db, spur_dbc, per-level fundamentals |
 | idle | 400 ns transient, vdd ramped from 0 V, differential and common-mode kicks at 150 ns | iq_ma, ripple_mv and its five parts |
 
 The measurement procs (Fourier over whole cycles, OCP1dB interpolation, PAE, Edwards-Sinsky mu, neutralization capacitances, ripple) are in tcl/rfmeas.tcl, and the loaded-transformer equation with the netlist reader is in tcl/xfmr.tcl. Both have tcltests in tests/.
