@@ -40,6 +40,13 @@ Cwctd ctd vss 10f
 Cwctp ctp vss 10f
 
 * supply decoupling, damped
-Xcvd1 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=8
+Xcvd1 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xcvd2 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xcvd3 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xcvd4 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xcvd5 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xcvd6 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xcvd7 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xcvd8 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 Xrvd  nvd  vss sky130_fd_pr__res_generic_po W=20 L=2
 .ends biapa
