@@ -123,7 +123,7 @@ table.
 |    | it printed for the driver        |             | pcomp now prints the driver's     |                                   |
 |    |                                  |             | peak drain voltage at OCP1dB      |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| C5 | The output budget left out T3's  | minor       | The README gives the operating    | README section 2                  |
+| C5 | The output budget left out T3's  | minor       | The README gives the operating    | README section 4                  |
 |    | 1.7 dB loss, so 10 mA a side     |             | point without that sentence       |                                   |
 |    | gives 8.3 dBm, not 10 dBm        |             |                                   |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+

@@ -2,7 +2,7 @@
 
 biapa is a 2.4 GHz transmit driver for a SKY130 radio chip. It takes a single-ended 50 ohm input and drives 50 ohm at an output 1 dB compression point of at least 8 dBm. Two pseudo-differential common-source nfet_01v8 stages are coupled by three lumped transformers. Each stage is neutralized by two cross-coupled cap_mim_m3_1 capacitors (Cn), each from one drain to the opposite gate and sized against the pair's own Cgd, so that the gate-drain feedback no longer sets reverse isolation and stability. A replica-mirror bias generator sets both stages' currents from a 50 uA reference and reaches the gates through the transformers' centre taps.
 
-This is a first cut at transistor level. Every row is simulated on schematics, the two pairs are not drawn yet, and the real-number model is not built yet (section 5).
+This is a first cut at transistor level. Every row is simulated on schematics, the two pairs are not drawn yet, and the real-number model is not built yet (section 6).
 
 ## 1. Block diagram
 
@@ -39,11 +39,7 @@ The pins of the IP are listed in the following table.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
-## 2. Operating point
-
-The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The output balun presents about 200 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.14 V at tt).
-
-## 3. Results
+## 2. Results
 
 Every figure below comes from `signoff run signoff/biapa.toml` on commit 3bba244, schematic netlists with junction areas and estimated wire loads, at the corners of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. The rows and their worst corners are given in the following table.
 
@@ -72,7 +68,7 @@ The compression curves and the S-parameters of the same run are plotted below (`
 
 The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.90 to 3.28 V and the peak drain-gate voltage 2.87 to 3.26 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.68 and 3.97 V at ff_hot. The available input power should therefore stay at or below the top level of that run, which is -3 dBm at tt and -9 dBm at ff_cold. The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
 
-## 4. Use
+## 3. Use
 
 `signoff` is a tool that the project needs: it supplies the kit models and corners to the testbenches and judges every figure against the limits in signoff/biapa.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists each unmet row and unbuilt part with its reason.
 
@@ -80,6 +76,10 @@ The power pair is stressed past the nfet_01v8 operating voltage at large drive. 
     make check    # Tcl tests, then signoff run on every configuration in signoff/
 
 `make` netlists the xschem leaves into build/xschem/. `make test` runs the tcltest suite alone, `tclsh tcl/match.tcl` prints the matching networks and their impedances, and `make quiet-record` repeats the recorded oscillation run of doc/quiet_record.rst. One testbench at one corner runs with `signoff sim signoff/biapa.toml BENCH --corner tt`. The tools are ngspice 45, xschem, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT; `.ci/run` installs the Debian packages and stops if one of the others is missing.
+
+## 4. Operating point
+
+The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The output balun presents about 200 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.14 V at tt).
 
 ## 5. Testbenches
 
