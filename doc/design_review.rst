@@ -18,7 +18,10 @@ are listed in the following table. The runs are those of
 | R1 | S12 through two stages reads     | blocks CI   | neut bench measures each pair's   | neut at every corner; the fault   |
 |    | about -58 dB with no Cn, so an   | and the     | residual from differential and    | uncrossed_neutralization fails    |
 |    | S12 row cannot see a missing or  | technique   | common-mode gate current, bound   | neut_pa (residual 100%) while s12 |
-|    | uncrossed Cn                     |             | by rows neut_drv and neut_pa      | still reads -86.9 dB at tt        |
+|    | uncrossed Cn                     |             | by rows neut_drv and neut_pa      | still reads -87.0 dB at worst     |
+|    |                                  |             |                                   | over 30 samples at tt (patched    |
+|    |                                  |             |                                   | copy of commit 9c0b8d1, signoff   |
+|    |                                  |             |                                   | sim sp and neut)                  |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | R2 | The operating point's cgd leaves | blocks the  | Cgd = (C_dm + C_cm)/2 from the    | neut prints drv_cgd_ff, pa_cgd_ff,|
 |    | out the overlap, so a Cn copied  | technique   | neut bench                        | drv_cn_ff and pa_cn_ff at every   |
