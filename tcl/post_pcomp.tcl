@@ -12,16 +12,9 @@ set rsource    50.0
 set rload      50.0
 set harmonics  5
 
-proc combine {table first second how} {
-    set result {}
-    foreach a [dict get $table $first] b [dict get $table $second] {
-        if {$how eq "difference"} {
-            lappend result [expr {$a - $b}]
-        } else {
-            lappend result [expr {0.5*($a + $b)}]
-        }
-    }
-    return $result
+# differential and common-mode waveforms of two vectors of a table
+proc modes {table first second} {
+    return [rfmeas::pair_modes [dict get $table $first] [dict get $table $second]]
 }
 
 proc product {first second} {
@@ -58,9 +51,9 @@ for {set index 0} {$index < 8} {incr index} {
     lappend levels [list $pin $pout $pdc]
 
     # stage fundamentals, per side
-    set driver_diff [combine $table v(xdut.ddp) v(xdut.ddn) difference]
-    set gate_diff [combine $table v(xdut.gpp) v(xdut.gpn) difference]
-    set drain_diff [combine $table v(xdut.dpp) v(xdut.dpn) difference]
+    lassign [modes $table v(xdut.ddp) v(xdut.ddn)] driver_diff driver_cm
+    set gate_diff [lindex [modes $table v(xdut.gpp) v(xdut.gpn)] 0]
+    lassign [modes $table v(xdut.dpp) v(xdut.dpn)] drain_diff drain_cm
     set driver_drain [expr {0.5*[rfmeas::cabs [rfmeas::fourier $times \
         $driver_diff $freq $start $cycles]]}]
     set pa_gate [expr {0.5*[rfmeas::cabs [rfmeas::fourier $times \
@@ -68,26 +61,21 @@ for {set index 0} {$index < 8} {incr index} {
     set pa_drain [expr {0.5*[rfmeas::cabs [rfmeas::fourier $times \
         $drain_diff $freq $start $cycles]]}]
 
-    # drain and drain-gate peaks of the power pair
+    # drain and drain-gate peaks of the power pair, drain peak of the driver
     set vds 0.0
     set vdg 0.0
-    foreach side {p n} {
-        set drain [dict get $table v(xdut.dp$side)]
-        set gate [dict get $table v(xdut.gp$side)]
-        set vds [expr {max($vds, [rfmeas::maximum $times $drain $start $stop])}]
-        set across [combine $table v(xdut.dp$side) v(xdut.gp$side) difference]
-        set vdg [expr {max($vdg, [rfmeas::maximum $times $across $start $stop])}]
-    }
     set driver_vds 0.0
     foreach side {p n} {
+        set drain [dict get $table v(xdut.dp$side)]
+        set vds [expr {max($vds, [rfmeas::maximum $times $drain $start $stop])}]
+        set across [lindex [modes $table v(xdut.dp$side) v(xdut.gp$side)] 0]
+        set vdg [expr {max($vdg, [rfmeas::maximum $times $across $start $stop])}]
         set drain [dict get $table v(xdut.dd$side)]
         set driver_vds [expr {max($driver_vds, [rfmeas::maximum $times $drain $start $stop])}]
     }
 
     # non-harmonic content, common mode at both pairs' drains and rfout,
     # each against the fundamental of its own node
-    set driver_cm [combine $table v(xdut.ddp) v(xdut.ddn) mean]
-    set drain_cm [combine $table v(xdut.dpp) v(xdut.dpn) mean]
     foreach {node wave reference} [list \
             driver_cm $driver_cm $driver_drain \
             pa_cm     $drain_cm  $pa_drain \
