@@ -78,19 +78,14 @@ proc format_impedance {z} {
 # resistor on its winding.
 proc winding_admittance {network} {
     set transformer [dict get $network transformer]
-    set primary   [lsort [list [dict get $transformer p1] [dict get $transformer p2]]]
-    set secondary [lsort [list [dict get $transformer s1] [dict get $transformer s2]]]
     set totals [dict create primary {0.0 0.0} secondary {0.0 0.0}]
     set rows {}
 
     # capacitors
     foreach capacitor [dict get $network capacitors] {
         set nodes [lsort [dict get $capacitor nodes]]
-        if {$nodes eq $primary} {
-            set side primary
-        } elseif {$nodes eq $secondary} {
-            set side secondary
-        } else {
+        set side [xfmr::winding_of $transformer $nodes]
+        if {$side eq ""} {
             error "[dict get $capacitor name] on [join $nodes -] is across\
                 neither winding of [dict get $transformer name]"
         }

@@ -83,7 +83,7 @@ proc xfmr::cross_coupling {k kh} {
 
 namespace eval xfmr {
     namespace export spice_number read_subckt network windings mim_capacitance \
-        poly_resistance
+        poly_resistance winding_of
 
     # cap_mim_m3_1 at the typical corner of libs.tech/combined, the models
     # that the benches simulate. continuous/models_capacitors.spice gives
@@ -350,24 +350,32 @@ proc xfmr::network {path name} {
     }
 
     # winding of each resistor
-    set primary   [lsort [list [dict get $transformer p1] [dict get $transformer p2]]]
-    set secondary [lsort [list [dict get $transformer s1] [dict get $transformer s2]]]
     set placed {}
     foreach resistor $resistors {
-        set ends [lsort [dict get $resistor nodes]]
-        if {$ends eq $primary} {
-            dict set resistor winding primary
-        } elseif {$ends eq $secondary} {
-            dict set resistor winding secondary
-        } else {
+        set winding [winding_of $transformer [dict get $resistor nodes]]
+        if {$winding eq ""} {
             error "xfmr: [dict get $resistor where]: [dict get $resistor name] on\
                 [join [dict get $resistor nodes] -] is across neither winding of\
                 [dict get $transformer name]"
         }
+        dict set resistor winding $winding
         lappend placed $resistor
     }
     return [dict create transformer $transformer capacitors $capacitors \
         resistors $placed]
+}
+
+# The winding whose two ends are the given nodes, in either order: primary,
+# secondary, or empty for neither.
+proc xfmr::winding_of {transformer nodes} {
+    set ends [lsort $nodes]
+    if {$ends eq [lsort [list [dict get $transformer p1] [dict get $transformer p2]]]} {
+        return primary
+    }
+    if {$ends eq [lsort [list [dict get $transformer s1] [dict get $transformer s2]]]} {
+        return secondary
+    }
+    return ""
 }
 
 # One poly resistor line: its two ends, W and L in um and the typical
