@@ -10,7 +10,8 @@ specification and the plan. They worked concrete cases through it by hand and
 ran no simulation. Every finding was accepted, the plan was fixed, and no
 limit was eased. The findings, their fixes and the runs that now cover them
 are listed in the following table. The runs are those of
-``signoff run signoff/biapa.toml`` on schematic netlists.
+``signoff run signoff/biapa.toml`` on the schematic netlists of commit
+3bba244, unless a row names another run.
 
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | Id | Failing case                     | Severity    | Fix                               | Test or run                       |
@@ -96,7 +97,7 @@ specification and the changed plan. The reviewer checked cases in ngspice on
 a model built from the plan's values, with ideal drive at the driver gates
 and without the input balun or the bias generator's circuit. The findings and
 their disposition, against the project's own runs
-(``signoff run signoff/biapa.toml``, schematic), are listed in the following
+(``signoff run signoff/biapa.toml``, schematic, commit 3bba244), are listed in the following
 table.
 
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
