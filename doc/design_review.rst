@@ -47,10 +47,10 @@ are listed in the following table. The runs are those of
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | R6 | The interstage budget asked the  | blocks      | interstage budgeted by the power  | pcomp prints both fundamentals at |
 |    | driver for three times the power | ocp1db      | pair's gate voltage, nothing      | each level; driver compression at |
-|    | it can give                      |             | resistive across the power gates  | OCP1dB 0.61 dB or less            |
+|    | it can give                      |             | resistive across the power gates  | OCP1dB 0.57 dB or less            |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| R7 | Temperature, slow oxide and MIM  | costs       | tt target of 18.5 dB, tanks at    | sp: 19.2 dB at tt, 15.0 dB at     |
-|    | detuning take up to 6 dB at      | margin      | loaded Q of 5 or less             | ss_hot, 23.8 dB at ff_cold        |
+| R7 | Temperature, slow oxide and MIM  | costs       | tt target of 18.5 dB, tanks at    | sp: 19.1 dB at tt, 14.5 dB at     |
+|    | detuning take up to 6 dB at      | margin      | loaded Q of 5 or less             | ss_hot, 24.0 dB at ff_cold        |
 |    | ss_hot                           |             |                                   |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | R8 | The power drain reaches 2.8 V at | reliability | pcomp prints peak Vds and Vdg at  | stretch rows stress_vds and       |
@@ -59,7 +59,7 @@ are listed in the following table. The runs are those of
 |    |                                  |             | 1.95 V; README states the stress  | (signoff/pending)                 |
 |    |                                  |             | and a maximum input               |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| R9 | PAE near 12% at the 1.98 V       | costs       | PAE budgeted at each corner's own | pcomp: 21.6% at ff_cold, 23.7% at |
+| R9 | PAE near 12% at the 1.98 V       | costs       | PAE budgeted at each corner's own | pcomp: 22.5% at ff_cold, 24.1% at |
 |    | corners                          | margin      | vdd                               | ff_hot                            |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 
@@ -77,7 +77,7 @@ for the plan and was fixed as shown.
 | Id | Failing case                     | Severity    | Fix                               | Test or run                       |
 +====+==================================+=============+===================================+===================================+
 | S1 | The power pair draws more        | blocks the  | pcomp searches every level's      | project row spur, at most -30 dBc |
-|    | current under drive, so a pair   | function    | spectrum between the harmonics at | at every corner; worst -57.9 dBc  |
+|    | current under drive, so a pair   | function    | spectrum between the harmonics at | at every corner; worst -58.1 dBc  |
 |    | that is quiet at idle can        |             | both pairs' common-mode drains    | at ff_cold                        |
 |    | oscillate in common mode at high |             | and at rfout, and the largest     |                                   |
 |    | input, which the output balun    |             | component against the fundamental |                                   |
