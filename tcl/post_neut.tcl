@@ -4,8 +4,9 @@
 
 source [file join [file dirname [info script]] rfmeas.tcl]
 
-set run $env(SIGNOFF_DIR)
-set pi  [expr {acos(-1.0)}]
+set run   $env(SIGNOFF_DIR)
+set pi    [expr {acos(-1.0)}]
+set pairs [expr {[llength $argv] ? $argv : {drv pa}}]
 
 proc point {table name} {
     if {![dict exists $table $name]} {
@@ -38,7 +39,7 @@ proc expect_drive {pair mode side drive opposite} {
 # ------------------------------------------------------------------------------
 
 set bias [rfmeas::read_table [file join $run neut_op.txt]]
-foreach pair {drv pa} {
+foreach pair $pairs {
     set gate [point $bias v(vb$pair)]
     set drain [expr {-1e3*[point $bias i(v${pair}_dm_dp)]}]
     puts [format "neut: %s pair at %.4f V gate bias, %.3f mA a side" \
@@ -53,7 +54,7 @@ set table [rfmeas::read_table [file join $run neut_ac.txt]]
 set omega [expr {2.0*$pi*[point $table frequency]}]
 set opposite_side {p n n p}
 
-foreach pair {drv pa} {
+foreach pair $pairs {
     set sides {}
     foreach side {p n} {
         set opposite [dict get $opposite_side $side]
