@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 TOPS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff run plots clean
+.PHONY: all netlists test check signoff run results plots clean
 
 all: netlists
 
@@ -37,6 +37,10 @@ check: test signoff
 run: netlists
 	signoff sim signoff/biapa.toml pcomp --corner tt
 	@sed -n '/^level /,/^level0_/p' build/signoff/biapa.sim.pcomp/spec/pcomp/tt/post.log | sed '$$d'
+
+# datasheet table of the last signoff run of biapa.toml
+results:
+	tclsh tcl/results.tcl build/signoff/biapa signoff/biapa.limits.toml signoff/biapa.toml
 
 # datasheet curves from the last signoff run, outside CI (needs matplotlib)
 plots:

@@ -1,0 +1,272 @@
+# ==============================================================================
+# results.tcl: datasheet table of a sign-off run
+# ==============================================================================
+
+namespace eval results {
+    variable corners {tt ss_cold ss_hot ff_cold ff_hot}
+
+    # Design aims above each limit, in the row's own unit. They are printed
+    # beside the margin and gate nothing.
+    variable aims {
+        gain   2
+        ocp1db 1
+        pae    3
+        s12    10
+        mu     0.2
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+# The [[spec]] tables of a signoff configuration, as a dict of row name to a
+# dict of its keys. Only the plain "key = value" lines that the rows use are
+# read, and any other line inside a [[spec]] table is an error.
+proc results::parse_specs {text} {
+    set specs {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                set specs [add_spec $specs $current]
+            }
+            set inside [expr {$line eq {[[spec]]}}]
+            set current {}
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            error "results: spec line $number not understood: $line"
+        }
+        if {[regexp {^"(.*)"$} $value -> text]} {
+            set value $text
+        } elseif {$key ni {corners at out_of_reach}
+                  && ![string is double -strict $value]
+                  && $value ni {true false}} {
+            error "results: spec line $number has no value: $line"
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        set specs [add_spec $specs $current]
+    }
+    return $specs
+}
+
+proc results::add_spec {specs spec} {
+    foreach key {name figure} {
+        if {![dict exists $spec $key]} {
+            error "results: a spec has no $key: $spec"
+        }
+    }
+    if {![dict exists $spec min] && ![dict exists $spec max]} {
+        error "results: spec [dict get $spec name] has neither min nor max"
+    }
+    dict set specs [dict get $spec name] $spec
+    return $specs
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# values.csv of a run: a dict of row to a dict of place to {value netlist}.
+proc results::read_values {path} {
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "results: $path does not start with the values header"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "results: $path line not understood: $line"
+        }
+        lassign $fields row where value unit netlist
+        if {$value eq ""} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "results: $path has no number for $row at $where: $value"
+        }
+        dict set values $row $where [list $value $netlist]
+    }
+    return $values
+}
+
+# A figure that a bench printed as "name = value" in its post.log.
+proc results::logged_figure {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\$" $text]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "results: $path has no single figure $name"
+    }
+    return [lindex $found 1]
+}
+
+# The post.log of the run of a row's bench at one corner.
+proc results::post_log {run_dir spec corner} {
+    set bench [lindex [split [dict get $spec figure] .] 0]
+    return [file join $run_dir spec $bench $corner post.log]
+}
+
+# ------------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------------
+
+# Worst of a list of {place value} pairs for a row with min or max, as
+# {place value}.
+proc results::worst {spec pairs} {
+    if {[llength $pairs] == 0} {
+        error "results: no figures for [dict get $spec name]"
+    }
+    set below [dict exists $spec min]
+    set result [lindex $pairs 0]
+    foreach pair [lrange $pairs 1 end] {
+        set value [lindex $pair 1]
+        if {($below && $value < [lindex $result 1])
+                || (!$below && $value > [lindex $result 1])} {
+            set result $pair
+        }
+    }
+    return $result
+}
+
+# Distance of a value inside its limit, negative when the limit is missed.
+# A row with both bounds takes the nearer one.
+proc results::margin {spec value} {
+    set margins {}
+    if {[dict exists $spec min]} {
+        lappend margins [expr {$value - [dict get $spec min]}]
+    }
+    if {[dict exists $spec max]} {
+        lappend margins [expr {[dict get $spec max] - $value}]
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+proc results::limit_text {spec} {
+    set parts {}
+    if {[dict exists $spec min]} {
+        lappend parts "at least [dict get $spec min]"
+    }
+    if {[dict exists $spec max]} {
+        lappend parts "at most [dict get $spec max]"
+    }
+    return [join $parts " and "]
+}
+
+proc results::number {value} {
+    if {$value != 0 && abs($value) < 1e-3} {
+        return [format %.1e $value]
+    }
+    return [format %.4g $value]
+}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+# One markdown line for each row in order, from a run folder's values and
+# logs. Rows that the run did not measure are left out.
+proc results::table {specs values run_dir rows} {
+    variable corners
+    variable aims
+    set lines {}
+    lappend lines "| Row | Limit | [join $corners { | }] | Worst | Margin | Aim | Netlist |"
+    lappend lines "|[string repeat {---|} [expr {[llength $corners] + 6}]]"
+    foreach row $rows {
+        if {![dict exists $specs $row]} {
+            error "results: no spec named $row"
+        }
+        set spec [dict get $specs $row]
+        if {![dict exists $values $row]} {
+            continue
+        }
+        set places [dict get $values $row]
+
+        # rows judged on mismatch samples alone take each corner from its log
+        set pairs {}
+        set cells {}
+        set netlists {}
+        foreach corner $corners {
+            if {[dict exists $places $corner]} {
+                lassign [dict get $places $corner] value netlist
+            } elseif {[llength [dict keys $places "* sample *"]]
+                      && [file exists [set log [post_log $run_dir $spec $corner]]]} {
+                set value [logged_figure $log [lindex [split [dict get $spec figure] .] 1]]
+                lassign [lindex [dict values $places] 0] - netlist
+            } else {
+                lappend cells ""
+                continue
+            }
+            lappend pairs [list $corner $value]
+            lappend cells [number $value]
+            lappend netlists $netlist
+        }
+        foreach place [dict keys $places "* sample *"] {
+            lappend pairs [list $place [lindex [dict get $places $place] 0]]
+            lappend netlists [lindex [dict get $places $place] 1]
+        }
+
+        lassign [worst $spec $pairs] place value
+        set margin [margin $spec $value]
+        set aim ""
+        if {[dict exists $aims $row]} {
+            set aim [number [dict get $aims $row]]
+            if {$margin < [dict get $aims $row]} {
+                append aim " (short)"
+            }
+        }
+        set notes {}
+        if {[dict exists $spec unit] && [dict get $spec unit] ne ""} {
+            lappend notes [dict get $spec unit]
+        }
+        if {[dict exists $spec stretch] && [dict get $spec stretch]} {
+            lappend notes stretch
+        }
+        set label $row
+        if {[llength $notes]} {
+            append label " ([join $notes {, }])"
+        }
+        lappend lines "| $label | [limit_text $spec]\
+            | [join $cells { | }] | $place | [number $margin] | $aim\
+            | [join [lsort -unique $netlists] {, }] |"
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+# tclsh tcl/results.tcl RUN_DIR CONFIG... prints the table of every row.
+if {[info exists argv0] && [file tail $argv0] eq "results.tcl"} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh tcl/results.tcl RUN_DIR CONFIG..."
+        exit 2
+    }
+    set specs {}
+    foreach config [lrange $argv 1 end] {
+        set channel [open $config]
+        set specs [dict merge $specs [results::parse_specs [read $channel]]]
+        close $channel
+    }
+    set run_dir [lindex $argv 0]
+    set values [results::read_values [file join $run_dir spec values.csv]]
+    puts [results::table $specs $values $run_dir [dict keys $specs]]
+}

@@ -1,0 +1,112 @@
+# ==============================================================================
+# results.test: datasheet table parsing and margins
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl results.tcl]
+
+set limits {
+[[corner]]
+name = "tt"
+
+[[spec]]
+name   = "gain"     # inline comment
+figure = "sp.s21_db"
+min    = 12
+unit   = "dB"
+
+[[spec]]
+name   = "quiet"
+figure = "idle.ripple_mv"
+max    = 10
+stretch = true
+}
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+test parse-rows {both rows with their bounds} -body {
+    set specs [results::parse_specs $limits]
+    list [dict keys $specs] [dict get $specs gain min] [dict get $specs quiet max] \
+        [dict exists $specs gain max] [dict get $specs quiet stretch]
+} -result {{gain quiet} 12 10 0 true}
+
+test parse-no-bound {a row with neither bound fails} -body {
+    results::parse_specs "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\"\n"
+} -returnCodes error -match glob -result {*neither min nor max*}
+
+test parse-garbled {a line that is no key and value fails} -body {
+    results::parse_specs "\[\[spec\]\]\nname = \"x\"\nmin 12\n"
+} -returnCodes error -match glob -result {*not understood*}
+
+test parse-bare-word {a bound that is no number fails} -body {
+    results::parse_specs "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\"\nmin = twelve\n"
+} -returnCodes error -match glob -result {*no value*}
+
+# ------------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------------
+
+set low  {name gain figure sp.s21_db min 12}
+set high {name quiet figure idle.ripple_mv max 10}
+
+test worst-min-first {least value of a min row, listed first} -body {
+    results::worst $low {{ss_hot 14.5} {tt 19.1}}
+} -result {ss_hot 14.5}
+
+test worst-min-last {least value of a min row, listed last} -body {
+    results::worst $low {{tt 19.1} {ss_hot 14.5}}
+} -result {ss_hot 14.5}
+
+test worst-max-first {greatest value of a max row, listed first} -body {
+    results::worst $high {{ff_hot 3.0} {tt 1.0}}
+} -result {ff_hot 3.0}
+
+test worst-max-last {greatest value of a max row, listed last} -body {
+    results::worst $high {{tt 1.0} {ff_hot 3.0}}
+} -result {ff_hot 3.0}
+
+test worst-empty {no figures fails} -body {
+    results::worst $low {}
+} -returnCodes error -match glob -result {*no figures*}
+
+test margin-min {a min row's margin is value less limit} -body {
+    list [results::margin $low 14.5] [results::margin $low 11.0]
+} -result {2.5 -1.0}
+
+test margin-max {a max row's margin is limit less value} -body {
+    list [results::margin $high 4.0] [results::margin $high 12.5]
+} -result {6.0 -2.5}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+test values-missing {a missing values file fails} -body {
+    results::read_values [file join $here cases no_such_values.csv]
+} -returnCodes error -match glob -result {*no_such_values.csv*}
+
+test values-garbled {a value that is no number fails} -body {
+    results::read_values [file join $here cases values_garbled.csv]
+} -returnCodes error -match glob -result {*no number for gain at ss_hot*}
+
+test logged-figure {a printed figure is found once} -setup {
+    set path [makeFile "pcomp: note\ngain_db = 19.06\nocp1db_dbm = 11.77\n" post.log]
+} -body {
+    results::logged_figure $path ocp1db_dbm
+} -cleanup {
+    removeFile post.log
+} -result 11.77
+
+test logged-figure-twice {a figure printed twice fails} -setup {
+    set path [makeFile "gain_db = 19.06\ngain_db = 18.00\n" post.log]
+} -body {
+    results::logged_figure $path gain_db
+} -cleanup {
+    removeFile post.log
+} -returnCodes error -match glob -result {*no single figure gain_db*}
+
+cleanupTests
