@@ -96,3 +96,16 @@ source, because the transformer's input must be both under 50 ohm and
 inductive. Larger capacitors (20 by 20 um at rfin and 30 by 30 um across the
 gates) gave -13.4 dB at tt but 1.9 dB less gain, which ss_hot cannot spare,
 so they were not kept.
+
+9. Least mu under its aim of 1.2
+--------------------------------
+
+The least mu was 1.095 at 0.1 GHz at every corner. Below about 1 GHz the
+chain's reverse gain is negligible, so mu equals 1/\|S22\|, and rfout saw only
+T3's secondary winding (1.5 nH with 2.26 ohm of series loss) to vss, which
+reflects 91% of the wave. A poly resistor of 2.9 ohm (res_generic_po,
+W = 40 um, L = 2.4 um) now sits in the secondary's return. It raises the least
+mu to 1.205 (ff_cold, low resistance) and costs about 0.6 dB of OCP1dB, 1.7
+points of PAE and 0.15 dB of gain at every corner (signoff run on a copy of
+commit 497fa9d with the resistor added). A 2.5 ohm resistor left ff_cold at
+1.191.

@@ -25,7 +25,7 @@ The blocks are listed in the following table.
 | biapa_drv_pair | xschem/biapa_drv_pair.sch | 2 x nfet_01v8 48 um / 0.15 um, Cn 11.6 fF crossed |
 | biapa_interstage | spice/biapa_interstage.spice | T2, lp 5.7 nH, ls 12 nH, MIM tuning, poly damping resistor across the driver drains |
 | biapa_pa_pair | xschem/biapa_pa_pair.sch | 2 x nfet_01v8 160 um / 0.18 um, Cn 38.7 fF crossed |
-| biapa_balun_out | spice/biapa_balun_out.spice | T3, lp 5 nH, ls 1.5 nH, 200 ohm differential at the drains |
+| biapa_balun_out | spice/biapa_balun_out.spice | T3, lp 5 nH, ls 1.5 nH, 200 ohm differential at the drains, 2.9 ohm poly in the secondary return for low-frequency stability |
 | biapa_xfmr | spice/biapa_xfmr.spice | Lumped centre-tapped transformer, winding Q of 10 at 2.4 GHz |
 | biapa_bias | xschem/biapa_bias.sch | Reference mirror, pfet mirrors, replica diodes, poly feed resistors |
 
