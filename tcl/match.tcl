@@ -79,6 +79,7 @@ proc format_impedance {z} {
 proc winding_admittance {network} {
     set transformer [dict get $network transformer]
     set totals [dict create primary {0.0 0.0} secondary {0.0 0.0}]
+    set series [dict create primary 0.0 secondary 0.0]
     set rows {}
 
     # capacitors
@@ -105,13 +106,19 @@ proc winding_admittance {network} {
     foreach resistor [dict get $network resistors] {
         set value [dict get $resistor resistance]
         set side [dict get $resistor winding]
-        dict set totals $side [rfmeas::cadd [dict get $totals $side] \
-            [list [expr {1.0/$value}] 0.0]]
-        lappend rows [format "  %-8s %-12s W %5.2f  L %5.2f%-6s %9.1f ohm" \
+        if {[dict get $resistor placement] eq "series"} {
+            dict set series $side [expr {[dict get $series $side] + $value}]
+            set placement " in series"
+        } else {
+            dict set totals $side [rfmeas::cadd [dict get $totals $side] \
+                [list [expr {1.0/$value}] 0.0]]
+            set placement ""
+        }
+        lappend rows [format "  %-8s %-12s W %5.2f  L %5.2f%-6s %9.1f ohm%s" \
             [dict get $resistor name] [join [dict get $resistor nodes] -] \
-            [dict get $resistor w] [dict get $resistor l] "" $value]
+            [dict get $resistor w] [dict get $resistor l] "" $value $placement]
     }
-    return [list $totals $rows]
+    return [list $totals $series $rows]
 }
 
 # Prints the windings, capacitors and resistors and returns the primary
@@ -122,7 +129,9 @@ proc report_network {title path subckt model_path secondary_load} {
     set network [xfmr::network $path $subckt]
     set transformer [dict get $network transformer]
     set windings [xfmr::windings $transformer $model_path]
-    lassign [winding_admittance $network] totals rows
+    lassign [winding_admittance $network] totals series rows
+    dict set windings rp [expr {[dict get $windings rp] + [dict get $series primary]}]
+    dict set windings rs [expr {[dict get $windings rs] + [dict get $series secondary]}]
 
     say "$title, $subckt in [file join [file tail [file dirname $path]] [file tail $path]]"
     dict with windings {

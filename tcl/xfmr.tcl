@@ -349,9 +349,25 @@ proc xfmr::network {path name} {
         error "xfmr: no biapa_xfmr in $name of $path"
     }
 
-    # winding of each resistor
+    # Series resistors first, because each moves its winding's end outward
+    # and the shunt elements are placed across the moved ends.
+    set shunt {}
     set placed {}
     foreach resistor $resistors {
+        set series [series_end $transformer $resistor \
+            [concat $capacitors $resistors]]
+        if {$series eq ""} {
+            lappend shunt $resistor
+            continue
+        }
+        lassign $series port outer
+        dict set transformer $port $outer
+        dict set resistor winding [expr {[string index $port 0] eq "p" ?
+            "primary" : "secondary"}]
+        dict set resistor placement series
+        lappend placed $resistor
+    }
+    foreach resistor $shunt {
         set winding [winding_of $transformer [dict get $resistor nodes]]
         if {$winding eq ""} {
             error "xfmr: [dict get $resistor where]: [dict get $resistor name] on\
@@ -359,10 +375,40 @@ proc xfmr::network {path name} {
                 [dict get $transformer name]"
         }
         dict set resistor winding $winding
+        dict set resistor placement shunt
         lappend placed $resistor
     }
     return [dict create transformer $transformer capacitors $capacitors \
         resistors $placed]
+}
+
+# A resistor in series with one winding end: that end is on no other element
+# and the resistor's far node is no winding end. Returns the end's port and the
+# far node, or empty.
+proc xfmr::series_end {transformer resistor elements} {
+    set ends {}
+    foreach port {p1 p2 s1 s2} {
+        lappend ends [dict get $transformer $port]
+    }
+    foreach port {p1 p2 s1 s2} {
+        set end [dict get $transformer $port]
+        set position [lsearch -exact [dict get $resistor nodes] $end]
+        if {$position < 0} {
+            continue
+        }
+        set outer [lindex [dict get $resistor nodes] [expr {1 - $position}]]
+        if {$outer in $ends} {
+            return ""
+        }
+        foreach element $elements {
+            if {[dict get $element name] ne [dict get $resistor name]
+                    && $end in [dict get $element nodes]} {
+                return ""
+            }
+        }
+        return [list $port $outer]
+    }
+    return ""
 }
 
 # The winding whose two ends are the given nodes, in either order: primary,

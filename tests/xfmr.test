@@ -300,6 +300,20 @@ test network-resistor-secondary {a resistor across the secondary} -body {
     dict get [lindex [dict get $network resistors] 0] winding
 } -result secondary
 
+test network-resistor-series {a resistor in the secondary's return moves its end} -body {
+    set network [resistor_network r10.spice {{rfout vss t3ct} {rfout sret t3ct}
+        {Xrd dn dp vss} {Xrd sret vss vss}}]
+    set resistor [lindex [dict get $network resistors] 0]
+    list [dict get $network transformer s2] [dict get $resistor winding] \
+        [dict get $resistor placement] \
+        [lmap capacitor [dict get $network capacitors] {dict get $capacitor nodes}]
+} -result {vss secondary series {{dp dn} {rfout vss}}}
+
+test network-resistor-series-shared {a winding end with a capacitor on it is no return} -body {
+    resistor_network r11.spice {{rfout vss t3ct} {rfout sret t3ct}
+        {Xrd dn dp vss} {Xrd sret vss vss} {XCO1 rfout vss} {XCO1 sret vdd}}
+} -returnCodes error -match glob -result {*xrd on sret-vss is across neither winding of xt3}
+
 test poly-resistance-values {each model against ngspice, 1e-5} -body {
     list \
         [xfmr::poly_resistance sky130_fd_pr__res_high_po_0p69 0.69 1.5] \

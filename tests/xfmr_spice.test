@@ -360,6 +360,29 @@ test match-resistor {T2 impedance with the damping resistor} -body {
         [expr {[rfmeas::cabs [rfmeas::csub $measured $expected]] < 0.01}]
 } -match glob -result {0 {{  xrd * dp-dn * W  0.69  L  1.50 * 1232.2 ohm}} 1}
 
+# The T3 fixture with a 5 ohm return: the secondary's series resistance grows
+# by the resistor, 1.5079644737 + 5 ohm, and the hand-worked sum becomes
+#   Z2 + ZL   = 56.507964474 + j15.079644737, |Z2 + ZL|^2 = 3420.5457343
+#   Z_in      = 1.5079645 + 56.848921350 * 56.507964474 / 3420.5457343
+#             + j(15.079645 - 56.848921350 * 15.079644737 / 3420.5457343)
+#             = 2.4471178 + j14.829023 ohm
+# The res_generic_po of W = 10, L = 1 reads 5 ohm within 4% only, so its
+# value from xfmr::poly_resistance goes into the same sum.
+test match-series-return {T3 impedance with a resistor in the secondary's return} -body {
+    set map {{rfout vss t3ct biapa_xfmr lp=1n ls=1n k=0.5}
+        "rfout sret t3ct biapa_xfmr lp=1n ls=1n k=0.5\nXrret sret vss sky130_fd_pr__res_generic_po W=10 L=1"}
+    lassign [run_match_on biapa_balun_out.spice $map] status output
+    set omega [expr {2*$pi*2.4e9}]
+    set r [expr {$omega*1e-10}]
+    set rr [xfmr::poly_resistance sky130_fd_pr__res_generic_po 10 1]
+    set expected [xfmr::zin $omega 1e-9 $r 1e-9 [expr {$r + $rr}] 0.5 {50 0}]
+    set hand [xfmr::zin $omega 1e-9 $r 1e-9 [expr {$r + 5.0}] 0.5 {50 0}]
+    set measured [printed_impedance $output "at the power drains, 50 ohm at rfout"]
+    list $status [printed $output xrret] \
+        [expr {[rfmeas::cabs [rfmeas::csub $measured $expected]] < 0.01}] \
+        [expr {abs([lindex $hand 0] - 2.4471178) < 1e-6 && abs([lindex $hand 1] - 14.829023) < 1e-6}]
+} -match glob -result {0 {{  xrret * sret-vss * W 10.00  L  1.00 * ohm in series}} 1 1}
+
 test match-stray-resistor {a resistor across neither winding fails} -body {
     run_match_on biapa_interstage.spice \
         {{W=7.7 L=7.7} "W=7.7 L=7.7\nXrd dp vdd vss sky130_fd_pr__res_high_po_0p69 L=1.5"}
