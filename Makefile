@@ -50,3 +50,4 @@ clean:
 	rm -rf build
 
 include mk/records.mk
+include mk/crossings.mk
