@@ -51,3 +51,4 @@ clean:
 
 include mk/records.mk
 include mk/crossings.mk
+include mk/layout.mk

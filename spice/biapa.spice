@@ -25,17 +25,9 @@ Xrdt  ndt  vss sky130_fd_pr__res_generic_po W=5 L=10
 Xcpt  ctp  npt sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 Xrpt  npt  vss sky130_fd_pr__res_generic_po W=5 L=10
 
-* estimated wire loads of the undrawn leaves, to vss
-* Each pair sits within about 50 um of its transformer ports, and the bias
-* generator within 100 um of the taps, at roughly 0.1 fF/um of wide metal.
-Cwgdp gdp vss 5f
-Cwgdn gdn vss 5f
-Cwddp ddp vss 8f
-Cwddn ddn vss 8f
-Cwgpp gpp vss 8f
-Cwgpn gpn vss 8f
-Cwdpp dpp vss 12f
-Cwdpn dpn vss 12f
+* estimated wire loads of the undrawn bias generator, to vss
+* It sits within about 100 um of the taps, at roughly 0.1 fF/um of wide
+* metal. The pairs are drawn and their wiring comes from extraction.
 Cwctd ctd vss 10f
 Cwctp ctp vss 10f
 

@@ -10,7 +10,8 @@ T {forty 4 um fingers, so the bias replica is two fingers.
 L = 0.18 um, because at 0.15 um DIBL raised the idle current
 at 1.98 V and cold and the pair compressed early} 0 -235 0 0 0.25 0.25 {}
 T {Cn crossed drain to opposite gate, about 2% under the
-Cgd that the neut bench measures at tt, to centre the MIM corners} 300 -260 0 0 0.25 0.25 {}
+Cgd that the neut bench measures at tt on the extracted pair,
+wiring included, to centre the MIM corners} 300 -260 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -180 0 0 {name=p1 lab=gp}
 C {devices/iopin.sym} -200 -150 0 0 {name=p2 lab=gn}
 C {devices/iopin.sym} -200 -120 0 0 {name=p3 lab=dp}
@@ -26,9 +27,9 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.25 L=4.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.35 L=4.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l9 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l10 sig_type=std_logic lab=gn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C2 model=cap_mim_m3_1 W=4.25 L=4.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C2 model=cap_mim_m3_1 W=4.35 L=4.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l11 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l12 sig_type=std_logic lab=gp}
