@@ -109,3 +109,23 @@ mu to 1.205 (ff_cold, low resistance) and costs about 0.6 dB of OCP1dB, 1.7
 points of PAE and 0.15 dB of gain at every corner (signoff run on a copy of
 commit 497fa9d with the resistor added). A 2.5 ohm resistor left ff_cold at
 1.191.
+
+10. Gain at ss_hot after extraction
+-----------------------------------
+
+With both pairs extracted and the estimated wire loads removed, the gain at
+ss_hot fell from 14.5 to 12.6 dB and rose at ff_cold from 24.0 to 24.5 dB.
+The drawn wiring adds about 13 fF differential at the power gates and 17 fF
+at the power drains, more than the estimates, so every tank sat lower and
+the high-capacitance corners lost the most. The tuning capacitors were
+swept with ``signoff sim`` (sp at ss_hot and ff_cold, pcomp at tt, ff_cold
+and ss_hot) on copies of commit 8b08c03. Three attempts are recorded below.
+
+- Uniform area reduction of Xcd and Xcg of T2 and Xcd of T3 by 4% and 6%
+  restored 13.6 to 14.1 dB at ss_hot, which was short of the 2 dB aim.
+- Xcg of T2 cut to 7.5 to 8.1 um raised ss_hot to 15.8 to 16.4 dB, but
+  OCP1dB at ff_cold fell to 8.3 to 9.7 dB and PAE to 13 to 16%, because the
+  power gates tuned high leave less drive at the top of the ladder.
+- Xcd of T2 cut to 8.3 um with Xcg at 8.64 um and Xcd of T3 at 18.28 um gave
+  14.7 dB at ss_hot, 10.2 dBm and 17.7% at ff_cold, every aim held. This
+  is the design now.

@@ -12,6 +12,6 @@ Xt3 dp dn vdd rfout sret t3ct biapa_xfmr lp=5n ls=1.5n k=0.81
 Xrret sret vss sky130_fd_pr__res_generic_po W=40 L=2.4
 
 * matching capacitors for 200 ohm differential at the drains
-Xcd  dp    dn  sky130_fd_pr__cap_mim_m3_1 W=18.5 L=18.5
+Xcd  dp    dn  sky130_fd_pr__cap_mim_m3_1 W=18.28 L=18.28
 Xco  rfout vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 .ends biapa_balun_out
