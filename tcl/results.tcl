@@ -2,6 +2,8 @@
 # results.tcl: datasheet table of a sign-off run
 # ==============================================================================
 
+package require json
+
 namespace eval results {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
 
@@ -124,6 +126,27 @@ proc results::post_log {run_dir spec corner} {
     return [file join $run_dir spec $bench $corner post.log]
 }
 
+# Netlists that a run simulated: the cells whose layout the run read are
+# extracted, and every other cell is its schematic.
+proc results::source {report_path} {
+    set channel [open $report_path]
+    set report [json::json2dict [read $channel]]
+    close $channel
+    if {![dict exists $report inputs]} {
+        error "results: $report_path lists no inputs"
+    }
+    set drawn {}
+    foreach path [dict keys [dict get $report inputs]] {
+        if {[file extension $path] in {.mag .gds}} {
+            lappend drawn [file rootname [file tail $path]]
+        }
+    }
+    if {[llength $drawn] == 0} {
+        return schematic
+    }
+    return "extracted [join [lsort $drawn] {, }]"
+}
+
 # ------------------------------------------------------------------------------
 # Margins
 # ------------------------------------------------------------------------------
@@ -183,11 +206,11 @@ proc results::number {value} {
 
 # One markdown line for each row in order, from a run folder's values and
 # logs. Rows that the run did not measure are left out.
-proc results::table {specs values run_dir rows} {
+proc results::table {specs values run_dir rows source} {
     variable corners
     variable aims
     set lines {}
-    lappend lines "| Row | Limit | [join $corners { | }] | Worst | Margin | Aim | Netlist |"
+    lappend lines "| Row | Limit | [join $corners { | }] | Worst | Margin | Aim | Source |"
     lappend lines "|[string repeat {---|} [expr {[llength $corners] + 6}]]"
     foreach row $rows {
         if {![dict exists $specs $row]} {
@@ -202,25 +225,21 @@ proc results::table {specs values run_dir rows} {
         # rows judged on mismatch samples alone take each corner from its log
         set pairs {}
         set cells {}
-        set netlists {}
         foreach corner $corners {
             if {[dict exists $places $corner]} {
-                lassign [dict get $places $corner] value netlist
+                set value [lindex [dict get $places $corner] 0]
             } elseif {[llength [dict keys $places "* sample *"]]
                       && [file exists [set log [post_log $run_dir $spec $corner]]]} {
                 set value [logged_figure $log [lindex [split [dict get $spec figure] .] 1]]
-                lassign [lindex [dict values $places] 0] - netlist
             } else {
                 lappend cells ""
                 continue
             }
             lappend pairs [list $corner $value]
             lappend cells [number $value]
-            lappend netlists $netlist
         }
         foreach place [dict keys $places "* sample *"] {
             lappend pairs [list $place [lindex [dict get $places $place] 0]]
-            lappend netlists [lindex [dict get $places $place] 1]
         }
 
         lassign [worst $spec $pairs] place value
@@ -244,8 +263,7 @@ proc results::table {specs values run_dir rows} {
             append label " ([join $notes {, }])"
         }
         lappend lines "| $label | [limit_text $spec]\
-            | [join $cells { | }] | $place | [number $margin] | $aim\
-            | [join [lsort -unique $netlists] {, }] |"
+            | [join $cells { | }] | $place | [number $margin] | $aim | $source |"
     }
     return [join $lines \n]
 }
@@ -268,5 +286,9 @@ if {[info exists argv0] && [file tail $argv0] eq "results.tcl"} {
     }
     set run_dir [lindex $argv 0]
     set values [results::read_values [file join $run_dir spec values.csv]]
-    puts [results::table $specs $values $run_dir [dict keys $specs]]
+    set drawn [results::source [file join $run_dir report.json]]
+    puts "Netlists: $drawn, every other cell from its schematic."
+    puts ""
+    set source [expr {$drawn eq "schematic" ? "schematic" : "extracted"}]
+    puts [results::table $specs $values $run_dir [dict keys $specs] $source]
 }

@@ -109,4 +109,42 @@ test logged-figure-twice {a figure printed twice fails} -setup {
     removeFile post.log
 } -returnCodes error -match glob -result {*no single figure gain_db*}
 
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+test source-drawn {cells whose layout a run read are extracted} -setup {
+    set path [makeFile {{"verdict": "OPEN", "inputs": {"benches/sp.sp": "a1",
+        "build/layout/biapa_pa_pair.mag": "b2", "build/layout/biapa_drv_pair.mag": "c3",
+        "build/xschem/biapa_bias.spice": "d4"}}} report.json]
+} -body {
+    results::source $path
+} -cleanup {
+    removeFile report.json
+} -result {extracted biapa_drv_pair, biapa_pa_pair}
+
+test source-schematic {a run with no layout is schematic} -setup {
+    set path [makeFile {{"inputs": {"build/xschem/biapa_bias.spice": "d4"}}} report.json]
+} -body {
+    results::source $path
+} -cleanup {
+    removeFile report.json
+} -result schematic
+
+test source-no-inputs {a report without inputs fails} -setup {
+    set path [makeFile {{"verdict": "OPEN"}} report.json]
+} -body {
+    results::source $path
+} -cleanup {
+    removeFile report.json
+} -returnCodes error -match glob -result {*lists no inputs}
+
+test source-garbled {a report that is no JSON fails} -setup {
+    set path [makeFile "\{\"inputs\": " report.json]
+} -body {
+    results::source $path
+} -cleanup {
+    removeFile report.json
+} -returnCodes error -match glob -result *
+
 cleanupTests
