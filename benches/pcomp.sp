@@ -81,16 +81,23 @@ echo "pcomp: probe found $&found at $&probe_dbm dBm"
 
 * Seven measured levels end 1 dB above the first probe that was compressed
 * by 1 dB. They are 2 dB apart, or closer where the gain is so high that the
-* ladder would reach down to the reference level.
+* ladder would reach down to the reference level. Where the ladder starts
+* well above the reference, its first level is moved down to 2 dB above it,
+* so that a chain that compresses softly from small signals is seen there
+* and the six levels across the knee stay 2 dB apart.
 let top_dbm    = probe_dbm + 1
 let bottom_dbm = top_dbm - 12
-if bottom_dbm < ref_dbm + 2
-  let bottom_dbm = ref_dbm + 2
+let first_dbm  = ref_dbm + 2
+if bottom_dbm < first_dbm
+  let bottom_dbm = first_dbm
 end
 let spacing = (top_dbm - bottom_dbm)/6
 let level = 1
 while level <= 7
   let pin_dbm = bottom_dbm + spacing*(level - 1)
+  if level = 1
+    let pin_dbm = first_dbm
+  end
   let amp = sqrt(8*50*1e-3*10^(pin_dbm/10))
   alterparam amp = $&amp
   reset
