@@ -129,3 +129,15 @@ and ss_hot) on copies of commit 8b08c03. Three attempts are recorded below.
 - Xcd of T2 cut to 8.3 um with Xcg at 8.64 um and Xcd of T3 at 18.28 um gave
   14.7 dB at ss_hot, 10.2 dBm and 17.7% at ff_cold, every aim held. This
   is the design now.
+
+11. No compression figures at the ff_highcap crossing
+-----------------------------------------------------
+
+At ff with high capacitance, 1.98 V and -40 C, pcomp gave no OCP1dB, PAE or
+spur (``make crossings`` on commit fb6d926). The chain's gain sags softly
+from small signals, by 0.33 dB at -18 dBm, and the ladder's first level,
+12 dB under its top, was refused as already compressed. The first level now
+sits 2 dB above the -25 dBm reference wherever the ladder would start higher,
+and the six levels across the knee are unchanged. The crossing then read
+12.31 dBm, 24.6% and -52.8 dBc, and OCP1dB and PAE at tt were the same to
+four digits.
