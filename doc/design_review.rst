@@ -10,27 +10,35 @@ specification and the plan. They worked concrete cases through it by hand and
 ran no simulation. Every finding was accepted, the plan was fixed, and no
 limit was eased. The findings, their fixes and the runs that now cover them
 are listed in the following table. The runs are those of
-``signoff run signoff/biapa.toml`` on the schematic netlists of commit
-3bba244, unless a row names another run.
+``signoff run signoff/biapa.toml`` on commit bca601d, with both pairs
+extracted from their layouts, unless a row names another run.
 
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | Id | Failing case                     | Severity    | Fix                               | Test or run                       |
 +====+==================================+=============+===================================+===================================+
 | R1 | S12 through two stages reads     | blocks CI   | neut bench measures each pair's   | neut at every corner; the fault   |
-|    | about -58 dB with no Cn, so an   | and the     | residual from differential and    | uncrossed_neutralization fails    |
-|    | S12 row cannot see a missing or  | technique   | common-mode gate current, bound   | neut_pa (residual 100%) while s12 |
-|    | uncrossed Cn                     |             | by rows neut_drv and neut_pa      | still reads -87.0 dB at worst     |
-|    |                                  |             |                                   | over 30 samples at tt (patched    |
-|    |                                  |             |                                   | copy of commit 9c0b8d1, signoff   |
-|    |                                  |             |                                   | sim sp and neut)                  |
+|    | about -58 dB with no Cn, so an   | and the     | residual from differential and    | uncrossed_neutralization, a       |
+|    | S12 row cannot see a missing or  | technique   | common-mode gate current, bound   | layout patch that leaves one      |
+|    | uncrossed Cn                     |             | by rows neut_drv and neut_pa      | drawn Cn of the power pair        |
+|    |                                  |             |                                   | uncrossed, fails neut_pa (95.8%   |
+|    |                                  |             |                                   | at ff_cold), while s12 read -87.0 |
+|    |                                  |             |                                   | dB at worst over 30 samples at tt |
+|    |                                  |             |                                   | with the same fault in the        |
+|    |                                  |             |                                   | schematic (patched copy of commit |
+|    |                                  |             |                                   | 9c0b8d1, signoff sim sp and neut) |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| R2 | The operating point's cgd leaves | blocks the  | Cgd = (C_dm + C_cm)/2 from the    | neut prints drv_cgd_ff, pa_cgd_ff,|
-|    | out the overlap, so a Cn copied  | technique   | neut bench                        | drv_cn_ff and pa_cn_ff at every   |
-|    | from it is far too small         |             |                                   | corner (39.0 fF power pair at tt) |
+| R2 | The operating point's cgd leaves | blocks the  | Cgd = (C_dm + C_cm)/2 from the    | neut prints drv_cgd_ff,           |
+|    | out the overlap, so a Cn copied  | technique   | neut bench                        | pa_cgd_ff, drv_cn_ff and pa_cn_ff |
+|    | from it is far too small         |             |                                   | at every corner (45.6 fF power    |
+|    |                                  |             |                                   | pair at tt, extracted)            |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | R3 | MIM moves +17% and -15% at the   | costs       | Cn set about 2% under Cgd at tt   | neut at all five corners, worst   |
-|    | capacitance corners while Cgd    | margin      | to centre the spread              | 23.0% driver, 22.4% power pair;   |
-|    | moves 3.5%                       |             |                                   | crossings not run yet             |
+|    | capacitance corners while Cgd    | margin      | to centre the spread              | 20.6% driver and 18.5% power      |
+|    | moves 3.5%                       |             |                                   | pair; the pairs alone in their    |
+|    |                                  |             |                                   | analog configurations 20.3% and   |
+|    |                                  |             |                                   | 18.5%; at the crossings 20.4% and |
+|    |                                  |             |                                   | 17.9% at worst                    |
+|    |                                  |             |                                   | (doc/crossings.rst)               |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | R4 | A 4 dB level grid reads OCP1dB   | blocks      | seven levels at most 2 dB apart   | tcltest compression-rapp (knee    |
 |    | up to 0.9 dB low                 | ocp1db, pae | across the knee, quadratic        | moved across one interval, within |
@@ -47,19 +55,20 @@ are listed in the following table. The runs are those of
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | R6 | The interstage budget asked the  | blocks      | interstage budgeted by the power  | pcomp prints both fundamentals at |
 |    | driver for three times the power | ocp1db      | pair's gate voltage, nothing      | each level; driver compression at |
-|    | it can give                      |             | resistive across the power gates  | OCP1dB 0.57 dB or less            |
+|    | it can give                      |             | resistive across the power gates  | OCP1dB 0.48 dB or less            |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| R7 | Temperature, slow oxide and MIM  | costs       | tt target of 18.5 dB, tanks at    | sp: 19.1 dB at tt, 14.5 dB at     |
-|    | detuning take up to 6 dB at      | margin      | loaded Q of 5 or less             | ss_hot, 24.0 dB at ff_cold        |
-|    | ss_hot                           |             |                                   |                                   |
+| R7 | Temperature, slow oxide and MIM  | costs       | tt target of 18.5 dB, tanks at    | sp: 19.3 dB at tt, 14.7 dB at     |
+|    | detuning take up to 6 dB at      | margin      | loaded Q of 5 or less             | ss_hot, 24.5 dB at ff_cold, tanks |
+|    | ss_hot                           |             |                                   | retuned on the extracted pairs    |
+|    |                                  |             |                                   | (doc/failures.rst, note 10)       |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | R8 | The power drain reaches 2.8 V at | reliability | pcomp prints peak Vds and Vdg at  | stretch rows stress_vds and       |
-|    | OCP1dB with the gate near 0 V    |             | OCP1dB and at the top level,      | stress_vdg at every corner: 2.90  |
-|    |                                  |             | held against the kit's documented | to 3.28 V Vds at OCP1dB, missed   |
-|    |                                  |             | 1.95 V; README states the stress  | (signoff/pending)                 |
-|    |                                  |             | and a maximum input               |                                   |
+|    | OCP1dB with the gate near 0 V    |             | OCP1dB and at the top level, held | stress_vdg at every corner: 2.94  |
+|    |                                  |             | against the kit's documented 1.95 | to 3.23 V Vds at OCP1dB, missed   |
+|    |                                  |             | V; README states the stress and a | (signoff/pending)                 |
+|    |                                  |             | maximum input                     |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| R9 | PAE near 12% at the 1.98 V       | costs       | PAE budgeted at each corner's own | pcomp: 22.5% at ff_cold, 24.1% at |
+| R9 | PAE near 12% at the 1.98 V       | costs       | PAE budgeted at each corner's own | pcomp: 17.7% at ff_cold, 20.8% at |
 |    | corners                          | margin      | vdd                               | ff_hot                            |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 
