@@ -46,10 +46,10 @@ having been tested. It also logs which of the five swings is the largest.
 3. Planted fault
 ----------------
 
-tests/cases/raised_cn.patch raises C1 and C2 of the power pair
-(xschem/biapa_pa_pair.sch) from W = L = 4.25 um (38.7 fF) to W = L = 10 um
-(about 205 fF), about five times the pair's Cgd of 39.0 fF that the neut bench gives
-at tt. The patch is applied to a copy of the tree and never to the working
+tests/cases/raised_cn.patch raises C1 and C2 of the power pair, in
+xschem/biapa_pa_pair.sch and in layout/biapa_pairs.tcl, from W = L = 4.35 um
+(40.5 fF) to W = L = 10 um (about 205 fF), about 4.5 times the pair's
+extracted Cgd of 45.6 fF that the neut bench gives at tt. The patch is applied to a copy of the tree and never to the working
 tree. The record is made with the following command from the project's root.
 
 .. code-block:: sh
@@ -57,32 +57,34 @@ tree. The record is made with the following command from the project's root.
    make quiet-record
 
 The target copies the tree without build/ and .git to build/quiet_record/,
-applies the patch there, writes the netlists and runs
+applies the patch there, writes the netlists, draws the pairs and runs
 ``signoff sim signoff/biapa.toml idle --corner tt`` in the copy. It prints
 the figures and passes only when the quiet row is missed.
 
 4. Results
 ----------
 
-Both runs are schematic simulations at tt (1.80 V, 27 C) of the circuits
-of commit ce95379, the second with the patch committed beside this record.
-The clean run is ``signoff sim signoff/biapa.toml idle --corner tt`` on the
-working tree. Their figures are compared in the following table.
+Both runs are simulations at tt (1.80 V, 27 C) with both pairs extracted
+from their layouts. The clean run is the nominal run of
+``signoff sim signoff/biapa.toml neut idle --corner tt --samples 30`` on
+commit fb6d926, and the raised run is ``make quiet-record`` on the circuits
+of commit bca601d, whose idle bench and circuits are the same. Their figures
+are compared in the following table.
 
 ================== ============ ============ =============
 Figure             Clean        Raised Cn    Limit
 ================== ============ ============ =============
-iq_ma              12.90        35.53        at most 30
-kick_dm_mv         114.3        2295
-kick_cm_mv         97.7         148.6
-ripple_drv_dm_mv   0            2439
-ripple_drv_cm_mv   0            140.4
-ripple_pa_dm_mv    0            6433
-ripple_pa_cm_mv    0            491.1
-ripple_rfout_mv    3.1e-11      2788
-ripple_mv          3.1e-11      6433         at most 10
-ripple_ghz         not timed    2.571
-Largest swing      rfout        pa_dm
+iq_ma              13.29        36.20        at most 30
+kick_dm_mv         117.1        2491
+kick_cm_mv         97.0         161.1
+ripple_drv_dm_mv   0            2489
+ripple_drv_cm_mv   1e-7         146.9
+ripple_pa_dm_mv    1e-7         6697
+ripple_pa_cm_mv    2e-7         527.1
+ripple_rfout_mv    7.4e-11      2737
+ripple_mv          2e-7         6697         at most 10
+ripple_ghz         not timed    2.560
+Largest swing      pa_cm        pa_dm
 quiet row          met          missed
 iq row             met          missed
 ================== ============ ============ =============
@@ -90,7 +92,7 @@ iq row             met          missed
 In the clean run every swing has decayed to the resolution of the written
 waveforms (about 0.1 nV on a 1.8 V node), so the node named as the largest
 is arbitrary. Under the raised Cn, the power pair holds a differential
-oscillation at 2.57 GHz of 6.4 V peak-to-peak that reaches rfout and the
+oscillation at 2.56 GHz of 6.7 V peak-to-peak that reaches rfout and the
 driver drains. The quiet row fails by a factor of more than 600. The
 oscillation is rectified by the power pair, which also lifts the supply
 current past the iq limit.

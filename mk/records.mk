@@ -16,7 +16,7 @@ quiet-record:
 	mkdir -p $(RECORD_DIR)
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(RECORD_DIR)
 	cd $(RECORD_DIR) && patch -p1 --no-backup-if-mismatch < tests/cases/raised_cn.patch
-	$(MAKE) -C $(RECORD_DIR) netlists
+	$(MAKE) -C $(RECORD_DIR) netlists layout
 	cd $(RECORD_DIR) && { signoff sim signoff/biapa.toml idle --corner tt; true; } \
 	    | tee quiet_record.log
 	cat $(RECORD_RUN)/post.log
