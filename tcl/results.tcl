@@ -3,6 +3,7 @@
 # ==============================================================================
 
 package require json
+source [file join [file dirname [file normalize [info script]]] crossings.tcl]
 
 namespace eval results {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
@@ -182,17 +183,6 @@ proc results::margin {spec value} {
     return [tcl::mathfunc::min {*}$margins]
 }
 
-proc results::limit_text {spec} {
-    set parts {}
-    if {[dict exists $spec min]} {
-        lappend parts "at least [dict get $spec min]"
-    }
-    if {[dict exists $spec max]} {
-        lappend parts "at most [dict get $spec max]"
-    }
-    return [join $parts " and "]
-}
-
 proc results::number {value} {
     if {$value != 0 && abs($value) < 1e-3} {
         return [format %.1e $value]
@@ -262,7 +252,7 @@ proc results::table {specs values run_dir rows source} {
         if {[llength $notes]} {
             append label " ([join $notes {, }])"
         }
-        lappend lines "| $label | [limit_text $spec]\
+        lappend lines "| $label | [crossings::limit_text $spec]\
             | [join $cells { | }] | $place | [number $margin] | $aim | $source |"
     }
     return [join $lines \n]
