@@ -99,7 +99,7 @@ The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of t
 
 ## 5. Operating point
 
-The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt is 11.5, 13.3 and 14.3 mA at 1.62, 1.8 and 1.98 V (`signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98` on the circuits of commit bca601d, pairs extracted), and the supply current at OCP1dB at 1.98 V is 27.9 mA at ff_cold and 29.0 mA at ff_hot (section 2 run, interpolated at the input compression point). The tanks are sized on the extracted pairs so that the slow corners (high MIM capacitance) peak below and the fast corners above the carrier. S21 at 2.4 GHz lies within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the section 2 run, whose peaks fall between 2.37 and 2.51 GHz. The output balun presents about 200 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.14 V at tt).
+The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt is 11.5, 13.3 and 14.3 mA at 1.62, 1.8 and 1.98 V (`signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98` on the circuits of commit bca601d, pairs extracted), and the supply current at OCP1dB at 1.98 V is 27.9 mA at ff_cold and 29.0 mA at ff_hot (section 2 run, interpolated at the input compression point). The tanks are sized on the extracted pairs. S21 at 2.4 GHz lies within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the section 2 run, whose peaks fall between 2.37 and 2.51 GHz. The output balun presents about 200 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.14 V at tt).
 
 ## 6. Testbenches
 
