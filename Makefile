@@ -40,7 +40,7 @@ run: netlists
 
 # datasheet table of the last signoff run of biapa.toml
 results:
-	tclsh tcl/results.tcl build/signoff/biapa signoff/biapa.limits.toml signoff/biapa.toml
+	tclsh tcl/results.tcl build/signoff/biapa signoff/biapa.toml
 
 # datasheet curves from the last signoff run, outside CI (needs matplotlib)
 plots:

@@ -202,6 +202,19 @@ proc crossings::compare {value row} {
     return met
 }
 
+# Distance of a value inside the row's limit, negative when it is missed. A
+# row with both bounds takes the nearer one.
+proc crossings::margin {value row} {
+    set margin Inf
+    if {[dict exists $row min]} {
+        set margin [expr {min($margin, $value - [dict get $row min])}]
+    }
+    if {[dict exists $row max]} {
+        set margin [expr {min($margin, [dict get $row max] - $value)}]
+    }
+    return $margin
+}
+
 # The value with the least margin to the row's limit
 proc crossings::worst {values row} {
     if {[llength $values] == 0} {
@@ -210,13 +223,7 @@ proc crossings::worst {values row} {
     set worst {}
     foreach value $values {
         set value [number $value "figure of [dict get $row name]"]
-        set margin Inf
-        if {[dict exists $row min]} {
-            set margin [expr {min($margin, $value - [dict get $row min])}]
-        }
-        if {[dict exists $row max]} {
-            set margin [expr {min($margin, [dict get $row max] - $value)}]
-        }
+        set margin [margin $value $row]
         if {$worst eq "" || $margin < $least} {
             set worst $value
             set least $margin

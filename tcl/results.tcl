@@ -23,59 +23,19 @@ namespace eval results {
 # Limits
 # ------------------------------------------------------------------------------
 
-# The [[spec]] tables of a signoff configuration, as a dict of row name to a
-# dict of its keys. Only the plain "key = value" lines that the rows use are
-# read, and any other line inside a [[spec]] table is an error.
-proc results::parse_specs {text} {
+# The [[spec]] rows of a signoff configuration and the files it includes, as
+# a dict of row name to a dict of its keys
+proc results::specs {path} {
     set specs {}
-    set current {}
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq ""} {
-            continue
+    foreach spec [dict get [crossings::read_config $path] spec] {
+        if {![dict exists $spec figure]} {
+            error "results: spec [dict get $spec name] has no figure"
         }
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                set specs [add_spec $specs $current]
-            }
-            set inside [expr {$line eq {[[spec]]}}]
-            set current {}
-            continue
+        if {![dict exists $spec min] && ![dict exists $spec max]} {
+            error "results: spec [dict get $spec name] has neither min nor max"
         }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "results: spec line $number not understood: $line"
-        }
-        if {[regexp {^"(.*)"$} $value -> text]} {
-            set value $text
-        } elseif {$key ni {corners at out_of_reach}
-                  && ![string is double -strict $value]
-                  && $value ni {true false}} {
-            error "results: spec line $number has no value: $line"
-        }
-        dict set current $key $value
+        dict set specs [dict get $spec name] $spec
     }
-    if {$inside} {
-        set specs [add_spec $specs $current]
-    }
-    return $specs
-}
-
-proc results::add_spec {specs spec} {
-    foreach key {name figure} {
-        if {![dict exists $spec $key]} {
-            error "results: a spec has no $key: $spec"
-        }
-    }
-    if {![dict exists $spec min] && ![dict exists $spec max]} {
-        error "results: spec [dict get $spec name] has neither min nor max"
-    }
-    dict set specs [dict get $spec name] $spec
     return $specs
 }
 
@@ -112,13 +72,12 @@ proc results::read_values {path} {
 # A figure that a bench printed as "name = value" in its post.log.
 proc results::logged_figure {path name} {
     set channel [open $path]
-    set text [read $channel]
+    set figures [crossings::log_figures [list [read $channel]]]
     close $channel
-    set found [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\$" $text]
-    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+    if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 1} {
         error "results: $path has no single figure $name"
     }
-    return [lindex $found 1]
+    return [dict get $figures $name]
 }
 
 # The post.log of the run of a row's bench at one corner.
@@ -152,35 +111,19 @@ proc results::source {report_path} {
 # Margins
 # ------------------------------------------------------------------------------
 
-# Worst of a list of {place value} pairs for a row with min or max, as
-# {place value}.
+# Pair with the least margin to the row's limit, of a list of {place value}
 proc results::worst {spec pairs} {
     if {[llength $pairs] == 0} {
         error "results: no figures for [dict get $spec name]"
     }
-    set below [dict exists $spec min]
     set result [lindex $pairs 0]
     foreach pair [lrange $pairs 1 end] {
-        set value [lindex $pair 1]
-        if {($below && $value < [lindex $result 1])
-                || (!$below && $value > [lindex $result 1])} {
+        if {[crossings::margin [lindex $pair 1] $spec]
+                < [crossings::margin [lindex $result 1] $spec]} {
             set result $pair
         }
     }
     return $result
-}
-
-# Distance of a value inside its limit, negative when the limit is missed.
-# A row with both bounds takes the nearer one.
-proc results::margin {spec value} {
-    set margins {}
-    if {[dict exists $spec min]} {
-        lappend margins [expr {$value - [dict get $spec min]}]
-    }
-    if {[dict exists $spec max]} {
-        lappend margins [expr {[dict get $spec max] - $value}]
-    }
-    return [tcl::mathfunc::min {*}$margins]
 }
 
 proc results::number {value} {
@@ -233,7 +176,7 @@ proc results::table {specs values run_dir rows source} {
         }
 
         lassign [worst $spec $pairs] place value
-        set margin [margin $spec $value]
+        set margin [crossings::margin $value $spec]
         set aim ""
         if {[dict exists $aims $row]} {
             set aim [number [dict get $aims $row]]
@@ -262,19 +205,14 @@ proc results::table {specs values run_dir rows source} {
 # Command line
 # ------------------------------------------------------------------------------
 
-# tclsh tcl/results.tcl RUN_DIR CONFIG... prints the table of every row.
+# tclsh tcl/results.tcl RUN_DIR CONFIG prints the table of every row.
 if {[info exists argv0] && [file tail $argv0] eq "results.tcl"} {
-    if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh tcl/results.tcl RUN_DIR CONFIG..."
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh tcl/results.tcl RUN_DIR CONFIG"
         exit 2
     }
-    set specs {}
-    foreach config [lrange $argv 1 end] {
-        set channel [open $config]
-        set specs [dict merge $specs [results::parse_specs [read $channel]]]
-        close $channel
-    }
-    set run_dir [lindex $argv 0]
+    lassign $argv run_dir config
+    set specs [results::specs $config]
     set values [results::read_values [file join $run_dir spec values.csv]]
     set drawn [results::source [file join $run_dir report.json]]
     puts "Netlists: $drawn, every other cell from its schematic."

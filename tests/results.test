@@ -28,23 +28,39 @@ stretch = true
 # Limits
 # ------------------------------------------------------------------------------
 
-test parse-rows {both rows with their bounds} -body {
-    set specs [results::parse_specs $limits]
+test parse-rows {both rows with their bounds} -setup {
+    set path [makeFile $limits limits.toml]
+} -body {
+    set specs [results::specs $path]
     list [dict keys $specs] [dict get $specs gain min] [dict get $specs quiet max] \
         [dict exists $specs gain max] [dict get $specs quiet stretch]
+} -cleanup {
+    removeFile limits.toml
 } -result {{gain quiet} 12 10 0 true}
 
-test parse-no-bound {a row with neither bound fails} -body {
-    results::parse_specs "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\"\n"
+test parse-no-bound {a row with neither bound fails} -setup {
+    set path [makeFile "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\"\n" limits.toml]
+} -body {
+    results::specs $path
+} -cleanup {
+    removeFile limits.toml
 } -returnCodes error -match glob -result {*neither min nor max*}
 
-test parse-garbled {a line that is no key and value fails} -body {
-    results::parse_specs "\[\[spec\]\]\nname = \"x\"\nmin 12\n"
-} -returnCodes error -match glob -result {*not understood*}
+test parse-garbled {a line that is no key and value fails} -setup {
+    set path [makeFile "\[\[spec\]\]\nname = \"x\"\nmin 12\n" limits.toml]
+} -body {
+    results::specs $path
+} -cleanup {
+    removeFile limits.toml
+} -returnCodes error -match glob -result {unparsed line at *}
 
-test parse-bare-word {a bound that is no number fails} -body {
-    results::parse_specs "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\"\nmin = twelve\n"
-} -returnCodes error -match glob -result {*no value*}
+test parse-bare-word {a bound that is no number fails} -setup {
+    set path [makeFile "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\"\nmin = twelve\n" limits.toml]
+} -body {
+    results::specs $path
+} -cleanup {
+    removeFile limits.toml
+} -returnCodes error -match glob -result {unparsed value at *}
 
 # ------------------------------------------------------------------------------
 # Margins
@@ -74,11 +90,11 @@ test worst-empty {no figures fails} -body {
 } -returnCodes error -match glob -result {*no figures*}
 
 test margin-min {a min row's margin is value less limit} -body {
-    list [results::margin $low 14.5] [results::margin $low 11.0]
+    list [crossings::margin 14.5 $low] [crossings::margin 11.0 $low]
 } -result {2.5 -1.0}
 
 test margin-max {a max row's margin is limit less value} -body {
-    list [results::margin $high 4.0] [results::margin $high 12.5]
+    list [crossings::margin 4.0 $high] [crossings::margin 12.5 $high]
 } -result {6.0 -2.5}
 
 # ------------------------------------------------------------------------------
