@@ -355,7 +355,7 @@ proc xfmr::network {path name} {
     set placed {}
     foreach resistor $resistors {
         set series [series_end $transformer $resistor \
-            [concat $capacitors $resistors]]
+            [concat $capacitors $resistors] [dict get $subckt ports]]
         if {$series eq ""} {
             lappend shunt $resistor
             continue
@@ -383,9 +383,9 @@ proc xfmr::network {path name} {
 }
 
 # A resistor in series with one winding end: that end is on no other element
-# and the resistor's far node is no winding end. Returns the end's port and the
-# far node, or empty.
-proc xfmr::series_end {transformer resistor elements} {
+# and no port of the subcircuit, and the resistor's far node is no winding end.
+# Returns the end's port and the far node, or empty.
+proc xfmr::series_end {transformer resistor elements ports} {
     set ends {}
     foreach port {p1 p2 s1 s2} {
         lappend ends [dict get $transformer $port]
@@ -397,7 +397,7 @@ proc xfmr::series_end {transformer resistor elements} {
             continue
         }
         set outer [lindex [dict get $resistor nodes] [expr {1 - $position}]]
-        if {$outer in $ends} {
+        if {$outer in $ends || $end in $ports} {
             return ""
         }
         foreach element $elements {

@@ -314,6 +314,11 @@ test network-resistor-series-shared {a winding end with a capacitor on it is no 
         {Xrd dn dp vss} {Xrd sret vss vss} {XCO1 rfout vss} {XCO1 sret vdd}}
 } -returnCodes error -match glob -result {*xrd on sret-vss is across neither winding of xt3}
 
+test network-resistor-series-port {a winding end that is a port is no return} -body {
+    resistor_network r12.spice {{net_a dp dn vdd rfout vss} {net_a dp dn vdd rfout sret vss}
+        {rfout vss t3ct} {rfout sret t3ct} {Xrd dn dp vss} {Xrd sret vss vss}}
+} -returnCodes error -match glob -result {*xrd on sret-vss is across neither winding of xt3}
+
 test poly-resistance-values {each model against ngspice, 1e-5} -body {
     list \
         [xfmr::poly_resistance sky130_fd_pr__res_high_po_0p69 0.69 1.5] \
