@@ -140,4 +140,15 @@ from small signals, by 0.33 dB at -18 dBm, and the ladder's first level,
 sits 2 dB above the -25 dBm reference wherever the ladder would start higher,
 and the six levels across the knee are unchanged. The crossing then read
 12.31 dBm, 24.6% and -52.8 dBc, and OCP1dB and PAE at tt were the same to
-four digits.
+four digits (``signoff sim`` of pcomp at ff_highcap and at tt on commit
+fb6d926 with the change).
+
+12. Neutralization fault no longer caught after extraction
+----------------------------------------------------------
+
+Once biapa.toml simulated the drawn pairs, the fault uncrossed_neutralization,
+which patched the power pair's schematic, moved no figure, and ``signoff run``
+failed its faults check ("no item of spec:neut_pa went from pass to fail").
+The schematic is now only the LVS reference of a drawn pair. The fault now
+applies tests/faults/layout_uncrossed_cn.patch, the same slip drawn, and
+rebuilds the layout, so neut_pa reads 95.8% under it.

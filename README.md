@@ -82,7 +82,7 @@ The drawn pairs are listed in the following table, with the figures of `signoff 
 | biapa_drv_pair | D A B A B A B D | 4 fingers of 4 um | 34.98 x 7.40 | 49.5 | 2.69 / 18.6 / 20.3 |
 | biapa_pa_pair | D A B A B A B A B A B D | 8 fingers of 4 um | 70.60 x 7.40 | 145.0 | 1.73 / 18.5 / 17.9 |
 
-signoff/biapa_drv_pair.toml and signoff/biapa_pa_pair.toml are analog configurations at tt, ss_cold and ff_hot. Both pass DRC in the kit's KLayout and Magic decks with no error, and LVS matches four devices and five ports. Their own row is the pair's neutralization residual, at most 30%, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.3 and 1.9 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair, so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
+signoff/biapa_drv_pair.toml and signoff/biapa_pa_pair.toml are analog configurations at tt, ss_cold and ff_hot. Both pass DRC in the kit's KLayout and Magic decks with no error, and LVS matches four devices and five ports. Their own row is the pair's neutralization residual, at most 30%, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.3 and 1.9 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
 
 The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of the power pair to its own side's gate. LVS of biapa_pa_pair fails under it, and in signoff/biapa.toml the same patch makes neut_pa read 95.8% at ff_cold.
 
