@@ -123,6 +123,6 @@ Every bench was also run once at four crossings by `make crossings` on commit bc
 
 ## 8. Open items
 
-The following parts are not built yet and stand in signoff/pending: the real-number SystemVerilog model with its bench, the model rows and the stretch row oip3, and the planted fault swapped_output_balun of the model. Two stretch rows are missed and stand there too. S11 is -9.1 dB at tt and -7.6 dB at ff_hot against -10 dB (doc/failures.rst, note 8), and the power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2). The transformers, the matching capacitors and the bias generator are not drawn, so the wiring between the pairs and the transformers is not in the simulations, and the bias generator keeps an estimated 10 fF on each centre-tap feed.
+The following parts are not built yet and stand in signoff/pending: the real-number SystemVerilog model with its bench, the model rows and the stretch row oip3, and the planted fault swapped_output_balun of the model. Two stretch rows are missed and stand there too. S11 is -9.1 dB at tt and -7.6 dB at ff_hot against -10 dB (section 2 run, doc/failures.rst, note 8), and the power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2). The transformers, the matching capacitors and the bias generator are not drawn, so the wiring between the pairs and the transformers is not in the simulations, and the bias generator keeps an estimated 10 fF on each centre-tap feed.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
