@@ -17,14 +17,6 @@ proc modes {table first second} {
     return [rfmeas::pair_modes [dict get $table $first] [dict get $table $second]]
 }
 
-proc product {first second} {
-    set result {}
-    foreach a $first b $second {
-        lappend result [expr {$a*$b}]
-    }
-    return $result
-}
-
 # ------------------------------------------------------------------------------
 # Levels
 # ------------------------------------------------------------------------------
@@ -39,16 +31,11 @@ for {set index 0} {$index < 8} {incr index} {
     set times [dict get $table time]
 
     # available input power, output power and supply power
-    set source [rfmeas::cabs [rfmeas::fourier $times [dict get $table v(src)] \
-        $freq $start $cycles]]
-    set pin [rfmeas::dbm_of_watts [expr {$source**2/(8.0*$rsource)}]]
+    set powers [rfmeas::level_powers $table $freq $start $cycles $rsource $rload]
+    lassign $powers pin pout pdc
+    lappend levels $powers
     set output [rfmeas::fourier $times [dict get $table v(rfout)] \
         $freq $start $cycles]
-    set pout [rfmeas::dbm_of_watts \
-        [rfmeas::power_of_peak [rfmeas::cabs $output] $rload]]
-    set supply [product [dict get $table v(vsup)] [dict get $table i(vsup)]]
-    set pdc [expr {-[rfmeas::mean $times $supply $start $stop]}]
-    lappend levels [list $pin $pout $pdc]
 
     # stage fundamentals, per side
     lassign [modes $table v(xdut.ddp) v(xdut.ddn)] driver_diff driver_cm

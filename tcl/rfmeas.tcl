@@ -483,6 +483,29 @@ proc rfmeas::lagrange {xs ys x} {
     return $sum
 }
 
+# One compression level of the chain from a wrdata table holding time,
+# v(src), v(rfout), v(vsup) and i(vsup). Returns {pin_dbm pout_dbm pdc_w}:
+# the available input power from the open-circuit source behind rsource,
+# the fundamental into rload and the supply power, over whole cycles.
+proc rfmeas::level_powers {table freq start cycles rsource rload} {
+    foreach name {time v(src) v(rfout) v(vsup) i(vsup)} {
+        if {![dict exists $table $name]} {
+            error "rfmeas: level table has no $name"
+        }
+    }
+    set times [dict get $table time]
+    set source [cabs [fourier $times [dict get $table v(src)] $freq $start $cycles]]
+    set pin [dbm_of_watts [expr {$source**2/(8.0*[positive $rsource "source resistance"])}]]
+    set output [cabs [fourier $times [dict get $table v(rfout)] $freq $start $cycles]]
+    set pout [dbm_of_watts [power_of_peak $output $rload]]
+    set supply {}
+    foreach v [dict get $table v(vsup)] i [dict get $table i(vsup)] {
+        lappend supply [expr {-$v*$i}]
+    }
+    set stop [expr {$start + $cycles/double($freq)}]
+    return [list $pin $pout [mean $times $supply $start $stop]]
+}
+
 # Levels are {pin_dbm pout_dbm pdc_w} with the small-signal reference first.
 proc rfmeas::compression {levels} {
     if {![string is list $levels] || [llength $levels] < 3} {

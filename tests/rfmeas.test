@@ -456,6 +456,46 @@ test compression-garbled {garbled levels fail} -body {
 } -result {1 1 1 1 1}
 
 # ==============================================================================
+# level_powers
+# ==============================================================================
+
+# Source 2 V peak behind 50 ohm: 10 mW available, 10 dBm
+# rfout 3 V peak into 50 ohm: 90 mW, 19.542425094 dBm
+# supply 1.8 V drawing 10 mA with a ripple at twice the carrier: 18 mW
+proc level_table {} {
+    set freq 1e9
+    set times {}
+    set src {}
+    set out {}
+    set vsup {}
+    set isup {}
+    for {set n 0} {$n <= 2000} {incr n} {
+        set t [expr {$n*10e-9/2000}]
+        set angle [expr {2*acos(-1.0)*$freq*$t}]
+        lappend times $t
+        lappend src [expr {2.0*cos($angle)}]
+        lappend out [expr {3.0*cos($angle + 1.0)}]
+        lappend vsup 1.8
+        lappend isup [expr {-0.01*(1.0 + 0.5*cos(2*$angle))}]
+    }
+    return [dict create time $times v(src) $src v(rfout) $out v(vsup) $vsup i(vsup) $isup]
+}
+
+test level-powers {available, output and supply power of one level} -body {
+    rfmeas::level_powers [level_table] 1e9 2e-9 5 50 50
+} -match each1e-3 -result {10 19.542425094 0.018}
+
+test level-powers-missing {a level table without a supply column fails} -body {
+    rfmeas::level_powers [dict remove [level_table] i(vsup)] 1e9 2e-9 5 50 50
+} -returnCodes error -match glob -result {*no i(vsup)*}
+
+test level-powers-garbled {a garbled sample fails} -body {
+    set table [level_table]
+    dict set table v(rfout) [lreplace [dict get $table v(rfout)] 900 900 abc]
+    rfmeas::level_powers $table 1e9 2e-9 5 50 50
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# ==============================================================================
 # print_figure
 # ==============================================================================
 
