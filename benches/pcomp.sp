@@ -5,7 +5,9 @@ biapa gain compression at eight input levels, 2.4 GHz
 
 .include spice/biapa.spice
 
-.param amp = 0
+.param amp  = 0
+.param freq = 2.4e9
+.csparam freq = {freq}
 
 * supply feed and reference
 Vsup  vsup  0     {vdd}
@@ -14,7 +16,7 @@ Rfeed vfeed vdd   0.3
 Iref  vdd   iref  50u
 
 * source and load
-Vsrc  src   0 dc 0 sin(0 {amp} 2.4g)
+Vsrc  src   0 dc 0 sin(0 {amp} {freq})
 Rsrc  src   rfin  50
 Rload rfout 0     50
 
@@ -30,7 +32,10 @@ set wr_vecnames
 set numdgt=10
 
 * 20 cycles settle, 30 are measured
-let fc     = 2.4e9
+* The post script takes its frequency from freq.txt, so that it measures at
+* the frequency that this run was given.
+let fc     = freq
+print fc > freq.txt
 let tfrom  = 20/fc
 let tto    = 50/fc
 let tstop  = 50.5/fc

@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] rfmeas.tcl]
 
 set run        $env(SIGNOFF_DIR)
-set freq       2.4e9
+set freq       [rfmeas::read_printed [file join $run freq.txt] fc]
 set start      [expr {20/$freq}]
 set cycles     30
 set rsource    50.0
@@ -98,6 +98,7 @@ for {set index 0} {$index < 8} {incr index} {
 # Table
 # ------------------------------------------------------------------------------
 
+puts [format "pcomp: fundamental at %.6g GHz" [expr {$freq/1e9}]]
 puts [format "%-6s %9s %9s %8s %9s %10s %10s %8s %8s %9s" level pin_dbm \
     pout_dbm gain_db pdc_mw drv_drain_v pa_gate_v vds_v vdg_v drv_vds_v]
 foreach row $rows {

@@ -5,7 +5,8 @@
 namespace eval rfmeas {
     namespace export read_table fourier nonharmonic mean peak_to_peak \
         maximum minimum db10 db20 dbm_of_watts watts_of_dbm power_of_peak \
-        cadd csub cmul cdiv cabs conj mu extreme compression print_figure
+        cadd csub cmul cdiv cabs conj mu extreme compression print_figure \
+        read_printed
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -253,6 +254,28 @@ proc rfmeas::read_table {path} {
         }
     }
     return $table
+}
+
+# Value of one vector written by ngspice's "print NAME > FILE"
+proc rfmeas::read_printed {path name} {
+    if {![file isfile $path]} {
+        error "rfmeas: no such file: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> found value]
+                && $found eq $name} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        error "rfmeas: [llength $values] values of $name in $path, expected one"
+    }
+    return [number [lindex $values 0] "$name in $path"]
 }
 
 # ==============================================================================

@@ -154,6 +154,40 @@ test read-table-multiscale {a scale column per vector fails} -setup {
 } -returnCodes error -match glob -result {*repeated*}
 
 # ==============================================================================
+# read_printed
+# ==============================================================================
+
+test read-printed {frequency written by print fc > file} -body {
+    rfmeas::read_printed [file join $here cases print_fc.txt] fc
+} -result 2483500000.0
+
+test read-printed-missing {a missing file fails} -body {
+    rfmeas::read_printed [file join $here cases no_such_file.txt] fc
+} -returnCodes error -match glob -result {*no such file*}
+
+test read-printed-other {a file without the vector fails} -body {
+    rfmeas::read_printed [file join $here cases print_fc.txt] freq
+} -returnCodes error -match glob -result {*0 values of freq*}
+
+test read-printed-garbled {a value that is no number fails} -setup {
+    set first [temporary "fc = 2.4835e+0x\n"]
+    set second [temporary "fc = \n"]
+} -body {
+    list [catch {rfmeas::read_printed $first fc}] \
+         [catch {rfmeas::read_printed $second fc}]
+} -cleanup {
+    file delete $first $second
+} -result {1 1}
+
+test read-printed-twice {two values of one vector fail} -setup {
+    set path [temporary "fc = 2.4e+09\nfc = 2.4835e+09\n"]
+} -body {
+    rfmeas::read_printed $path fc
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*2 values of fc*}
+
+# ==============================================================================
 # fourier
 # ==============================================================================
 
