@@ -22,3 +22,68 @@ quiet-record:
 	cat $(RECORD_RUN)/post.log
 	grep -q '^row quiet, missed' $(RECORD_DIR)/quiet_record.log
 	@echo "quiet-record: quiet fails under the raised Cn"
+
+# ------------------------------------------------------------------------------
+# Band edges
+# ------------------------------------------------------------------------------
+
+BAND_DIR     := build/band_record
+BAND_CORNERS := tt,ss_hot,ff_cold
+BAND_FREQS   := 2.4e9,2.4835e9
+
+.PHONY: band-record
+
+# A missed row is part of the record, so only a run without figures fails
+# the target.
+band-record: netlists layout
+	{ signoff sim -j 2 --out $(BAND_DIR) signoff/biapa.toml pcomp \
+	    --corner $(BAND_CORNERS) --at freq=$(BAND_FREQS); true; } | tee $(BAND_DIR).log
+	grep -H fundamental $(BAND_DIR)/spec/pcomp/*/post.log
+	cat $(BAND_DIR)/spec/table.md
+	grep -E '^(ocp1db|pae),' $(BAND_DIR)/spec/values.csv
+	! grep -E 'not measured|^SIGNOFF ERROR' $(BAND_DIR).log
+
+# ------------------------------------------------------------------------------
+# Balun coupling
+# ------------------------------------------------------------------------------
+
+COUPLING_DIR := build/coupling_record
+COUPLING_RUN := $(COUPLING_DIR)/build/signoff/biapa.sim.sp/spec
+COUPLING_K   := -0.02,-0.01,-0.005,0,0.005,0.01,0.02
+
+.PHONY: coupling-record
+
+# The patch couples T3's secondary to T1's primary in a copy of the sp bench,
+# with the coupling as the deck parameter kpar, so the product stays as it is.
+coupling-record:
+	rm -rf $(COUPLING_DIR)
+	mkdir -p $(COUPLING_DIR)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(COUPLING_DIR)
+	cd $(COUPLING_DIR) && patch -p1 --no-backup-if-mismatch < tests/cases/coupled_baluns.patch
+	$(MAKE) -C $(COUPLING_DIR) netlists layout
+	cd $(COUPLING_DIR) && { signoff sim -j 2 signoff/biapa.toml sp --corner ff_cold \
+	    --at kpar=$(COUPLING_K); true; } | tee coupling_record.log
+	cat $(COUPLING_RUN)/table.md
+	! grep -E 'not measured|^SIGNOFF ERROR' $(COUPLING_DIR)/coupling_record.log
+
+# ------------------------------------------------------------------------------
+# Touchstone
+# ------------------------------------------------------------------------------
+
+TOUCHSTONE_DIR     := build/touchstone
+TOUCHSTONE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: touchstone
+
+# The mismatch samples of the s12 row are left out, because the files hold
+# the nominal sweep of each corner.
+touchstone: netlists layout
+	rm -rf $(TOUCHSTONE_DIR)
+	mkdir -p $(TOUCHSTONE_DIR)
+	commit=$$(git describe --always --dirty) || exit 1; \
+	for corner in $(TOUCHSTONE_CORNERS); do \
+	    command="signoff sim signoff/biapa.toml sp --corner $$corner --samples 0"; \
+	    $$command --out $(TOUCHSTONE_DIR)/$$corner -j 2 || exit 1; \
+	    tclsh tcl/touchstone.tcl $(TOUCHSTONE_DIR)/$$corner/spec/sp/$$corner/sp_sweep.txt \
+	        $(TOUCHSTONE_DIR)/biapa_$$corner.s2p $$corner $$commit "$$command" || exit 1; \
+	done
