@@ -152,3 +152,14 @@ failed its faults check ("no item of spec:neut_pa went from pass to fail").
 The schematic is now only the LVS reference of a drawn pair. The fault now
 applies tests/faults/layout_uncrossed_cn.patch, the same slip drawn, and
 rebuilds the layout, so neut_pa reads 95.8% under it.
+
+13. mu below 1 under a coupling of the output balun to the input balun
+----------------------------------------------------------------------
+
+With T3's secondary coupled to T1's primary by k = -0.02, mu at ff_cold fell
+from 1.205 to 0.877 near 2.24 GHz and the mu row was missed, while S12 still
+met its limit at -39.9 dB (``make coupling-record`` on commit 9cec9b5,
+doc/coupling_record.rst). The coupling feeds rfout back to rfin around the
+24.5 dB chain. No circuit change was made, because the transformers are not
+drawn and the coupling is not known. Their layout must keep this coupling
+under 0.01 in magnitude, where mu stayed at 1.078 or more.
