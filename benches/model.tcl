@@ -15,8 +15,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
 }
 set run     $env(SIGNOFF_DIR)
 set corner  $env(SIGNOFF_CORNER)
-set freq    2.4e9
-set start   [expr {20/$freq}]
 set cycles  30
 set r0      50.0
 set samples 256
@@ -99,6 +97,8 @@ foreach name {level fit} {
         }
     }
 }
+set freq [rfmeas::read_printed freq.txt fc]
+set start [expr {20/$freq}]
 
 # ------------------------------------------------------------------------------
 # Transistor compression
