@@ -2,15 +2,15 @@
 # Makefile: netlists, tests and sign-off of biapa
 # ==============================================================================
 
-CELLS    := biapa_drv_pair biapa_pa_pair biapa_bias
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS  := $(wildcard signoff/*.toml)
-TOPS     := $(filter-out %.limits.toml,$(CONFIGS))
-CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
+CELLS           := biapa_drv_pair biapa_pa_pair biapa_bias
+XSCHEMRC        := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS        := $(CELLS:%=build/xschem/%.spice)
+CONFIGS         := $(wildcard signoff/*.toml)
+TOPS            := $(filter-out %.limits.toml,$(CONFIGS))
+RESULTS_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-# Said under every quoted table. The pairs have layouts, the rest does not.
-NETLIST_NOTE := Both pairs were simulated as extracted from their layouts \
+# Printed with every quoted table. The pairs have layouts and nothing else has.
+NETLIST_NOTE    := Both pairs were simulated as extracted from their layouts \
     (capacitance only), and the bias generator and the passives (transformers, \
     matching capacitors) from their schematics, which signoff reports as "on \
     the schematic" because biapa_bias has no layout.
@@ -47,7 +47,7 @@ run: netlists
 
 # datasheet table of the last signoff run of biapa.toml
 results:
-	@tclsh tcl/quote_table.tcl markdown "$(CORNERS)" '$(NETLIST_NOTE)' build/signoff/biapa/spec
+	@tclsh tcl/quote_table.tcl markdown "$(RESULTS_CORNERS)" '$(NETLIST_NOTE)' build/signoff/biapa/spec
 
 # datasheet curves from the last signoff run, outside CI (needs matplotlib)
 plots:

@@ -37,7 +37,7 @@ extracted from their layouts, unless a row names another run.
 |    | moves 3.5%                       |             |                                   | pair; the pairs alone in their    |
 |    |                                  |             |                                   | analog configurations 20.3% and   |
 |    |                                  |             |                                   | 18.5%; at the crossings 20.4% and |
-|    |                                  |             |                                   | 17.9% at worst                    |
+|    |                                  |             |                                   | 18.5% at worst                    |
 |    |                                  |             |                                   | (doc/crossings.rst)               |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | R4 | A 4 dB level grid reads OCP1dB   | blocks      | seven levels at most 2 dB apart   | tcltest compression-rapp (knee    |
