@@ -87,3 +87,25 @@ touchstone: netlists layout
 	    tclsh tcl/touchstone.tcl $(TOUCHSTONE_DIR)/$$corner/spec/sp/$$corner/sp_sweep.txt \
 	        $(TOUCHSTONE_DIR)/biapa_$$corner.s2p $$corner $$commit "$$command" || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Two tones
+# ------------------------------------------------------------------------------
+
+TWOTONE_DIR := build/twotone_record
+
+.PHONY: twotone-record
+
+# The model bench gives the model's OIP3 and its tone level, 10 dB below the
+# model's input compression point, and the transistors are then driven with
+# two tones at that same level.
+twotone-record: netlists layout
+	rm -rf $(TWOTONE_DIR)
+	signoff sim -j 1 --out $(TWOTONE_DIR)/model signoff/biapa.toml model --corner tt
+	tone=$$(sed -n 's/^tone_dbm = //p' $(TWOTONE_DIR)/model/spec/model/tt/command.log); \
+	test -n "$$tone" || { echo "twotone-record: the model run gave no tone level"; exit 1; }; \
+	signoff sim -j 1 --out $(TWOTONE_DIR)/transistor records/biapa_twotone.toml twotone \
+	    --corner tt --at tone_dbm=$$tone
+	grep -E '^(tone_dbm|oip3_dbm|im3_dbc|icp1db_dbm|transistor_icp1db_dbm) ' \
+	    $(TWOTONE_DIR)/model/spec/model/tt/command.log
+	cat $(TWOTONE_DIR)/transistor/spec/twotone/*/post.log
