@@ -233,6 +233,12 @@ for {set index 0} {$index < 8} {incr index} {
     puts [format "%-6d %9.3f %9.3f %9.3f" $index {*}[lindex $points $index]]
 }
 
+for {set index 0} {$index < 8} {incr index} {
+    rfmeas::print_figure level${index}_pin_dbm [lindex $ladder $index 0]
+    rfmeas::print_figure level${index}_pout_dbm [lindex $ladder $index 1]
+    rfmeas::print_figure level${index}_model_dbm [lindex $model_levels $index 1]
+}
+
 set ocp_model [dict get $model ocp1db_dbm]
 set ocp_transistor [dict get $transistor ocp1db_dbm]
 rfmeas::print_figure ocp1db_dbm $ocp_model
