@@ -5,9 +5,8 @@ biapa two-tone intermodulation at 2.39 and 2.41 GHz
 
 .include spice/biapa.spice
 
-* available power of each tone
-.param tone_dbm = -17
-.param amp      = {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))}
+* open-circuit peak amplitude of each tone, 89.3 mV for -17 dBm available
+.param tone_amp = 89.3m
 
 * supply feed and reference
 Vsup  vsup  0     {vdd}
@@ -16,8 +15,8 @@ Rfeed vfeed vdd   0.3
 Iref  vdd   iref  50u
 
 * two tones in series behind 50 ohm, and the load
-Vlow  src   mid   dc 0 sin(0 {amp} 2.39g)
-Vhigh mid   0     dc 0 sin(0 {amp} 2.41g)
+Vlow  src   mid   dc 0 sin(0 {tone_amp} 2.39g)
+Vhigh mid   0     dc 0 sin(0 {tone_amp} 2.41g)
 Rsrc  src   rfin  50
 Rload rfout 0     50
 

@@ -104,8 +104,9 @@ twotone-record: netlists layout
 	signoff sim -j 1 --out $(TWOTONE_DIR)/model signoff/biapa.toml model --corner tt
 	tone=$$(sed -n 's/^tone_dbm = //p' $(TWOTONE_DIR)/model/spec/model/tt/command.log); \
 	test -n "$$tone" || { echo "twotone-record: the model run gave no tone level"; exit 1; }; \
+	amplitude=$$(echo "puts [expr {sqrt(8*50*1e-3*10**($$tone/10.0))}]" | tclsh); \
 	signoff sim -j 1 --out $(TWOTONE_DIR)/transistor records/biapa_twotone.toml twotone \
-	    --corner tt --at tone_dbm=$$tone
+	    --corner tt --at tone_amp=$$amplitude
 	grep -E '^(tone_dbm|oip3_dbm|im3_dbc|icp1db_dbm|transistor_icp1db_dbm) ' \
 	    $(TWOTONE_DIR)/model/spec/model/tt/command.log
 	cat $(TWOTONE_DIR)/transistor/spec/twotone/*/post.log
