@@ -24,13 +24,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -44,7 +37,7 @@ proc write_file {path text} {
 # The deck is pcomp's own, ladder and all, with the fit levels appended to its
 # control block. The loop reuses the ladder's vectors, because vectors first
 # made after a transient belong to that transient's plot.
-set pcomp [split [read_file [file join $root benches pcomp.sp]] \n]
+set pcomp [split [rfmeas::read_text [file join $root benches pcomp.sp]] \n]
 set body [join [lrange $pcomp 1 end] \n]
 set include ".include spice/biapa.spice"
 if {[string first $include $body] < 0} {
@@ -164,7 +157,7 @@ proc simulate {name inputs} {
         fail "the model run $name failed: $message"
     }
     set outputs {}
-    foreach line [split [string trim [read_file $name.out]] \n] {
+    foreach line [split [string trim [rfmeas::read_text $name.out]] \n] {
         if {[llength $line] != 2} {
             fail "the model run $name wrote \"$line\""
         }

@@ -168,15 +168,20 @@ proc rfmeas::phasor {times values omega span} {
 # ngspice wrdata tables
 # ==============================================================================
 
-# Reads wrdata output written with wr_singlescale and wr_vecnames set. A name
-# given twice in a row in the header is a complex vector (real, imaginary).
-proc rfmeas::read_table {path} {
+proc rfmeas::read_text {path} {
     if {![file isfile $path]} {
         error "rfmeas: no such file: $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads wrdata output written with wr_singlescale and wr_vecnames set. A name
+# given twice in a row in the header is a complex vector (real, imaginary).
+proc rfmeas::read_table {path} {
+    set text [read_text $path]
 
     set lines {}
     foreach line [split $text \n] {
@@ -258,12 +263,7 @@ proc rfmeas::read_table {path} {
 
 # Value of one vector written by ngspice's "print NAME > FILE"
 proc rfmeas::read_printed {path name} {
-    if {![file isfile $path]} {
-        error "rfmeas: no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
 
     set values {}
     foreach line [split $text \n] {

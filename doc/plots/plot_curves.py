@@ -38,36 +38,30 @@ def netlists():
     return "pairs extracted" if drawn else "schematic"
 
 
-# compression levels
-def levels(corner):
-    path = RUN / "pcomp" / corner / "post.log"
+# levelN_NAME_dbm figures of a bench log, by level
+def level_figures(path, names):
     if not path.is_file():
-        fail(f"no pcomp log at {path}")
+        fail(f"no log at {path}")
     table = {}
     for line in path.read_text().splitlines():
         match = LEVEL.match(line)
-        if match:
+        if match and match[2] in names:
             table.setdefault(int(match[1]), {})[match[2]] = float(match[3])
-    if len(table) != 8 or any(len(row) != 2 for row in table.values()):
-        fail(f"{path} does not hold eight levels with pin and pout")
-    rows = sorted(table.items())
-    return [row["pin"] for _, row in rows], [row["pout"] for _, row in rows]
+    if len(table) != 8 or any(len(row) != len(names) for row in table.values()):
+        fail(f"{path} does not hold eight levels with {', '.join(names)}")
+    return [row for _, row in sorted(table.items())]
+
+
+# compression levels
+def levels(corner):
+    rows = level_figures(RUN / "pcomp" / corner / "post.log", ("pin", "pout"))
+    return [row["pin"] for row in rows], [row["pout"] for row in rows]
 
 
 # model bench: transistor ladder, model at the ladder and the model's curve
 def model_run(corner):
     folder = RUN / "model" / corner
-    log = folder / "command.log"
-    if not log.is_file():
-        fail(f"no model log at {log}")
-    table = {}
-    for line in log.read_text().splitlines():
-        match = LEVEL.match(line)
-        if match:
-            table.setdefault(int(match[1]), {})[match[2]] = float(match[3])
-    if len(table) != 8 or any(len(row) != 3 for row in table.values()):
-        fail(f"{log} does not hold eight levels with pin, pout and model")
-    rows = [row for _, row in sorted(table.items())]
+    rows = level_figures(folder / "command.log", ("pin", "pout", "model"))
     path = folder / "model_curve.txt"
     if not path.is_file():
         fail(f"no model curve at {path}")
