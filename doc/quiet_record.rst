@@ -59,7 +59,8 @@ tree. The record is made with the following command from the project's root.
 The target copies the tree without build/ and .git to build/quiet_record/,
 applies the patch there, writes the netlists, draws the pairs and runs
 ``signoff sim signoff/biapa.toml idle --corner tt`` in the copy. It prints
-the figures and passes only when the quiet row is missed.
+the figures and signoff's own table of the run, whose status of the quiet
+row is the record's verdict, and fails only when the run gives no figure.
 
 4. Results
 ----------
