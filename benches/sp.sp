@@ -26,6 +26,9 @@ option numdgt=10
 sp lin 1 2.4g 2.4g
 wrdata sp_point.txt S_1_1 S_1_2 S_2_1 S_2_2
 
+sp lin 11 2.4g 2.4835g
+wrdata sp_band.txt S_2_1
+
 sp dec 40 0.1g 10g
 wrdata sp_sweep.txt S_1_1 S_1_2 S_2_1 S_2_2
 .endc

@@ -13,6 +13,13 @@ foreach name {s11 s12 s21 s22} vector {S_1_1 S_1_2 S_2_1 S_2_2} {
     rfmeas::print_figure ${name}_db [rfmeas::db20 [rfmeas::cabs $value]]
 }
 
+# least gain across the band
+set band [rfmeas::read_table [file join $run sp_band.txt]]
+lassign [rfmeas::band_least_db [dict get $band frequency] [dict get $band S_2_1] \
+    2.4e9 2.4835e9] s21_band frequency
+rfmeas::print_figure s21_band_db $s21_band
+rfmeas::print_figure s21_band_ghz [expr {$frequency/1e9}]
+
 # stability over the sweep
 set sweep [rfmeas::read_table [file join $run sp_sweep.txt]]
 set mus {}

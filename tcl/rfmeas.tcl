@@ -5,7 +5,8 @@
 namespace eval rfmeas {
     namespace export read_table fourier nonharmonic mean peak_to_peak \
         maximum minimum db10 db20 dbm_of_watts watts_of_dbm power_of_peak \
-        cadd csub cmul cdiv cabs conj mu extreme compression print_figure
+        cadd csub cmul cdiv cabs conj mu extreme band_least_db compression \
+        print_figure
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -463,6 +464,53 @@ proc rfmeas::extreme {which values} {
         incr index
     }
     return [list $best $best_index]
+}
+
+# Least 20 log10 |response| from low to high, as {db frequency}, the first
+# frequency on a tie. Points outside the band are skipped. Both edges must be
+# swept, to 1e-6 of the band, with five points at least, so a sweep that stops
+# short of the band or steps over it fails.
+proc rfmeas::band_least_db {frequencies responses low high} {
+    set frequencies [numbers $frequencies frequencies]
+    if {![string is list $responses]
+            || [llength $responses] != [llength $frequencies]} {
+        error "rfmeas: [llength $frequencies] frequencies but responses are not\
+            as many {re im} pairs"
+    }
+    set low [positive $low "band low edge"]
+    set high [positive $high "band high edge"]
+    if {$high <= $low} {
+        error "rfmeas: empty band \[$low, $high\]"
+    }
+
+    set slack [expr {1e-6*($high - $low)}]
+    set band_frequencies {}
+    set band_db {}
+    foreach frequency $frequencies response $responses {
+        if {$frequency < $low - $slack || $frequency > $high + $slack} {
+            continue
+        }
+        lappend band_frequencies $frequency
+        lappend band_db [db20 [cabs [complex $response response]]]
+    }
+
+    foreach edge [list $low $high] {
+        set swept 0
+        foreach frequency $band_frequencies {
+            if {abs($frequency - $edge) <= $slack} {
+                set swept 1
+            }
+        }
+        if {!$swept} {
+            error "rfmeas: band edge [format %.6g $edge] Hz not swept"
+        }
+    }
+    if {[llength $band_frequencies] < 5} {
+        error "rfmeas: [llength $band_frequencies] points in the band, five needed"
+    }
+
+    lassign [extreme min $band_db] least index
+    return [list $least [lindex $band_frequencies $index]]
 }
 
 # ==============================================================================

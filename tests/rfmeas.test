@@ -375,6 +375,64 @@ test extreme-bad {empty, non-numeric and unknown selector fail} -body {
 } -result {1 1 1 1}
 
 # ==============================================================================
+# band_least_db
+# ==============================================================================
+
+# Eleven points from 2.400 to 2.4835 GHz, magnitude 5 except dips of
+# magnitude 2 at the given indices
+proc band_sweep {dips {low 2.4e9} {high 2.4835e9} {count 11}} {
+    set frequencies {}
+    set responses {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend frequencies [expr {$low + $index*($high - $low)/($count - 1)}]
+        lappend responses [expr {$index in $dips ? {-1.2 1.6} : {3 -4}}]
+    }
+    return [list $frequencies $responses]
+}
+
+test band-least-known {magnitude 2 in the middle reads 6.0206 dB} -body {
+    rfmeas::band_least_db {*}[band_sweep 5] 2.4e9 2.4835e9
+} -match each1e-9 -result {6.0205999133 2.44175e9}
+
+test band-least-order {least at the low edge and at the high edge} -body {
+    list [rfmeas::band_least_db {*}[band_sweep 0] 2.4e9 2.4835e9] \
+         [rfmeas::band_least_db {*}[band_sweep 10] 2.4e9 2.4835e9]
+} -match glob -result {{6.0205999* 2400000000.0} {6.0205999* 2483500000.0}}
+
+test band-least-outside {points outside the band are skipped} -body {
+    lassign [band_sweep {}] frequencies responses
+    set frequencies [list 2.3e9 {*}$frequencies 2.6e9]
+    set responses [list {0.1 0} {*}$responses {0 0.1}]
+    rfmeas::band_least_db $frequencies $responses 2.4e9 2.4835e9
+} -match each1e-9 -result {13.979400087 2.4e9}
+
+test band-least-short {a sweep short of either edge fails} -body {
+    list [catch {rfmeas::band_least_db {*}[band_sweep {} 2.4e9 2.48e9] \
+             2.4e9 2.4835e9} first] $first \
+         [catch {rfmeas::band_least_db {*}[band_sweep {} 2.41e9 2.4835e9] \
+             2.4e9 2.4835e9} second] $second
+} -match glob -result {1 {*2.4835e+09 Hz not swept} 1 {*2.4e+09 Hz not swept}}
+
+test band-least-sparse {four points in the band fail} -body {
+    rfmeas::band_least_db {*}[band_sweep {} 2.4e9 2.4835e9 4] 2.4e9 2.4835e9
+} -returnCodes error -match glob -result {*4 points in the band*}
+
+test band-least-garbled {garbled, unequal or zero responses fail} -body {
+    lassign [band_sweep {}] frequencies responses
+    list [catch {rfmeas::band_least_db $frequencies \
+             [lreplace $responses 3 3 {3}] 2.4e9 2.4835e9}] \
+         [catch {rfmeas::band_least_db $frequencies \
+             [lreplace $responses 3 3 {3 x}] 2.4e9 2.4835e9}] \
+         [catch {rfmeas::band_least_db $frequencies \
+             [lrange $responses 1 end] 2.4e9 2.4835e9}] \
+         [catch {rfmeas::band_least_db [lreplace $frequencies 2 2 abc] \
+             $responses 2.4e9 2.4835e9}] \
+         [catch {rfmeas::band_least_db $frequencies \
+             [lreplace $responses 3 3 {0 0}] 2.4e9 2.4835e9}] \
+         [catch {rfmeas::band_least_db $frequencies $responses 2.4835e9 2.4e9}]
+} -result {1 1 1 1 1 1}
+
+# ==============================================================================
 # compression
 # ==============================================================================
 
