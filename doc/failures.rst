@@ -152,3 +152,31 @@ failed its faults check ("no item of spec:neut_pa went from pass to fail").
 The schematic is now only the LVS reference of a drawn pair. The fault now
 applies tests/faults/layout_uncrossed_cn.patch, the same slip drawn, and
 rebuilds the layout, so neut_pa reads 95.8% under it.
+
+13. Gain at the top of the band at ss_hot
+-----------------------------------------
+
+The new row s21_band read 12.09 dB at ss_hot, at 2.4835 GHz, against its
+limit of 12 dB and the 13 dB aim, while the gain at 2.4 GHz was 14.73 dB
+(``signoff sim signoff/biapa.toml sp --corner ss_hot`` on commit 3991081).
+At the high-capacitance corners every tank sat below the band, and the
+interstage peaked at 2.33 GHz, so it set most of the 2.6 dB fall across the
+band. The tanks were retuned on copies of commit 3991081, with sp at ss_hot
+and pcomp at ff_cold for each attempt. Three attempts are recorded below,
+each as band gain at ss_hot, then OCP1dB and PAE at ff_cold (10.21 dBm and
+17.7% before).
+
+- Xcd of T2 cut to 8.0 um and Xcg to 8.4 um gave 13.33 dB, 9.60 dBm and
+  16.0%. Xcd alone at 7.3 um gave 13.19 dB and 9.59 dBm. Both held every
+  aim, but the tank tuned higher cost 0.6 dB of OCP1dB at ff_cold, so they
+  were not kept.
+- A lower loaded Q did not help. Xrd at L = 1.2 um (about 1.0 kohm) with the
+  old capacitors lowered the band gain to 11.90 dB, because the tank is
+  already broad and loses gain at every frequency. The other way, Xrd at
+  L = 2.0 um (1.47 kohm) with the first attempt's capacitors gave 13.64 dB,
+  9.66 dBm and 16.2%.
+- Xcd of T3 cut from 18.28 to 17.0 um moves the output tank up at a small
+  cost in PAE and none in OCP1dB (17.5 um alone gave 12.61 dB, 10.27 dBm and
+  17.3%). With it, Xcg of T2 at 8.5 um, Xcd of T2 kept at 8.3 um and Xrd at
+  L = 2.0 um gave 13.53 dB, 10.08 dBm and 16.45%. Every bench at all five
+  corners then held every row and every aim, and this is the design now.

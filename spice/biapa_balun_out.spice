@@ -11,7 +11,8 @@ Xt3 dp dn vdd rfout sret t3ct biapa_xfmr lp=5n ls=1.5n k=0.81
 * 2.9 ohm poly return holds mu above 1.2 at 0.1 GHz for 0.6 dB of OCP1dB.
 Xrret sret vss sky130_fd_pr__res_generic_po W=40 L=2.4
 
-* matching capacitors for 200 ohm differential at the drains
-Xcd  dp    dn  sky130_fd_pr__cap_mim_m3_1 W=18.28 L=18.28
+* Matching capacitors for about 170 ohm differential at the drains. Xcd
+* tunes T3 above 2.4 GHz for the gain at the top of the band at ss_hot.
+Xcd  dp    dn  sky130_fd_pr__cap_mim_m3_1 W=17.0 L=17.0
 Xco  rfout vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 .ends biapa_balun_out
