@@ -178,5 +178,8 @@ each as band gain at ss_hot, then OCP1dB and PAE at ff_cold (10.21 dBm and
 - Xcd of T3 cut from 18.28 to 17.0 um moves the output tank up at a small
   cost in PAE and none in OCP1dB (17.5 um alone gave 12.61 dB, 10.27 dBm and
   17.3%). With it, Xcg of T2 at 8.5 um, Xcd of T2 kept at 8.3 um and Xrd at
-  L = 2.0 um gave 13.53 dB, 10.08 dBm and 16.45%. Every bench at all five
-  corners then held every row and every aim, and this is the design now.
+  L = 2.0 um gave 13.53 dB, 10.08 dBm and 16.45%. This is the design now.
+  ``signoff run signoff/biapa.toml`` on commit 6adcc3b held every row and
+  every aim at all five corners, with the least band gain 13.53 dB at
+  ss_hot, the least gain at 2.4 GHz 15.58 dB (ss_hot) and OCP1dB, PAE and
+  mu least at ff_cold (10.08 dBm, 16.45% and 1.205).
