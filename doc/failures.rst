@@ -170,7 +170,7 @@ each as band gain at ss_hot, then OCP1dB and PAE at ff_cold (10.21 dBm and
   16.0%. Xcd alone at 7.3 um gave 13.19 dB and 9.59 dBm. Both held every
   aim, but the tank tuned higher cost 0.6 dB of OCP1dB at ff_cold, so they
   were not kept.
-- A lower loaded Q did not help. Xrd at L = 1.2 um (about 1.0 kohm) with the
+- A lower loaded Q did not help. Xrd at L = 1.2 um (1.09 kohm) with the
   old capacitors lowered the band gain to 11.90 dB, because the tank is
   already broad and loses gain at every frequency. The other way, Xrd at
   L = 2.0 um (1.47 kohm) with the first attempt's capacitors gave 13.64 dB,
