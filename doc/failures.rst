@@ -169,20 +169,20 @@ under 0.01 in magnitude, where mu stayed at 1.078 or more.
 
 The plan expected a chain whose output balun T3 is wired with its windings
 exchanged to compress below 8 dBm, so that the fault swapped_output_balun
-would fail the model row model_ocp1db. Under tests/faults/swapped_output_balun.patch
-the drains land on the 1.5 nH winding and see about 15 ohm differential in
-place of 200 ohm. The chain's gain falls (8.6 dB small-signal at tt from the
-model bench's ladder), but the power pair now drives a low impedance with
-the current it has, and the chain compresses later. The model bench on a
-patched copy of commit 4d3371f (``signoff sim signoff/biapa.toml model
---corner CORNER``) gave a model OCP1dB of 13.04 dBm at tt, 10.83 dBm at
-ss_hot and 13.19 dBm at ff_cold, with a model error under 0.3 dB, and
-``signoff run signoff/biapa.toml`` on commit 8b9b848 with the fault entries
-reported that no item of spec:model_ocp1db went from pass to fail. The fault
-moves the model's main figure by 1.8 to 3.0 dB but upwards. The entry stays
-as planned and is listed in signoff/pending as a miss. The same patch is
-caught by the gain row (fault swapped_output_balun_gain), which is the row
-that a designer would see fail.
+would fail the model row model_ocp1db. Under
+tests/faults/swapped_output_balun.patch the drains land on the 1.5 nH
+winding and see about 15 ohm differential in place of about 170 ohm. The
+chain's gain falls to 9.0 dB at tt, but the power pair now drives a low
+impedance with the current it has, and the chain compresses later. In the
+faults check of ``signoff run signoff/biapa.toml`` on commit 55836cd the model
+bench under the patch gave a model OCP1dB of 13.01 dBm at tt, 13.22 dBm at
+ss_cold, 10.79 dBm at ss_hot, 13.27 dBm at ff_cold and 11.61 dBm at ff_hot,
+with a model error of 0.30 dB or less, and signoff reported that no item of
+spec:model_ocp1db went from pass to fail. The fault moves the model's main
+figure by up to 3.2 dB, but upwards. The entry stays as planned and is
+listed in signoff/pending as a miss. The same patch is caught by the gain
+row (fault swapped_output_balun_gain), the row that shows a designer this
+slip.
 
 15. Gain at the top of the band at ss_hot
 -----------------------------------------
