@@ -145,3 +145,115 @@ The reviewer's cases that held were the quiescent current, the 200 ohm load,
 the damping resistor and T2's tuning, neutralization at the corners and at
 the crossings of its model, driver headroom and driver compression. Common-mode
 stability and mu were not checked in that review.
+
+4. Review of the model, gain step and controller plan
+-----------------------------------------------------
+
+The plan of the model, the gain step, the enable and the controller was
+reviewed by one reviewer given only the specification and the whole plan,
+who worked by reading and hand calculation. The premise of M1 that one
+ladder serves every corner does not hold for the built pcomp bench, whose
+ladder is found at each corner, but the case holds for the fit levels. Every
+finding was accepted, and no limit was eased. The findings are listed in the
+following table, with the runs that now cover them.
+
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| Id | Failing case                     | Severity    | Fix or disposition                | Test or run                       |
++====+==================================+=============+===================================+===================================+
+| M1 | With the fit levels half a step  | blocks      | Eight fit levels, 1 dB above the  | model bench at all five corners   |
+|    | under the ladder's, the highest  | model_error | reference and half a step above   | in signoff run signoff/biapa.toml |
+|    | fit point lies 1 dB under the    |             | each ladder level, so the highest | on commit 55836cd: model_error    |
+|    | top level, and at a corner whose |             | lies half a step past the top of  | 0.059 (tt), 0.013 (ss_cold),      |
+|    | knee lies near the top the model |             | the ladder. Above the last point  | 0.0002 (ss_hot), 0.389 (ff_cold)  |
+|    | holds its output there and reads |             | the model follows the last secant | and 0.117 dB (ff_hot); tcltests   |
+|    | OCP1dB 0.95 to 1.24 dB low       |             | in dB, below the first it holds   | fit-ends, fit-rapp and fit-slope- |
+|    |                                  |             | the small-signal gain and phase   | continuous in tests/amfit.test    |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| M2 | The 50 uA reference flows from   | blocks the  | The chip switches the reference   | Not built yet: the enable stands  |
+|    | outside the block, so cutting    | power-down  | off with pa_en, and the benches   | in signoff/pending (enable)       |
+|    | its mirrors cannot bring the     | row         | model its source as a pfet mirror |                                   |
+|    | supply current under 1 uA        |             | from vdd gated by pa_en           |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| M3 | An eight-clock bias wait and a   | blocks the  | Three-clock bias wait, turn-on    | Not built yet: signoff/pending    |
+|    | 400 ns ramp run leave the chain  | turn-on row | timed from pa_en at the -9 dB     | (enable, biapa_ctrl)              |
+|    | 9 dB low at 200 ns and 25 ns at  |             | setting, each setting held two    |                                   |
+|    | full gain                        |             | clocks in a 600 ns ramp run       |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| M4 | Off switches across a tank add 4 | costs       | The attenuator moves to rfin,     | Not built yet: signoff/pending    |
+|    | to 6.5% to its conductance and   | margin      | where the swing is about 0.15 V   | (gain_step)                       |
+|    | swing 0.55 V past their gate     |             | peak, and its bypass loss is      |                                   |
+|    |                                  |             | carried in the gain budget        |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| M5 | A shunt across a tank reads      | blocks the  | Three switched 3 dB pi cells of   | Not built yet: signoff/pending    |
+|    | about 2.16 dB for a 3 dB step at | step row    | poly resistors at rfin, ahead of  | (gain_step)                       |
+|    | ss_hot, because its step follows |             | T1, so each step is a ratio of    |                                   |
+|    | the tank's loaded Q and detuning |             | like resistors                    |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+
+
+M1 is covered. Its fix leaves the model's gain below the lowest fit level,
+1 dB above the reference, held at that level's gain. At ff_cold the chain
+compresses softly from small signals, and its gain at the reference lies
+0.08 dB above the held gain, so the model error there (0.39 dB) is above the
+0.3 dB aim and within the 1 dB limit.
+
+5. Cases from the corners and layout landing
+--------------------------------------------
+
+The landed netlists, testbenches, scripts and sign-off logs of the corners
+and layout step were read, and runs were made on them. The cases found, with
+one more that the model step showed (L6), are listed in the following table.
+
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| Id | Failing case                     | Severity    | Fix or disposition                | Test or run                       |
++====+==================================+=============+===================================+===================================+
+| L1 | tcl/crossings.tcl and            | breaks the  | Fixed. Both scripts and their     | tests/quote_table.test; make      |
+|    | tcl/results.tcl read signoff's   | sign-off    | tests were removed. The crossings | crossings (doc/crossings.rst);    |
+|    | configuration with their own     |             | ss_lowcap, ff_highcap and         | make results (README section 2)   |
+|    | TOML reader, parsed the row      |             | ff_hot_lowvdd are corners of      |                                   |
+|    | lines that signoff sim prints    |             | crossings/biapa_crossings.toml    |                                   |
+|    | and compared figures with        |             | and signoff sim judges every row  |                                   |
+|    | limits, so the project judged    |             | there. tcl/quote_table.tcl reads  |                                   |
+|    | what signoff checks              |             | only a run's spec/table.md and    |                                   |
+|    |                                  |             | spec/values.csv and judges        |                                   |
+|    |                                  |             | nothing                           |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| L2 | signoff labels every row of      | misleads    | Fixed. Every quoted table and the | README section 2,                 |
+|    | biapa.toml as met on the         | the reader  | datasheet say that both pairs are | doc/crossings.rst                 |
+|    | schematic, because biapa_bias    |             | extracted with capacitance only   |                                   |
+|    | has no layout, while the         |             | and that the bias generator and   |                                   |
+|    | datasheet's source column said   |             | the passives are simulated from   |                                   |
+|    | extracted                        |             | their schematics                  |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| L3 | S21 at ss_hot fell from 14.73 dB | costs       | Fixed. sp prints s21_band_db, the | sp at every corner: least         |
+|    | at 2.400 GHz to 12.09 dB at      | margin on   | least S21 from 2.400 to 2.4835    | s21_band 13.53 dB at ss_hot,      |
+|    | 2.4835 GHz, 0.09 dB from the     | gain        | GHz, bound by the binding project | 2.4835 GHz (signoff run           |
+|    | specification's 12 dB, and no    |             | row s21_band (at least 12 dB)     | signoff/biapa.toml, commit        |
+|    | row saw it                       |             | with an aim of 1 dB. The          | 55836cd)                          |
+|    |                                  |             | interstage and output tanks were  |                                   |
+|    |                                  |             | retuned in three recorded         |                                   |
+|    |                                  |             | attempts (doc/failures.rst, note  |                                   |
+|    |                                  |             | 15)                               |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| L4 | signoff/pending did not list the | hides open  | Fixed. The controller's locked    | CI prints signoff/pending         |
+|    | parts of the specification that  | work        | rows stand there as not built,    |                                   |
+|    | nothing builds yet               |             | and the gain step, the enable,    |                                   |
+|    |                                  |             | the controller and its fault      |                                   |
+|    |                                  |             | under keys with no colon          |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| L5 | The only circuit fault besides   | fault       | Fixed. undamped_centre_tap leaves | faults check of signoff run:      |
+|    | the layout fault reused the      | coverage    | out the power pair's centre-tap   | undamped_centre_tap caught by     |
+|    | layout patch                     |             | damping resistor and fails quiet. | quiet, swapped_output_balun_gain  |
+|    |                                  |             | swapped_output_balun exchanges    | by gain (commit 55836cd)          |
+|    |                                  |             | T3's windings (see L6)            |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| L6 | The plan expected                | fault       | Still open. The entry stays as    | faults check of signoff run:      |
+|    | swapped_output_balun to fail     | premise     | planned and stands in             | swapped_output_balun not caught:  |
+|    | model_ocp1db. The exchanged      |             | signoff/pending as a miss. The    | model OCP1dB 13.01 dBm at tt,     |
+|    | windings load the drains with a  |             | same patch has a second entry,    | 10.79 dBm at ss_hot (commit       |
+|    | much lower impedance, so the     |             | swapped_output_balun_gain, which  | 55836cd)                          |
+|    | chain loses gain but compresses  |             | the gain row catches              |                                   |
+|    | later and the model's OCP1dB     |             | (doc/failures.rst, note 14)       |                                   |
+|    | rises                            |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+
