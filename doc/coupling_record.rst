@@ -62,7 +62,7 @@ missed row is part of the record.
 3. Results
 ----------
 
-Every figure below comes from ``make coupling-record`` on commit 9cec9b5 at
+Every figure below comes from ``make coupling-record`` on commit dd853dc at
 ff_cold (1.98 V, -40 C, low resistance and capacitance), with both pairs
 extracted from their layouts (capacitance only) and the other cells simulated
 from their schematics. The nominal figures are quoted from each run's
@@ -76,13 +76,13 @@ The figures at every coupling are listed in the following table.
 k        S21      S12      S12 worst      S11      mu       mu at
          (dB)     (dB)     sample (dB)    (dB)              (GHz)
 ======== ======== ======== ============== ======== ======== ==========
-0        24.52    -81.99   -81.84         -7.58    1.205    0.10
-+0.005   24.69    -51.15   -51.01         -6.52    1.205    0.10
--0.005   24.34    -51.58   -51.39         -8.72    1.197    2.11
-+0.01    24.84    -45.00   -44.87         -5.53    1.200    1.19
--0.01    24.13    -45.74   -45.54         -9.90    1.078    2.24
-+0.02    25.06    -38.77   -38.66         -3.78    1.179    1.26
--0.02    23.69    -40.15   -39.92         -12.22   0.877    2.24
+0        24.42    -82.09   -81.92         -7.58    1.205    0.10
++0.005   24.45    -48.78   -48.67         -6.54    1.205    0.10
+-0.005   24.37    -48.81   -48.67         -8.75    1.142    2.24
++0.01    24.46    -42.75   -42.64         -5.63    1.199    1.19
+-0.01    24.29    -42.89   -42.73         -10.09   1.011    2.24
++0.02    24.40    -36.78   -36.68         -4.11    0.919    2.51
+-0.02    24.07    -37.10   -36.90         -13.36   0.811    2.24
 ======== ======== ======== ============== ======== ======== ==========
 
 The worst sign of each coupling is listed in the following table against the
@@ -91,25 +91,31 @@ limits of the s12 and mu rows.
 ======== ========================= ======================== ==============
 k        Worst S12 (dB)            Least mu                 Rows
 ======== ========================= ======================== ==============
-0        -81.84                    1.205                    met
-0.005    -51.01 (positive)         1.197 (negative)         met
-0.01     -44.87 (positive)         1.078 (negative)         met
-0.02     -38.66 (positive)         0.877 (negative)         mu missed
+0        -81.92                    1.205                    met
+0.005    -48.67 (either sign)      1.142 (negative)         met
+0.01     -42.64 (positive)         1.011 (negative)         met
+0.02     -36.68 (positive)         0.811 (negative)         mu missed
 ======== ========================= ======================== ==============
 
 The coupled windings, not the pairs, set the isolation at every coupling run.
-A coupling of 0.005 already takes S12 from -82 dB to -51 dB, and S12 then
-rises by 6 dB for each doubling of k, so only about 51, 45 and 39 dB of the
+A coupling of 0.005 already takes S12 from -82 dB to -49 dB, and S12 then
+rises by 6 dB for each doubling of k, so only about 49, 43 and 37 dB of the
 simulated 82 dB survive couplings of 0.005, 0.01 and 0.02. The s12 row holds
-with 13.7 dB to spare even at 0.02.
+with 11.7 dB to spare even at 0.02.
 
 Stability is the binding limit. With the negative sign, the loop closed by
-the coupling around the 24.5 dB chain lowers mu near 2.24 GHz, to 1.078 at
-0.01 and to 0.877 at 0.02, where the mu row is missed (doc/failures.rst,
-note 13). Interpolated between those runs, mu reaches 1 at a coupling of
-about 0.014. The positive sign lowers mu only to 1.179 and worsens S11 from
--7.6 to -3.8 dB, while the negative sign improves S11. The sweep has 40
+the coupling around the 24.4 dB chain lowers mu near 2.24 GHz, to 1.011 at
+0.01 and to 0.811 at 0.02, and with the positive sign to 0.919 near
+2.51 GHz at 0.02, so the mu row is missed at 0.02 in both signs
+(doc/failures.rst, note 13). Interpolated between the negative runs, mu
+reaches 1 at a coupling of about 0.0106. The positive sign worsens S11 from
+-7.6 to -4.1 dB, while the negative sign improves it. The sweep has 40
 points a decade, so a narrower dip of mu between its points is not seen.
+
+An earlier run of the same target on commit 9cec9b5, before the interstage
+and output tanks were retuned for the band, gave mu of 1.078 at -0.01 and
+0.877 at -0.02. The retuned chain has more gain at the top of the band and
+less margin under coupling.
 
 Other corners, pcomp under coupling, and the coupling of T2 to either balun
 were not run.

@@ -160,9 +160,11 @@ With T3's secondary coupled to T1's primary by k = -0.02, mu at ff_cold fell
 from 1.205 to 0.877 near 2.24 GHz and the mu row was missed, while S12 still
 met its limit at -39.9 dB (``make coupling-record`` on commit 9cec9b5,
 doc/coupling_record.rst). The coupling feeds rfout back to rfin around the
-24.5 dB chain. No circuit change was made, because the transformers are not
-drawn and the coupling is not known. Their layout must keep this coupling
-under 0.01 in magnitude, where mu stayed at 1.078 or more.
+24.5 dB chain. After the tanks were retuned for the band (note 15), the same
+target on commit dd853dc gave 0.811 at -0.02, 0.919 at +0.02 and 1.011 at
+-0.01. No circuit change was made, because the transformers are not drawn
+and the coupling is not known. Their layout must keep this coupling under
+0.01 in magnitude.
 
 14. Exchanged output balun windings not caught by the model's OCP1dB
 ---------------------------------------------------------------------
