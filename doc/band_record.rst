@@ -44,7 +44,7 @@ record.
 3. Results
 ----------
 
-Every figure below comes from ``make band-record`` on commit 9cec9b5, with both
+Every figure below comes from ``make band-record`` on commit dd853dc, with both
 pairs extracted from their layouts (capacitance only) and the other cells
 simulated from their schematics. The corners are tt (1.80 V, 27 C), ss_hot
 (1.62 V, 85 C, high resistance and capacitance) and ff_cold (1.98 V, -40 C,
@@ -58,29 +58,31 @@ transient gain at the -25 dBm reference level, which the function row judges.
 Corner    Frequency OCP1dB      PAE      Gain      ICP1dB      Peak Vds
           (GHz)     (dBm)       (%)      (dB)      (dBm)       (V)
 ========= ========= =========== ======== ========= =========== ============
-tt        2.400     11.28       25.87    19.34     -7.06       3.144
-tt        2.4835    11.77       27.67    18.22     -5.44       3.266
-ss_hot    2.400     10.66       26.20    14.79     -3.13       2.938
-ss_hot    2.4835    10.98       25.51    12.12     -0.14       3.018
-ff_cold   2.400     10.21       17.70    24.40     -13.19      3.076
-ff_cold   2.4835    11.34       21.89    24.31     -11.97      3.265
+tt        2.400     11.11       24.47    19.60     -7.49       3.081
+tt        2.4835    11.59       26.89    18.96     -6.37       3.192
+ss_hot    2.400     10.45       26.10    15.66     -4.21       2.874
+ss_hot    2.4835    10.64       26.25    13.57     -1.93       2.927
+ff_cold   2.400     10.08       16.45    24.26     -13.19      3.030
+ff_cold   2.4835    11.28       20.80    24.64     -12.36      3.214
 ========= ========= =========== ======== ========= =========== ============
 
 OCP1dB and PAE hold their limits of 8 dBm and 12% at both edges and every
-corner run. The least OCP1dB (10.21 dBm) and PAE (17.7%) are those of ff_cold
-at 2.400 GHz, which equal the sign-off figures at 2.4 GHz of commit bca601d.
-At the upper edge both figures rise at tt and ff_cold, and at ss_hot OCP1dB
-rises by 0.3 dB while PAE falls by 0.7 points.
+corner run. The least OCP1dB (10.08 dBm) and PAE (16.45%) are those of
+ff_cold at 2.400 GHz, which equal the sign-off figures at 2.4 GHz. At the
+upper edge OCP1dB rises at every corner run, and PAE rises too.
 
-The gain falls toward the upper edge, most at ss_hot, where the high MIM
-capacitance tunes the tanks low. There the function row read 12.12 dB against
-its limit of 12 dB, a margin of 0.12 dB, well short of the 2 dB aim on gain.
-The gain row itself is judged on S21 at 2.4 GHz only, so this loss is not
-seen by the specification. The spur row held in every run (worst -53.0 dBc,
-tt at 2.400 GHz). The stretch rows stress_vds and stress_vdg were missed in
-every run as at 2.4 GHz, and the peak drain voltage at OCP1dB reached
-3.27 V at the upper edge at tt and ff_cold, above the 3.23 V of the sign-off
-corners.
+The gain falls toward the upper edge at tt and ss_hot, most at ss_hot, where
+the high MIM capacitance tunes the tanks low. There the function row read
+13.57 dB against its limit of 12 dB. The sp bench bounds the same loss in
+small signal through the project row s21_band (13.53 dB at ss_hot in the
+sign-off run). The spur row held in every run (worst -51.8 dBc, tt at
+2.400 GHz). The stretch rows stress_vds and stress_vdg were missed in every
+run as at 2.4 GHz, and the peak drain voltage at OCP1dB reached 3.21 V at the
+upper edge at ff_cold.
+
+An earlier run of the same target on commit 9cec9b5, before the interstage
+and output tanks were retuned for the band (doc/failures.rst, note 15), read
+12.12 dB of gain at ss_hot at 2.4835 GHz.
 
 ss_cold and ff_hot, mismatch samples and the small-signal benches were not run
 at the band edges.
