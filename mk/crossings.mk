@@ -17,7 +17,7 @@ CROSSINGS_BENCHES := sp pcomp neut idle model
 # whatever ran, and the target then fails if a run did.
 crossings: netlists layout
 	@mkdir -p $(CROSSINGS_DIR)
-	@set --; status=0; \
+	@set --; status=0; commit=$$(git describe --always --dirty) || exit 1; \
 	for corner in $(CROSSINGS); do \
 	    out=$(CROSSINGS_DIR)/$$corner; \
 	    command="signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner --out $$out -j 2"; \
@@ -28,5 +28,5 @@ crossings: netlists layout
 	    set -- "$$@" $$out/spec "$$command" $$exit; \
 	done; \
 	tclsh tcl/quote_table.tcl rst "$(CROSSINGS)" '$(NETLIST_NOTE)' crossings/intro.rst \
-	    "$$(git describe --always --dirty)" "make crossings" doc/crossings.rst "$$@" || exit 1; \
+	    "$$commit" "make crossings" doc/crossings.rst "$$@" || exit 1; \
 	exit $$status
