@@ -2,21 +2,11 @@
 # amfit.tcl: AM-AM and AM-PM curves of the chain model
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] rfmeas.tcl]
+
 namespace eval amfit {
     namespace export fit evaluate write_table read_table unwrap
     variable columns {pin_dbm gain_db phase_deg gain_slope phase_slope}
-}
-
-# ==============================================================================
-# Checks
-# ==============================================================================
-
-proc amfit::number {value what} {
-    if {![string is double -strict $value]
-            || [catch {expr {abs(double($value)) < Inf}} finite] || !$finite} {
-        error "amfit: $what is not a finite number: \"$value\""
-    }
-    return [expr {double($value)}]
 }
 
 # ==============================================================================
@@ -28,7 +18,7 @@ proc amfit::unwrap {phases} {
     set result {}
     set previous {}
     foreach phase $phases {
-        set phase [number $phase phase]
+        set phase [rfmeas::number $phase phase]
         if {$previous ne ""} {
             set phase [expr {$phase - 360.0*round(($phase - $previous)/360.0)}]
         }
@@ -84,8 +74,8 @@ proc amfit::fit {points} {
             error "amfit: point is not {pin_dbm gain_db phase_deg}: \"$point\""
         }
         lassign $point pin gain phase
-        lappend checked [list [number $pin pin_dbm] [number $gain gain_db] \
-            [number $phase phase_deg]]
+        lappend checked [list [rfmeas::number $pin pin_dbm] [rfmeas::number $gain gain_db] \
+            [rfmeas::number $phase phase_deg]]
     }
     set checked [lsort -real -index 0 $checked]
 
@@ -128,7 +118,7 @@ proc amfit::hermite {x0 y0 m0 x1 y1 m1 x} {
 # Gain and phase at an available input power. Below the table the
 # small-signal gain and phase hold, above it both follow the last secant.
 proc amfit::evaluate {rows pin} {
-    set pin [number $pin pin_dbm]
+    set pin [rfmeas::number $pin pin_dbm]
     set first [lindex $rows 0]
     set last [lindex $rows end]
     if {$pin <= [lindex $first 0]} {
@@ -202,7 +192,7 @@ proc amfit::read_table {path} {
         }
         set row {}
         foreach value $line {
-            lappend row [number $value "table entry"]
+            lappend row [rfmeas::number $value "table entry"]
         }
         if {[llength $rows] > 0 && [lindex $row 0] <= [lindex $rows end 0]} {
             error "amfit: pin not strictly increasing at [lindex $row 0] dBm"

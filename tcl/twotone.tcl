@@ -2,17 +2,11 @@
 # twotone.tcl: third-order intercept from a two-tone run
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] rfmeas.tcl]
+
 namespace eval twotone {
     namespace export envelope bin intercept from_envelope
     variable pi [expr {acos(-1.0)}]
-}
-
-proc twotone::number {value what} {
-    if {![string is double -strict $value]
-            || [catch {expr {abs(double($value)) < Inf}} finite] || !$finite} {
-        error "twotone: $what is not a finite number: \"$value\""
-    }
-    return [expr {double($value)}]
 }
 
 # ==============================================================================
@@ -23,7 +17,7 @@ proc twotone::number {value what} {
 # peak amplitude a: 2 a cos(2 pi n / count), as {re im} samples
 proc twotone::envelope {amplitude count} {
     variable pi
-    set amplitude [number $amplitude amplitude]
+    set amplitude [rfmeas::number $amplitude amplitude]
     if {![string is integer -strict $count] || $count < 16} {
         error "twotone: an envelope needs at least 16 samples, not \"$count\""
     }
@@ -49,8 +43,8 @@ proc twotone::bin {samples k} {
             error "twotone: sample $n is not {re im}: \"$sample\""
         }
         lassign $sample re im
-        set re [number $re "sample $n"]
-        set im [number $im "sample $n"]
+        set re [rfmeas::number $re "sample $n"]
+        set im [rfmeas::number $im "sample $n"]
         set angle [expr {-2.0*$pi*$k*$n/$count}]
         set sum_re [expr {$sum_re + $re*cos($angle) - $im*sin($angle)}]
         set sum_im [expr {$sum_im + $re*sin($angle) + $im*cos($angle)}]
@@ -67,14 +61,14 @@ proc twotone::bin {samples k} {
 # the lower and upper third-order products. The weaker tone and the stronger
 # product are taken, and the output intercept follows from the 3:1 slopes.
 proc twotone::intercept {rload lower upper lower_im3 upper_im3} {
-    set rload [number $rload rload]
+    set rload [rfmeas::number $rload rload]
     if {$rload <= 0} {
         error "twotone: rload must be positive: $rload"
     }
     set powers {}
     foreach amplitude [list $lower $upper $lower_im3 $upper_im3] \
             what {"lower tone" "upper tone" "lower product" "upper product"} {
-        set amplitude [number $amplitude $what]
+        set amplitude [rfmeas::number $amplitude $what]
         if {$amplitude <= 0} {
             error "twotone: $what amplitude must be positive: $amplitude"
         }
