@@ -145,8 +145,14 @@ proc amplitude_of_dbm {dbm} {
     return [expr {sqrt(2.0*$r0*[rfmeas::watts_of_dbm $dbm])}]
 }
 
+# output power of one model sample into the load
+proc output_dbm {output} {
+    global r0
+    return [rfmeas::dbm_of_watts [rfmeas::power_of_peak \
+        [expr {hypot([lindex $output 0], [lindex $output 1])}] $r0]]
+}
+
 proc simulate {name inputs} {
-    global root
     set channel [open $name.in w]
     foreach sample $inputs {
         puts $channel [format "%.12e %.12e" {*}$sample]
@@ -183,9 +189,7 @@ foreach level $ladder {
 }
 set model_levels {}
 foreach level $ladder output [simulate ladder $inputs] {
-    set pout [rfmeas::dbm_of_watts [rfmeas::power_of_peak \
-        [expr {hypot([lindex $output 0], [lindex $output 1])}] $r0]]
-    lappend model_levels [list [lindex $level 0] $pout [lindex $level 2]]
+    lappend model_levels [list [lindex $level 0] [output_dbm $output] [lindex $level 2]]
 }
 set model [rfmeas::compression $model_levels]
 
@@ -202,8 +206,7 @@ for {set step 0} {$step <= 60} {incr step} {
 set channel [open model_curve.txt w]
 puts $channel "pin_dbm pout_dbm"
 foreach pin $curve_pins output [simulate curve $inputs] {
-    puts $channel [format "%.4f %.4f" $pin [rfmeas::dbm_of_watts \
-        [rfmeas::power_of_peak [expr {hypot([lindex $output 0], [lindex $output 1])}] $r0]]]
+    puts $channel [format "%.4f %.4f" $pin [output_dbm $output]]
 }
 close $channel
 
