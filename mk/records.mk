@@ -2,21 +2,26 @@
 # records.mk: recorded runs on patched copies of the tree
 # ==============================================================================
 
+# A copy of the tree without build/ and .git, so that a patch and the
+# netlists touch nothing in the working tree: $(call patched_copy,DIR,PATCH)
+define patched_copy
+	rm -rf $(1)
+	mkdir -p $(1)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(1)
+	cd $(1) && patch -p1 --no-backup-if-mismatch < $(2)
+	$(MAKE) -C $(1) netlists layout
+endef
+
 RECORD_DIR  := build/quiet_record
 RECORD_RUN  := $(RECORD_DIR)/build/signoff/biapa.sim.idle/spec/idle/tt
 
 .PHONY: quiet-record
 
-# The copy leaves out build/ and .git, so the patch and the netlists touch
-# nothing in the working tree. signoff exits non-zero on the missed row that
-# the record is meant to show, so only a run without figures fails the
-# target, and signoff's own table gives the verdict.
+# signoff exits non-zero on the missed row that the record is meant to
+# show, so only a run without figures fails the target, and signoff's own
+# table gives the verdict.
 quiet-record:
-	rm -rf $(RECORD_DIR)
-	mkdir -p $(RECORD_DIR)
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(RECORD_DIR)
-	cd $(RECORD_DIR) && patch -p1 --no-backup-if-mismatch < tests/cases/raised_cn.patch
-	$(MAKE) -C $(RECORD_DIR) netlists layout
+	$(call patched_copy,$(RECORD_DIR),tests/cases/raised_cn.patch)
 	cd $(RECORD_DIR) && { signoff sim signoff/biapa.toml idle --corner tt; true; } \
 	    | tee quiet_record.log
 	cat $(RECORD_RUN)/post.log
@@ -56,11 +61,7 @@ COUPLING_K   := -0.02,-0.01,-0.005,0,0.005,0.01,0.02
 # The patch couples T3's secondary to T1's primary in a copy of the sp bench,
 # with the coupling as the deck parameter kpar, so the product stays as it is.
 coupling-record:
-	rm -rf $(COUPLING_DIR)
-	mkdir -p $(COUPLING_DIR)
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(COUPLING_DIR)
-	cd $(COUPLING_DIR) && patch -p1 --no-backup-if-mismatch < tests/cases/coupled_baluns.patch
-	$(MAKE) -C $(COUPLING_DIR) netlists layout
+	$(call patched_copy,$(COUPLING_DIR),tests/cases/coupled_baluns.patch)
 	cd $(COUPLING_DIR) && { signoff sim -j 2 signoff/biapa.toml sp --corner ff_cold \
 	    --at kpar=$(COUPLING_K); true; } | tee coupling_record.log
 	cat $(COUPLING_RUN)/table.md
