@@ -4,6 +4,7 @@ biapa quiescent current and ringdown after differential and common-mode kicks
 * ==============================================================================
 
 .include spice/biapa.spice
+.include benches/chip_iref.spice
 
 * supply feed and reference
 * The supply ramps from 0 V in 100 ns and takes a 100 mV, 100 ps common-mode
@@ -12,7 +13,7 @@ Vsup  vsup  0     pwl(0 0 100n {vdd} 150n {vdd} 150.02n {vdd+0.1}
 +                     150.12n {vdd+0.1} 150.14n {vdd})
 Lfeed vsup  vfeed 1n
 Rfeed vfeed vdd   0.3
-Iref  vdd   iref  50u
+Xref  vdd   iref  vdd 0 chip_iref
 
 * source and load
 * A 100 mV, 100 ps pulse at rfin reaches the driver gates in differential
@@ -21,7 +22,7 @@ Vsrc  src   0     pulse(0 0.1 150n 20p 20p 100p 1)
 Rsrc  src   rfin  50
 Rload rfout 0     50
 
-Xdut rfin rfout iref vdd 0 biapa
+Xdut rfin rfout iref vdd 0 0 0 vdd 0 biapa
 
 .save i(vsup) v(rfout) v(xdut.ddp) v(xdut.ddn) v(xdut.dpp) v(xdut.dpn)
 

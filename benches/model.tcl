@@ -39,11 +39,13 @@ proc write_file {path text} {
 # made after a transient belong to that transient's plot.
 set pcomp [split [rfmeas::read_text [file join $root benches pcomp.sp]] \n]
 set body [join [lrange $pcomp 1 end] \n]
-set include ".include spice/biapa.spice"
-if {[string first $include $body] < 0} {
-    fail "benches/pcomp.sp no longer includes spice/biapa.spice"
+foreach path {spice/biapa.spice benches/chip_iref.spice} {
+    set include ".include $path"
+    if {[string first $include $body] < 0} {
+        fail "benches/pcomp.sp no longer includes $path"
+    }
+    set body [string map [list $include ".include [file join $root $path]"] $body]
 }
-set body [string map [list $include ".include [file join $root spice biapa.spice]"] $body]
 set fit_loop {
 * fit levels, 1 dB above the reference and half a step above each ladder level
 let level = 0

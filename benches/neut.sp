@@ -3,10 +3,12 @@ biapa neutralization of both pairs, drains driven at 2.4 GHz
 * neut.sp: gate current of each pair with driven drains
 * ==============================================================================
 
+.include benches/chip_iref.spice
+
 * supply and reference
 Vdd   vdd   0     {vdd}
-Iref  vdd   iref  50u
-Xbias iref  vbdrv vbpa vdd 0 biapa_bias
+Xref  vdd   iref  vdd   0    chip_iref
+Xbias iref  vdd   vbdrv vbpa vdd 0 biapa_bias
 
 * The bias nodes carry no RF, so each pair sees its own bias at DC and its
 * gates at AC ground through the 0 V sources that read the gate current.

@@ -4,6 +4,7 @@ biapa gain compression at eight input levels, 2.4 GHz
 * ==============================================================================
 
 .include spice/biapa.spice
+.include benches/chip_iref.spice
 
 .param amp  = 0
 .param freq = 2.4e9
@@ -13,14 +14,14 @@ biapa gain compression at eight input levels, 2.4 GHz
 Vsup  vsup  0     {vdd}
 Lfeed vsup  vfeed 1n
 Rfeed vfeed vdd   0.3
-Iref  vdd   iref  50u
+Xref  vdd   iref  vdd 0 chip_iref
 
 * source and load
 Vsrc  src   0 dc 0 sin(0 {amp} {freq})
 Rsrc  src   rfin  50
 Rload rfout 0     50
 
-Xdut rfin rfout iref vdd 0 biapa
+Xdut rfin rfout iref vdd 0 0 0 vdd 0 biapa
 
 .save v(src) v(rfout) v(vsup) i(vsup)
 + v(xdut.ddp) v(xdut.ddn) v(xdut.gpp) v(xdut.gpn) v(xdut.dpp) v(xdut.dpn)

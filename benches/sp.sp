@@ -4,18 +4,19 @@ biapa small-signal S-parameters from 0.1 to 10 GHz
 * ==============================================================================
 
 .include spice/biapa.spice
+.include benches/chip_iref.spice
 
 * supply feed and reference
 Vsup  vsup  0     {vdd}
 Lfeed vsup  vfeed 1n
 Rfeed vfeed vdd   0.3
-Iref  vdd   iref  50u
+Xref  vdd   iref  vdd 0 chip_iref
 
 * ports
 Vin   rfin  0 dc 0 ac 1 portnum 1 z0 50
 Vout  rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-Xdut rfin rfout iref vdd 0 biapa
+Xdut rfin rfout iref vdd 0 0 0 vdd 0 biapa
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ biapa two-tone intermodulation at 2.39 and 2.41 GHz
 * ==============================================================================
 
 .include spice/biapa.spice
+.include benches/chip_iref.spice
 
 * open-circuit peak amplitude of each tone, 89.3 mV for -17 dBm available
 .param tone_amp = 89.3m
@@ -12,7 +13,7 @@ biapa two-tone intermodulation at 2.39 and 2.41 GHz
 Vsup  vsup  0     {vdd}
 Lfeed vsup  vfeed 1n
 Rfeed vfeed vdd   0.3
-Iref  vdd   iref  50u
+Xref  vdd   iref  vdd 0 chip_iref
 
 * two tones in series behind 50 ohm, and the load
 Vlow  src   mid   dc 0 sin(0 {tone_amp} 2.39g)
@@ -20,7 +21,7 @@ Vhigh mid   0     dc 0 sin(0 {tone_amp} 2.41g)
 Rsrc  src   rfin  50
 Rload rfout 0     50
 
-Xdut rfin rfout iref vdd 0 biapa
+Xdut rfin rfout iref vdd 0 0 0 vdd 0 biapa
 
 .save v(src) v(rfout)
 

@@ -7,7 +7,7 @@
 .include biapa_interstage.spice
 .include biapa_balun_out.spice
 
-.subckt biapa rfin rfout iref vdd vss
+.subckt biapa rfin rfout iref pa_en att0 att1 att2 vdd vss
 
 * signal path
 Xbin  rfin gdp gdn ctd vss                biapa_balun_in
@@ -17,7 +17,7 @@ Xpa   gpp  gpn dpp dpn vss                biapa_pa_pair
 Xbout dpp  dpn vdd rfout vss              biapa_balun_out
 
 * bias
-Xbias iref ctd ctp vdd vss                biapa_bias
+Xbias iref pa_en ctd ctp vdd vss          biapa_bias
 
 * centre-tap decoupling, damped
 Xcdt  ctd  ndt sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -767,4 +767,80 @@ proc rfmeas::ringing_frequency {times values start stop} {
                   /([lindex $crossings end] - [lindex $crossings 0])}]
 }
 
+# ==============================================================================
+# Envelopes and settling
+# ==============================================================================
+
+# Fundamental amplitude in consecutive windows of whole cycles from start,
+# as {end amplitude} pairs. The windows stop where the next would pass stop.
+proc rfmeas::envelope {times values freq start stop cycles} {
+    variable pi
+    lassign [waveform $times $values] times values
+    set freq [positive $freq frequency]
+    set start [number $start start]
+    set stop [number $stop stop]
+    set cycles [count $cycles cycles]
+
+    set span [expr {$cycles/$freq}]
+    set windows [expr {int(floor(($stop - $start)/$span + 1e-9))}]
+    if {$windows < 1} {
+        error "rfmeas: no window of $cycles cycles fits in \[$start, $stop\]"
+    }
+    set result {}
+    for {set index 0} {$index < $windows} {incr index} {
+        set from [expr {$start + $index*$span}]
+        lassign [window $times $values $from [expr {$from + $span}]] \
+            window_times window_values
+        check_density $window_times [expr {1.0/$freq}]
+        lappend result [list [expr {$from + $span}] [cabs [phasor $window_times \
+            $window_values [expr {2.0*$pi*$freq}] $span]]]
+    }
+    return $result
+}
+
+# First upward crossing of level after from, by linear interpolation
+proc rfmeas::rising_edge {times values level from} {
+    lassign [waveform $times $values] times values
+    set level [number $level level]
+    set from [number $from from]
+    set t_prev [lindex $times 0]
+    set v_prev [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$t > $from && $v_prev < $level && $v >= $level} {
+            return [expr {$t_prev + ($level - $v_prev)*($t - $t_prev)/($v - $v_prev)}]
+        }
+        set t_prev $t
+        set v_prev $v
+    }
+    error "rfmeas: no rising crossing of $level after $from"
+}
+
+# End of the last envelope window whose amplitude lies more than tolerance_db
+# from final. An envelope that never leaves the band has no edge to time, so
+# it is an error.
+proc rfmeas::settling_time {envelope final tolerance_db} {
+    set final [positive $final "final amplitude"]
+    set tolerance_db [positive $tolerance_db tolerance]
+    if {![string is list $envelope] || [llength $envelope] == 0} {
+        error "rfmeas: envelope is not a non-empty list"
+    }
+    set high [expr {$final*10**($tolerance_db/20.0)}]
+    set low [expr {$final*10**(-$tolerance_db/20.0)}]
+    set settled ""
+    foreach point $envelope {
+        if {[llength $point] != 2} {
+            error "rfmeas: envelope point \"$point\" is not {time amplitude}"
+        }
+        lassign $point t amplitude
+        set amplitude [number $amplitude "envelope amplitude"]
+        if {$amplitude > $high || $amplitude < $low} {
+            set settled [number $t "envelope time"]
+        }
+    }
+    if {$settled eq ""} {
+        error "rfmeas: the envelope never leaves $tolerance_db dB of its final value"
+    }
+    return $settled
+}
+
 package provide rfmeas 1.0

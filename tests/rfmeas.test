@@ -600,4 +600,60 @@ test print-figure-bad {non-finite values fail} -body {
          [catch {rfmeas::print_figure x abc}]
 } -result {1 1 1}
 
+# ==============================================================================
+# Envelopes and settling
+# ==============================================================================
+
+# A 1 GHz tone whose amplitude steps from 0.1 to 0.4 at 20 ns
+proc stepped_tone {} {
+    global pi
+    set times [grid 40e-9 10e-12]
+    set values {}
+    foreach t $times {
+        set amplitude [expr {$t < 20e-9 ? 0.1 : 0.4}]
+        lappend values [expr {$amplitude*cos(2*$pi*1e9*$t + 0.3)}]
+    }
+    return [list $times $values]
+}
+
+test envelope-step {window amplitudes before and after a step} -body {
+    lassign [stepped_tone] times values
+    set envelope [rfmeas::envelope $times $values 1e9 10e-9 30e-9 2]
+    concat [llength $envelope] [lindex $envelope 0] [lindex $envelope end]
+} -match each1e-3 -result {10 12e-9 0.1 30e-9 0.4}
+
+test envelope-short {a span shorter than one window fails} -body {
+    lassign [stepped_tone] times values
+    rfmeas::envelope $times $values 1e9 10e-9 11e-9 2
+} -returnCodes error -match glob -result {*no window*}
+
+test rising-edge {interpolated crossing after the given time} -body {
+    rfmeas::rising_edge {0 1 2 3 4 5} {0 1 0 0 2 2} 0.5 1.5
+} -match each1e-9 -result 3.25
+
+test rising-edge-falling {a falling edge is not taken} -body {
+    rfmeas::rising_edge {0 1 2 3} {2 1 0 0} 0.5 0
+} -returnCodes error -match glob -result {*no rising crossing*}
+
+test settling-time {end of the last window outside the band} -body {
+    rfmeas::settling_time {{1 0.1} {2 0.8} {3 1.1} {4 0.96} {5 1.0}} 1.0 0.5
+} -match each1e-9 -result 3
+
+test settling-time-overshoot {an overshoot above the band counts too} -body {
+    rfmeas::settling_time {{1 0.1} {2 0.99} {3 1.2} {4 1.0}} 1.0 0.5
+} -match each1e-9 -result 3
+
+test settling-time-step {a stepped tone settles at the first window past the step} -body {
+    lassign [stepped_tone] times values
+    rfmeas::settling_time [rfmeas::envelope $times $values 1e9 10e-9 30e-9 2] 0.4 0.5
+} -match each1e-3 -result 20e-9
+
+test settling-time-never {an envelope inside the band from the start fails} -body {
+    rfmeas::settling_time {{1 1.0} {2 1.01}} 1.0 0.5
+} -returnCodes error -match glob -result {*never leaves*}
+
+test settling-time-garbled {a garbled amplitude fails} -body {
+    rfmeas::settling_time {{1 0.1} {2 abc}} 1.0 0.5
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests

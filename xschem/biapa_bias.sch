@@ -9,6 +9,7 @@ T {iref 50 uA sunk, L = 1 um mirrors} 0 -360 0 0 0.25 0.25 {}
 T {pfet unit 4 um at 25 uA} 0 -335 0 0 0.25 0.25 {}
 T {replicas keep the stages' fingers, 4 um wide} 0 -310 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -180 0 0 {name=p1 lab=iref}
+C {devices/iopin.sym} -300 -165 0 0 {name=p6 lab=pa_en}
 C {devices/iopin.sym} -300 -150 0 0 {name=p2 lab=vb_drv}
 C {devices/iopin.sym} -300 -120 0 0 {name=p3 lab=vb_pa}
 C {devices/iopin.sym} -300 -90 0 0 {name=p4 lab=vdd}
@@ -65,3 +66,39 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 950 0 0 0 {name=R2 L=10 model=res_high_po_
 C {devices/lab_pin.sym} 950 -30 0 0 {name=l32 sig_type=std_logic lab=rep_pa}
 C {devices/lab_pin.sym} 950 30 0 0 {name=l33 sig_type=std_logic lab=vb_pa}
 C {devices/lab_pin.sym} 930 0 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {enable, pa_en low powers the chain down} 0 200 0 0 0.25 0.25 {}
+T {local inverter for the pull-downs} 0 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 50 320 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 70 290 0 0 {name=lM8t sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 30 320 0 0 {name=lM8g sig_type=std_logic lab=pa_en}
+C {devices/lab_pin.sym} 70 350 0 0 {name=lM8b sig_type=std_logic lab=pa_en_n}
+C {devices/lab_pin.sym} 70 320 0 0 {name=lM8w sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 50 420 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 70 390 0 0 {name=lM9t sig_type=std_logic lab=pa_en_n}
+C {devices/lab_pin.sym} 30 420 0 0 {name=lM9g sig_type=std_logic lab=pa_en}
+C {devices/lab_pin.sym} 70 450 0 0 {name=lM9b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 70 420 0 0 {name=lM9w sig_type=std_logic lab=vss}
+T {holds the pfet mirrors off} 200 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 320 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 270 290 0 0 {name=lM10t sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 230 320 0 0 {name=lM10g sig_type=std_logic lab=pa_en}
+C {devices/lab_pin.sym} 270 350 0 0 {name=lM10b sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 270 320 0 0 {name=lM10w sig_type=std_logic lab=vdd}
+T {holds the reference diode off} 400 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 320 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 290 0 0 {name=lM11t sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 430 320 0 0 {name=lM11g sig_type=std_logic lab=pa_en_n}
+C {devices/lab_pin.sym} 470 350 0 0 {name=lM11b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 320 0 0 {name=lM11w sig_type=std_logic lab=vss}
+T {tap pull-downs, 4 um discharge the 1.8 pF taps in a few ns
+and leak picoamps when off} 600 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 320 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 290 0 0 {name=lM12t sig_type=std_logic lab=vb_drv}
+C {devices/lab_pin.sym} 630 320 0 0 {name=lM12g sig_type=std_logic lab=pa_en_n}
+C {devices/lab_pin.sym} 670 350 0 0 {name=lM12b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 670 320 0 0 {name=lM12w sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=M13 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 290 0 0 {name=lM13t sig_type=std_logic lab=vb_pa}
+C {devices/lab_pin.sym} 780 320 0 0 {name=lM13g sig_type=std_logic lab=pa_en_n}
+C {devices/lab_pin.sym} 820 350 0 0 {name=lM13b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 320 0 0 {name=lM13w sig_type=std_logic lab=vss}
