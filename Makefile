@@ -2,7 +2,7 @@
 # Makefile: netlists, tests and sign-off of biapa
 # ==============================================================================
 
-CELLS           := biapa_drv_pair biapa_pa_pair biapa_bias
+CELLS           := biapa_drv_pair biapa_pa_pair biapa_bias biapa_atten
 XSCHEMRC        := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS        := $(CELLS:%=build/xschem/%.spice)
 CONFIGS         := $(wildcard signoff/*.toml)
