@@ -9,8 +9,9 @@
 
 .subckt biapa rfin rfout iref pa_en att0 att1 att2 vdd vss
 
-* signal path
-Xbin  rfin gdp gdn ctd vss                biapa_balun_in
+* gain step and signal path
+Xatt  rfin rfa  att0 att1 att2 vdd vss    biapa_atten
+Xbin  rfa  gdp gdn ctd vss                biapa_balun_in
 Xdrv  gdp  gdn ddp ddn vss                biapa_drv_pair
 Xist  ddp  ddn vdd gpp gpn ctp vss        biapa_interstage
 Xpa   gpp  gpn dpp dpn vss                biapa_pa_pair
@@ -30,6 +31,12 @@ Xrpt  npt  vss sky130_fd_pr__res_generic_po W=5 L=10
 * metal. The pairs are drawn and their wiring comes from extraction.
 Cwctd ctd vss 10f
 Cwctp ctp vss 10f
+
+* estimated wire loads of the undrawn attenuator, to vss
+* About 4 fF at each port and 8 fF at each of its two inner nodes, whose
+* share is carried on the ports because they are not reached from here.
+Cwatti rfin vss 12f
+Cwatto rfa  vss 12f
 
 * supply decoupling, damped
 Xcvd1 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30

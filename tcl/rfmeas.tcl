@@ -843,4 +843,23 @@ proc rfmeas::settling_time {envelope final tolerance_db} {
     return $settled
 }
 
+# ==============================================================================
+# Gain steps
+# ==============================================================================
+
+# Gains in dB at the settings from full gain down, each step the loss that
+# the next setting adds, then the range from the first to the last
+proc rfmeas::steps {gains} {
+    set gains [numbers $gains gains]
+    if {[llength $gains] < 2} {
+        error "rfmeas: steps need at least two gains"
+    }
+    set result {}
+    foreach upper [lrange $gains 0 end-1] lower [lrange $gains 1 end] {
+        lappend result [expr {$upper - $lower}]
+    }
+    lappend result [expr {[lindex $gains 0] - [lindex $gains end]}]
+    return $result
+}
+
 package provide rfmeas 1.0

@@ -656,4 +656,24 @@ test settling-time-garbled {a garbled amplitude fails} -body {
     rfmeas::settling_time {{1 0.1} {2 abc}} 1.0 0.5
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# ==============================================================================
+# Gain steps
+# ==============================================================================
+
+test steps-known {each step is the loss that the next setting adds} -body {
+    rfmeas::steps {19.5 16.4 13.5 10.2}
+} -match each1e-9 -result {3.1 2.9 3.3 9.3}
+
+test steps-rising {a setting with more gain gives a negative step} -body {
+    rfmeas::steps {10.0 13.0}
+} -match each1e-9 -result {-3.0 -3.0}
+
+test steps-one {one gain has no step} -body {
+    rfmeas::steps {19.5}
+} -returnCodes error -match glob -result {*at least two*}
+
+test steps-garbled {a garbled gain fails} -body {
+    rfmeas::steps {19.5 abc 13.5}
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests
