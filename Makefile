@@ -15,9 +15,9 @@ NETLIST_NOTE    := Both pairs were simulated as extracted from their layouts \
     matching capacitors) from their schematics, which signoff reports as "on \
     the schematic" because biapa_bias has no layout.
 
-.PHONY: all netlists test check signoff run results plots clean
+.PHONY: all netlists cosim test check signoff run results plots clean
 
-all: netlists
+all: netlists cosim
 
 netlists: $(NETLISTS)
 
@@ -29,10 +29,17 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# the controller as the ramp bench's d_cosim runs it
+cosim: build/sim/ramp_cosim.vvp
+
+build/sim/ramp_cosim.vvp: benches/ramp_cosim.sv rtl/biapa_ctrl.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists cosim
 	@status=0; for config in $(TOPS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -41,7 +48,7 @@ signoff: netlists
 check: test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
-run: netlists
+run: netlists layout
 	signoff sim signoff/biapa.toml pcomp --corner tt
 	@sed -n '/^level /,/^level0_/p' build/signoff/biapa.sim.pcomp/spec/pcomp/tt/post.log | sed '$$d'
 

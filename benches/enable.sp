@@ -10,21 +10,21 @@ biapa power-down current and turn-on at the -9 dB setting
 * supply feed and the chip's gated reference
 * The supply ramps from 0 V in 100 ns with pa_en low. Every vdd current,
 * the reference's included, flows through Vsup.
-Vsup  vsup  0     pwl(0 0 100n {vdd})
+Vsup  vsup  0     dc {vdd} pwl(0 0 100n {vdd})
 Lfeed vsup  vfeed 1n
 Rfeed vfeed vdd   0.3
 Xref  pa_en iref  vdd 0 chip_iref
 
 * enable through a standard-cell buffer on the logic supply
 Vdig  vdig  0     {vdd}
-Ven   en    0     pwl(0 0 350n 0 350.1n {vdd})
+Ven   en    0     dc 0 pwl(0 0 350n 0 350.1n {vdd})
 Xbuf  en    0     0 vdig vdig pa_en sky130_fd_sc_hd__buf_2
 
 * all three cells in, -9 dB
 Vatt  att   0     {vdd}
 
 * -25 dBm available from 300 ns, 50 ohm source and load
-Vsrc  src   0     dc 0 sin(0 35.57m 2.4g 300n)
+Vsrc  src   0     dc 0 ac 1 sin(0 35.57m 2.4g 300n)
 Rsrc  src   rfin  50
 Rload rfout 0     50
 
@@ -32,11 +32,24 @@ Xdut rfin rfout iref pa_en att att att vdd 0 biapa
 
 .save v(src) v(rfout) i(vsup) v(pa_en)
 
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
+
+* The settled gain is first taken at the operating point with pa_en high,
+* so that a chain which settles slowly, or never turns on, is measured
+* against where it should end and not against where the run ends. The
+* operating point takes the sources' dc values, and the transient starts
+* from their values at time zero.
+alter ven dc = $&supply
+ac lin 1 2.4g 2.4g
+let gain_ac = 2*v(rfout)/v(src)
+wrdata enable_ac.txt gain_ac
+alter ven dc = 0
 
 * 64 points a cycle at 2.4 GHz
 tran 6.5p 670n 200n 6.5p

@@ -4,15 +4,12 @@
 
 set root [pwd]
 source [file join $root tcl rfmeas.tcl]
+source [file join $root tcl bench.tcl]
 source [file join $root tcl amfit.tcl]
 source [file join $root tcl twotone.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "model: $name is not set"
-        exit 1
-    }
-}
+set bench::name model
+bench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER}
 set run     $env(SIGNOFF_DIR)
 set corner  $env(SIGNOFF_CORNER)
 set cycles  30
@@ -20,14 +17,7 @@ set r0      50.0
 set samples 256
 
 proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    bench::fail $message
 }
 
 # ------------------------------------------------------------------------------
@@ -37,15 +27,7 @@ proc write_file {path text} {
 # The deck is pcomp's own, ladder and all, with the fit levels appended to its
 # control block. The loop reuses the ladder's vectors, because vectors first
 # made after a transient belong to that transient's plot.
-set pcomp [split [rfmeas::read_text [file join $root benches pcomp.sp]] \n]
-set body [join [lrange $pcomp 1 end] \n]
-foreach path {spice/biapa.spice benches/chip_iref.spice} {
-    set include ".include $path"
-    if {[string first $include $body] < 0} {
-        fail "benches/pcomp.sp no longer includes $path"
-    }
-    set body [string map [list $include ".include [file join $root $path]"] $body]
-}
+set body [bench::deck_body $root pcomp.sp {spice/biapa.spice benches/chip_iref.spice}]
 set fit_loop {
 * fit levels, 1 dB above the reference and half a step above each ladder level
 let level = 0
@@ -65,30 +47,18 @@ while level <= 7
   wrdata fit{$&level}.txt v(src) v(rfout) v(vsup) i(vsup)
   let level = level + 1
 end
-.endc}
-set last [string last ".endc" $body]
-if {$last < 0} {
-    fail "benches/pcomp.sp has no control block"
 }
-set body [string replace $body $last [expr {$last + 4}] [string trim $fit_loop]]
-
-write_file [file join $run model.sp] [join [list \
-    "biapa model fit at $corner" \
-    ".include $env(SIGNOFF_HEADER)" \
-    ".include $env(SIGNOFF_NETLIST)" \
-    $body] \n]
+set body [bench::before_endc $body $fit_loop]
 
 cd $run
 foreach path [glob -nocomplain level*.txt fit*.txt] {
     file delete $path
 }
-if {[catch {exec ngspice -b model.sp > ngspice.log 2>@1} message]} {
-    fail "ngspice failed ($message), see [file join $run ngspice.log]"
-}
+bench::ngspice "biapa model fit at $corner" $body model.sp
 foreach name {level fit} {
     for {set index 0} {$index < 8} {incr index} {
         if {![file isfile $name$index.txt]} {
-            fail "ngspice wrote no $name$index.txt, see [file join $run ngspice.log]"
+            fail "ngspice wrote no $name$index.txt, see [file join $run model.log]"
         }
     }
 }

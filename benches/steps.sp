@@ -10,7 +10,8 @@ biapa gain at each attenuator setting, 2.4 GHz
 Vsup  vsup  0     {vdd}
 Lfeed vsup  vfeed 1n
 Rfeed vfeed vdd   0.3
-Xref  vdd   iref  vdd 0 chip_iref
+Vpa   pa_en 0     {vdd}
+Xref  pa_en iref  vdd 0 chip_iref
 
 * attenuator cells, all out to start
 Vatt0 att0  0     dc 0
@@ -21,7 +22,7 @@ Vatt2 att2  0     dc 0
 Vin   rfin  0 dc 0 ac 1 portnum 1 z0 50
 Vout  rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-Xdut rfin rfout iref vdd att0 att1 att2 vdd 0 biapa
+Xdut rfin rfout iref pa_en att0 att1 att2 vdd 0 biapa
 
 .control
 set num_threads=1

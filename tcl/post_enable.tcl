@@ -30,19 +30,25 @@ rfmeas::print_figure off_ua [expr {-1e6*[rfmeas::mean $times \
 # Turn-on
 # ------------------------------------------------------------------------------
 
-# The final value is the last 24 cycles of the run, and the turn-on is timed
-# from pa_en crossing mid-supply at the bias generator's pin.
+# The turn-on is timed from pa_en crossing mid-supply at the bias
+# generator's pin, against the small-signal gain at the operating point with
+# pa_en high. The transient gain over the last 24 cycles must reach it too.
 set enabled [rfmeas::rising_edge $times [dict get $table v(pa_en)] \
     [expr {0.5*$vdd}] $enable_at]
+set point [rfmeas::read_table [file join $run enable_ac.txt]]
+set reference [rfmeas::cabs [lindex [dict get $point gain_ac] 0]]
 set last [expr {$stop - $final_span/$freq}]
-set output [rfmeas::cabs [rfmeas::fourier $times [dict get $table v(rfout)] \
-    $freq $last $final_span]]
 set source [rfmeas::cabs [rfmeas::fourier $times [dict get $table v(src)] \
+    $freq $last $final_span]]
+set output [rfmeas::cabs [rfmeas::fourier $times [dict get $table v(rfout)] \
     $freq $last $final_span]]
 set envelope [rfmeas::envelope $times [dict get $table v(rfout)] $freq \
     $enabled $stop $cycles]
-set settled [rfmeas::settling_time $envelope $output $band_db]
+set settled [rfmeas::settling_time $envelope [expr {0.5*$reference*$source}] $band_db]
+set gain [rfmeas::db20 [expr {2.0*$output/$source}]]
 
 rfmeas::print_figure ton_ns [expr {1e9*($settled - $enabled)}]
-rfmeas::print_figure gain_db [rfmeas::db20 [expr {2.0*$output/$source}]]
+rfmeas::print_figure gain_db $gain
+rfmeas::print_figure gain_ac_db [rfmeas::db20 $reference]
+rfmeas::print_figure settled_db [expr {abs($gain - [rfmeas::db20 $reference])}]
 rfmeas::print_figure enable_ns [expr {1e9*$enabled}]
