@@ -14,7 +14,8 @@ module biapa_model_tb #(
     integer stimulus, response, fields, samples;
 
     biapa_model #(.TABLE(TABLE)) dut (
-        .in_re(in_re), .in_im(in_im), .out_re(out_re), .out_im(out_im)
+        .in_re(in_re), .in_im(in_im), .pa_en(1'b1), .att(3'b000),
+        .out_re(out_re), .out_im(out_im)
     );
 
     initial begin
