@@ -59,3 +59,4 @@ clean:
 include mk/records.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/logic.mk
