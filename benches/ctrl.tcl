@@ -80,14 +80,16 @@ for {set index 0} {$index <= $last} {incr index} {
             [rfmeas::db20 [expr {max($amplitude, 1e-12)/$final}]]]
     }
 }
+# the model holds the settled gain after its last point
+lappend lines [format "turnon  %8.3f %10.4f" [expr {1e9*($t - $enabled) + 1.0}] 0.0]
 bench::write_file settings.txt "[join $lines \n]\n"
 
 # The benches drive the model 20 dB and more below compression, so its
 # AM-AM table is the small-signal gain at 000, flat over their levels.
 set gain [rfmeas::db20 [rfmeas::cabs $full]]
 set phase [degrees $full]
-amfit::write_table model.tab [amfit::fit [list [list -50.0 $gain $phase] \
-    [list -40.0 $gain $phase] [list -30.0 $gain $phase]]] \
+amfit::write_table model.tab [amfit::fit [list [list -20.0 $gain $phase] \
+    [list -15.0 $gain $phase] [list -10.0 $gain $phase]]] \
     [list "biapa small-signal gain at $corner, written by benches/ctrl.tcl"]
 
 # ------------------------------------------------------------------------------

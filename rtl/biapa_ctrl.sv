@@ -14,9 +14,11 @@ module biapa_ctrl (
 );
 
     // Clocks of bias settling, pa_en high with every cell in, before the
-    // first cell is switched out. The count is loaded one short, because the
-    // edge that switches that cell out ends the last clock of the wait.
-    localparam logic [1:0] BIAS_WAIT = 2'd3;
+    // first cell is switched out. Four clocks (125 ns) cover the chain's
+    // turn-on of up to 105 ns at the slow corners. The count is loaded one
+    // short, because the edge that switches that cell out ends the last clock
+    // of the wait.
+    localparam logic [2:0] BIAS_WAIT = 3'd4;
 
     localparam logic [2:0] ALL_IN = 3'b111;
 
@@ -71,7 +73,7 @@ module biapa_ctrl (
             att <= ALL_IN;
             if (en) begin
                 pa_en      <= 1'b1;
-                wait_count <= BIAS_WAIT - 2'd1;
+                wait_count <= 2'(BIAS_WAIT - 3'd1);
             end
         end else if (en) begin
             if (wait_count != 2'd0)

@@ -15,7 +15,7 @@ module biapa_ctrl_tb #(
     localparam real    STEP_DB       = 3.75;
     localparam real    GAIN_DB       = 0.1;
     localparam real    PHASE_DEG     = 0.5;
-    localparam integer BIAS_CLOCKS   = 3;
+    localparam integer BIAS_CLOCKS   = 4;
     localparam integer RANDOM_CLOCKS = 400;
 
     logic       clk   = 1'b0;
