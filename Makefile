@@ -45,7 +45,10 @@ signoff: netlists cosim
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
+# The flow's figures are refused by signoff (signoff/pending), so the flow
+# script's own check runs here and prints them.
 check: test signoff
+	@echo "== make flow"; $(MAKE) --no-print-directory flow
 	@echo "== signoff/pending"; cat signoff/pending
 
 run: netlists layout
