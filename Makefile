@@ -62,6 +62,7 @@ results:
 # datasheet curves from the last signoff run, outside CI (needs matplotlib)
 plots:
 	python3 doc/plots/plot_curves.py "commit $$(git rev-parse --short HEAD)"
+	python3 doc/plots/plot_ramp.py "commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build
