@@ -84,7 +84,7 @@ set match3 = "$&tmp"
 * Drive at 111, then at 000
 * ------------------------------------------------------------------------------
 
-save v(out) v(in) xdut.node1 xdut.leg0_in xdut.gate_shunt0 xdut.gate_bypass0
+save v(out) v(in) xdut.node1 xdut.leg0_in xdut.gate_shunt0 xdut.gate_bypass0 xdut.gate_thru
 
 alter vin sin = [ 0 $&vsmall 2.4e9 ]
 tran $&tstep $&tstop 0 $&tstep
@@ -102,6 +102,13 @@ let low = lower(v(in), v(xdut.node1))
 let tmp = vecmax(-low)
 set junction3 = "$&tmp"
 let tmp = vecmax(v(xdut.gate_bypass0) - low)
+set gate3 = "$&tmp"
+
+* the off thru switch, between in and out
+let low = lower(v(in), v(out))
+let tmp = upper(vecmax(-low), $junction3)
+set junction3 = "$&tmp"
+let tmp = upper(vecmax(v(xdut.gate_thru) - low), $gate3)
 set gate3 = "$&tmp"
 
 linearize v(out)

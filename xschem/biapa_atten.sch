@@ -6,10 +6,10 @@ S {}
 E {}
 T {biapa_atten.sch: three switched 3 dB pi cells} 0 -700 0 0 0.4 0.4 {}
 T {one unit resistor, res_generic_po 2 x 3.8 um (about 92 ohm at tt),
-series arm five units in parallel, shunt arm two in series, so each
-step is a ratio of like resistors and holds over the poly corners} 0 -660 0 0 0.25 0.25 {}
-T {the pi is sized about 0.5 dB above 3 dB, because the step is taken
-against the bypassed cell, which keeps the bypass switch's Ron} 0 -570 0 0 0.25 0.25 {}
+series arm five units in parallel and shunt arm two in series in cells
+1 and 2, so each step is a ratio of like resistors and holds over the poly corners} 0 -660 0 0 0.25 0.25 {}
+T {cells 1 and 2 are sized about 0.5 dB above 3 dB, because the step is
+taken against the bypassed cell, which keeps the bypass switch's Ron} 0 -570 0 0 0.25 0.25 {}
 T {every switch gate is fed through about 28 kohm, so the gate follows
 the signal: the channel capacitance leaves the RF nodes, and an off
 switch keeps Vgs near 0 V at +3 dBm} 0 -510 0 0 0.25 0.25 {}
@@ -20,8 +20,11 @@ C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=att1}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=att2}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vss}
-T {cell 0} 0 -400 0 0 0.3 0.3 {}
-T {series arm} 0 -340 0 0 0.2 0.2 {}
+T {cell 0} 0 -460 0 0 0.3 0.3 {}
+T {series arm, nine units in parallel and shunt arms three in series
+(about 10 and 280 ohm): cell 0 is switched in against the thru switch
+and leaves two bypassed cells in the path, so it is sized about 1 dB
+below cells 1 and 2 to keep step 1 near 3 dB} 0 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 -260 0 0 {name=R1 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -290 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l2 sig_type=std_logic lab=node1}
@@ -37,19 +40,37 @@ C {devices/lab_pin.sym} 240 -230 0 0 {name=l8 sig_type=std_logic lab=node1}
 C {sky130_fd_pr/res_generic_po.sym} 320 -260 0 0 {name=R5 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 -290 0 0 {name=l9 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l10 sig_type=std_logic lab=node1}
+C {sky130_fd_pr/res_generic_po.sym} 400 -260 0 0 {name=R34 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -290 0 0 {name=l133 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 400 -230 0 0 {name=l134 sig_type=std_logic lab=node1}
+C {sky130_fd_pr/res_generic_po.sym} 480 -260 0 0 {name=R35 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 -290 0 0 {name=l135 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 480 -230 0 0 {name=l136 sig_type=std_logic lab=node1}
+C {sky130_fd_pr/res_generic_po.sym} 560 -260 0 0 {name=R36 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 -290 0 0 {name=l137 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 560 -230 0 0 {name=l138 sig_type=std_logic lab=node1}
+C {sky130_fd_pr/res_generic_po.sym} 640 -260 0 0 {name=R37 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 -290 0 0 {name=l139 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 640 -230 0 0 {name=l140 sig_type=std_logic lab=node1}
 T {shunt arms} 0 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 -60 0 0 {name=R6 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -90 0 0 {name=l11 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l12 sig_type=std_logic lab=leg0_in1}
 C {sky130_fd_pr/res_generic_po.sym} 80 -60 0 0 {name=R7 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 -90 0 0 {name=l13 sig_type=std_logic lab=leg0_in1}
-C {devices/lab_pin.sym} 80 -30 0 0 {name=l14 sig_type=std_logic lab=leg0_in}
+C {devices/lab_pin.sym} 80 -30 0 0 {name=l14 sig_type=std_logic lab=leg0_in2}
 C {sky130_fd_pr/res_generic_po.sym} 300 -60 0 0 {name=R8 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -90 0 0 {name=l15 sig_type=std_logic lab=node1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l16 sig_type=std_logic lab=leg0_out1}
 C {sky130_fd_pr/res_generic_po.sym} 380 -60 0 0 {name=R9 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -90 0 0 {name=l17 sig_type=std_logic lab=leg0_out1}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l18 sig_type=std_logic lab=leg0_out}
+C {devices/lab_pin.sym} 380 -30 0 0 {name=l18 sig_type=std_logic lab=leg0_out2}
+C {sky130_fd_pr/res_generic_po.sym} 160 -60 0 0 {name=R38 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 -90 0 0 {name=l141 sig_type=std_logic lab=leg0_in2}
+C {devices/lab_pin.sym} 160 -30 0 0 {name=l142 sig_type=std_logic lab=leg0_in}
+C {sky130_fd_pr/res_generic_po.sym} 460 -60 0 0 {name=R39 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 -90 0 0 {name=l143 sig_type=std_logic lab=leg0_out2}
+C {devices/lab_pin.sym} 460 -30 0 0 {name=l144 sig_type=std_logic lab=leg0_out}
 T {shunt switches, 25 um: Ron stays a small part
 of the 180 ohm arm, off capacitance is small} 0 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 20 160 0 0 {name=M1 L=0.15 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -89,6 +110,19 @@ C {devices/lab_pin.sym} 640 450 0 0 {name=l41 sig_type=std_logic lab=att0_bar}
 C {devices/lab_pin.sym} 640 510 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l43 sig_type=std_logic lab=att0}
 C {devices/lab_pin.sym} 640 480 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {thru switch, on at 000 only} 800 -140 0 0 0.3 0.3 {}
+T {280 um: in parallel with the three bypass switches it takes the
+loss at 000 from about 2.1 to 1.2 dB at ss_hot, and a wider switch
+adds more junction capacitance at both ports than it saves} 800 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 160 0 0 {name=M16 L=0.15 W=280 nf=70 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 840 130 0 0 {name=l145 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 840 190 0 0 {name=l146 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 800 160 0 0 {name=l147 sig_type=std_logic lab=gate_thru}
+C {devices/lab_pin.sym} 840 160 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 840 340 0 0 {name=R40 L=60 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 340 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 310 0 0 {name=l150 sig_type=std_logic lab=att0_bar}
+C {devices/lab_pin.sym} 840 370 0 0 {name=l151 sig_type=std_logic lab=gate_thru}
 T {cell 1} 1100 -400 0 0 0.3 0.3 {}
 T {series arm} 1100 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1100 -260 0 0 {name=R12 W=2 L=3.8 model=res_generic_po spiceprefix=X mult=1}
