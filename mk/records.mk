@@ -111,3 +111,17 @@ twotone-record: netlists layout
 	grep -E '^(tone_dbm|oip3_dbm|im3_dbc|icp1db_dbm|transistor_icp1db_dbm) ' \
 	    $(TWOTONE_DIR)/model/spec/model/tt/command.log
 	cat $(TWOTONE_DIR)/transistor/spec/twotone/*/post.log
+
+# ------------------------------------------------------------------------------
+# Attenuator alone
+# ------------------------------------------------------------------------------
+
+ATTEN_DIR     := build/atten_record
+ATTEN_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_lowcap,ff_highcap
+
+.PHONY: atten-record
+
+atten-record: netlists
+	signoff sim -j 2 --out $(ATTEN_DIR) records/biapa_atten.toml atten \
+	    --corner $(ATTEN_CORNERS) | tee $(ATTEN_DIR).log
+	cat $(ATTEN_DIR)/spec/table.md
