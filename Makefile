@@ -11,9 +11,10 @@ RESULTS_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 # Printed with every quoted table. The pairs have layouts and nothing else has.
 NETLIST_NOTE    := Both pairs were simulated as extracted from their layouts \
-    (capacitance only), and the bias generator and the passives (transformers, \
-    matching capacitors) from their schematics, which signoff reports as "on \
-    the schematic" because biapa_bias has no layout.
+    (capacitance only), and the attenuator, the bias generator and the \
+    passives (transformers, matching capacitors) from their schematics, which \
+    signoff reports as "on the schematic" because biapa_atten and biapa_bias \
+    have no layout.
 
 .PHONY: all netlists cosim test check signoff run results plots clean
 

@@ -169,29 +169,37 @@ following table, with the runs that now cover them.
 |    | OCP1dB 0.95 to 1.24 dB low       |             | in dB, below the first it holds   | fit-ends, fit-rapp and fit-slope- |
 |    |                                  |             | the small-signal gain and phase   | continuous in tests/amfit.test    |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| M2 | The 50 uA reference flows from   | blocks the  | The chip switches the reference   | Not built yet: the enable stands  |
-|    | outside the block, so cutting    | power-down  | off with pa_en, and the benches   | in signoff/pending (enable)       |
-|    | its mirrors cannot bring the     | row         | model its source as a pfet mirror |                                   |
-|    | supply current under 1 uA        |             | from vdd gated by pa_en           |                                   |
+| M2 | The 50 uA reference flows from   | blocks the  | The chip switches the reference   | enable bench, rows off_current_tt |
+|    | outside the block, so cutting    | power-down  | off with pa_en, and every bench   | and off_current: 1.6 nA at tt and |
+|    | its mirrors cannot bring the     | row         | models its source as chip_iref, a | 0.30 uA at ff_hot (signoff run    |
+|    | supply current under 1 uA        |             | pfet mirror from vdd gated by     | signoff/biapa.toml on commit      |
+|    |                                  |             | pa_en, counted in the supply      | 266143f)                          |
+|    |                                  |             | current                           |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| M3 | An eight-clock bias wait and a   | blocks the  | Three-clock bias wait, turn-on    | Not built yet: signoff/pending    |
-|    | 400 ns ramp run leave the chain  | turn-on row | timed from pa_en at the -9 dB     | (enable, biapa_ctrl)              |
-|    | 9 dB low at 200 ns and 25 ns at  |             | setting, each setting held two    |                                   |
-|    | full gain                        |             | clocks in a 600 ns ramp run       |                                   |
+| M3 | An eight-clock bias wait and a   | blocks the  | Turn-on timed from pa_en at the   | enable and ramp benches at every  |
+|    | 400 ns ramp run leave the chain  | turn-on row | -9 dB setting, each setting held  | corner: turn-on 70 to 105 ns,     |
+|    | 9 dB low at 200 ns and 25 ns at  |             | at least two clocks in a 641 ns   | ramp_turn_on 69 to 104 ns; ctrl   |
+|    | full gain                        |             | ramp run. The wait is four        | bench checks the sequence after   |
+|    |                                  |             | clocks, not three, because the    | every clock edge (commit 266143f) |
+|    |                                  |             | slow corners turn on in 105 ns    |                                   |
+|    |                                  |             | (section 6, E3)                   |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| M4 | Off switches across a tank add 4 | costs       | The attenuator moves to rfin,     | Not built yet: signoff/pending    |
-|    | to 6.5% to its conductance and   | margin      | where the swing is about 0.15 V   | (gain_step)                       |
-|    | swing 0.55 V past their gate     |             | peak, and its bypass loss is      |                                   |
-|    |                                  |             | carried in the gain budget        |                                   |
+| M4 | Off switches across a tank add 4 | costs       | The attenuator sits at rfin. Its  | sp and steps at every corner:     |
+|    | to 6.5% to its conductance and   | margin      | full-gain loss, 0.71 to 1.18 dB   | least gain 15.11 dB and least     |
+|    | swing 0.55 V past their gate     |             | alone, is carried in the gain     | band gain 13.05 dB at ss_hot;     |
+|    |                                  |             | budget, with a thru switch at     | make atten-record: loss change at |
+|    |                                  |             | full gain (doc/failures.rst, note | +3 dBm at most 0.026 dB           |
+|    |                                  |             | 16)                               |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| M5 | A shunt across a tank reads      | blocks the  | Three switched 3 dB pi cells of   | Not built yet: signoff/pending    |
-|    | about 2.16 dB for a 3 dB step at | step row    | poly resistors at rfin, ahead of  | (gain_step)                       |
-|    | ss_hot, because its step follows |             | T1, so each step is a ratio of    |                                   |
-|    | the tank's loaded Q and detuning |             | like resistors                    |                                   |
+| M5 | A shunt across a tank reads      | blocks the  | Three switched 3 dB pi cells of   | steps bench at every corner:      |
+|    | about 2.16 dB for a 3 dB step at | step row    | res_generic_po units at rfin,     | steps 2.74 to 3.37 dB, range 8.50 |
+|    | ss_hot, because its step follows |             | ahead of T1, so each step is a    | to 9.19 dB (commit 266143f); make |
+|    | the tank's loaded Q and detuning |             | ratio of like resistors           | crossings for ss_lowcap and       |
+|    |                                  |             |                                   | ff_highcap                        |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 
 
-M1 is covered. Its fix leaves the model's gain below the lowest fit level,
+M1 to M5 are covered. The runs of M2 to M5 are those of the README's section 2 run. M1's fix leaves the model's gain below the lowest fit level,
 1 dB above the reference, held at that level's gain. At ff_cold the chain
 compresses softly from small signals, and its gain at the reference lies
 0.08 dB above the held gain, so the model error there (0.39 dB) is above the
@@ -256,4 +264,57 @@ one more that the model step showed (L6), are listed in the following table.
 |    | later and the model's OCP1dB     |             | (doc/failures.rst, note 14)       |                                   |
 |    | rises                            |             |                                   |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+
+
+6. Review of the gain step, enable and reference as built
+---------------------------------------------------------
+
+The built gain step, enable and chip reference changed section 9 of the plan:
+the attenuator gained a supply pin and local inverters, the bias generator
+its power-down switches, and the benches a model of the chip's gated
+reference. The change was reviewed by one reviewer given only the
+specification, the plan and the change, who worked by hand calculation with
+the kit's device parameters and ran no simulation of the circuit. The
+findings, and the runs that then tested them, are listed in the following
+table.
+
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| Id | Failing case                     | Severity    | Fix or disposition                | Test or run                       |
++====+==================================+=============+===================================+===================================+
+| E1 | With about 450 ohm um of on-     | blocks the  | Confirmed by simulation: the      | steps at every corner: steps 2.74 |
+|    | resistance and 0.44 fF/um of     | step rows   | first attenuator lost 1.2 to 2.1  | to 3.37 dB, range 8.50 to 9.19    |
+|    | junction, the three bypass       |             | dB, and the band gain at ss_hot   | dB; sp: band gain 13.05 dB at     |
+|    | switches cost 0.9 to 1.9 dB at   |             | fell to 11.24 dB. A thru switch   | ss_hot (commit 266143f); make     |
+|    | full gain, and at ss_hot the     |             | on at full gain, cell 0 resized,  | crossings                         |
+|    | range falls to 7.0 to 7.9 dB and |             | T1 retuned (doc/failures.rst,     |                                   |
+|    | step 1 to 2.22 dB                |             | note 16). The gates are fed       |                                   |
+|    |                                  |             | through 28 kohm, so they follow   |                                   |
+|    |                                  |             | the signal                        |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| E2 | The enable bench took its final  | blocks the  | Fixed. The reference gain is an   | fault slow_tap_feed (feed         |
+|    | value from the end of its own    | turn-on row | .ac at the operating point with   | resistor 100 times too long):     |
+|    | run, so a chain that never turns |             | pa_en high in the same deck, and  | turn_on_settled 52.8 dB and       |
+|    | on (a 450 kohm feed resistor)    |             | the row turn_on_settled bounds    | turn_on 319 ns at tt on a patched |
+|    | reads a turn-on of 0 ns and      |             | the end of the transient to 0.5   | copy of commit 266143f, and a     |
+|    | passes                           |             | dB from it                        | [[fault]] of signoff/biapa.toml   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| E3 | A three-clock wait (93.75 ns) is | costs       | Confirmed: 105 ns at ss_cold and  | enable at every corner: 70 to 105 |
+|    | shorter than the turn-on at the  | margin      | ss_hot. The wait is four clocks   | ns; ctrl bench at tt with the     |
+|    | slow corners, so the first cell  |             | (125 ns), and the row             | four-clock reference; make ctrl-  |
+|    | goes out with the gain low and   |             | turn_on_wait bounds the turn-on   | fault                             |
+|    | the ramp step exceeds 3 dB       |             | to 125 ns (doc/failures.rst, note |                                   |
+|    |                                  |             | 18)                               |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| E4 | With the gates held at RF        | minor       | Not met in the built cell: each   | make atten-record at the five     |
+|    | ground, an off bypass switch at  |             | gate is fed through 28 kohm and   | corners and two crossings         |
+|    | the -9 dB setting sees 0.34 V    |             | follows the signal, and the       | (doc/atten_record.rst, circuits   |
+|    | gate-source on negative peaks at |             | attenuator's loss changes by at   | of commit 266143f)                |
+|    | the chain's input compression    |             | most 0.026 dB at +3 dBm available |                                   |
+|    | point, near its threshold at     |             |                                   |                                   |
+|    | ff_hot                           |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+
+The reviewer did not check the mirror and inverter sizes, the leakage
+figures, the controller's behaviour when en rises during the switch-in, or
+the CPU time of the runs.
 

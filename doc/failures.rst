@@ -216,3 +216,67 @@ each as band gain at ss_hot, then OCP1dB and PAE at ff_cold (10.21 dBm and
   every aim at all five corners, with the least band gain 13.53 dB at
   ss_hot, the least gain at 2.4 GHz 15.58 dB (ss_hot) and OCP1dB, PAE and
   mu least at ff_cold (10.08 dBm, 16.45% and 1.205).
+
+16. Full-gain loss of the gain step
+-----------------------------------
+
+The first attenuator lost 1.2 to 2.1 dB at full gain on its own between 50
+ohm ports, against 0.3 to 0.6 dB in the plan, and with it in the chain the
+row s21_band read 11.24 dB at ss_hot against its 12 dB limit
+(``signoff sim signoff/biapa.toml sp --corner ss_hot`` on commit 3bef899).
+At full gain the signal passed three 120 um bypass switches in series, each
+about 5.5 ohm with its series arm at ss_hot, and a wider switch adds about
+1.3 fF of junction capacitance for each um. The attempts below were run on
+scratch netlists of commit 3bef899, with band gain from sp at ss_hot and the
+steps from the steps bench at ss_hot and ff_cold.
+
+- A thru switch from the attenuator's input to its output, on only at full
+  gain, of 120, 240 and 480 um with cell 0 unchanged gave a band gain of
+  12.46, 12.59 and 12.35 dB, but step 1 grew to 4.21 to 4.65 dB, outside its
+  row, because at the -3 dB setting two bypass switches stand in the path
+  again.
+- With the 240 um thru switch, T1's second shunt capacitor cut from 20 to 8
+  um a side gave 12.80 dB, and narrower bypass switches (60 and 80 um) with
+  thru switches of 160 to 560 um gave at best 12.86 dB, while the steps
+  spread further over the corners. Only the dropped shunt capacitor was
+  kept.
+- Cell 0 was rebuilt from nine units in parallel and three in series, which
+  brought step 1 to 3.32 dB at ss_hot and 2.84 dB at ff_cold, and narrower
+  shunt switches in cell 0 did not narrow that spread.
+- T1's gate capacitor Xcg1 trimmed from 27 by 27 to 27 by 26.3 um raised the
+  band gain at ss_hot to 13.05 dB. This is the design now (commit 84c8e37):
+  a 280 um thru switch, cell 0 as above, Xcsh2 removed and Xcg1 trimmed.
+  ``signoff run signoff/biapa.toml`` on commit 266143f met every binding row
+  at all five corners, with a least band gain of 13.05 dB at ss_hot and steps
+  of 2.74 to 3.37 dB. The loss that the first attenuator added had improved
+  the chain's input match, and the stretch row s11 is missed again at tt,
+  ff_cold and ff_hot (-9.47 dB at tt).
+
+17. Reference gain of the enable bench read 10 dB low
+-----------------------------------------------------
+
+The enable bench first took its reference gain from an ac run placed after
+the transient in the same control block, with pa_en set high by ``alter``.
+With the supply source given only as a ramp from 0 V, the operating point of
+that ac run had no supply and the gain read -99 dB. With a dc value added,
+it read -5.70 dB at ss_hot, where the steps bench gave 4.73 dB at the same
+code (``signoff sim signoff/biapa.toml enable --corner ss_hot`` on the
+working tree of commit 3bef899). The same ac run with an ``op`` in place of
+the transient gave 4.73 dB, and the cause inside ngspice was not found. The
+ac run now comes first, and at every corner of the section 2 run its gain
+equals the steps bench's within 0.001 dB. Runs of a deck by hand also read
+about 1 dB more gain than signoff's, because signoff sets ``ngbehavior=hsa``
+for the kit, so a deck is only compared with signoff under that setting.
+
+18. Turn-on slower than the controller's bias wait
+--------------------------------------------------
+
+The enable bench read 105 ns of turn-on at ss_cold and at ss_hot (working
+tree of commit a981466), while the controller's three-clock bias wait is
+93.75 ns. The first cell would then be
+switched out with the gain still up to 1 dB low, and that ramp step would
+grow past 3 dB. No output appears for about 20 ns while the reference and the
+mirrors start, and the gain then follows the centre taps, which settle through
+4.5 kohm and 1.8 pF while the power pair near threshold follows its gate bias
+closely. The wait was lengthened to four clocks (125 ns), and the project row
+turn_on_wait bounds the turn-on to 125 ns at every corner.

@@ -2,18 +2,22 @@
 
 biapa is a 2.4 GHz transmit driver for a SKY130 radio chip. It takes a single-ended 50 ohm input and drives 50 ohm at an output 1 dB compression point of at least 8 dBm. Two pseudo-differential common-source nfet_01v8 stages are coupled by three lumped transformers. Each stage is neutralized by two cross-coupled cap_mim_m3_1 capacitors (Cn), each from one drain to the opposite gate and sized against the pair's own Cgd, so that the gate-drain feedback no longer sets reverse isolation and stability. A replica-mirror bias generator sets both stages' currents from a 50 uA reference and reaches the gates through the transformers' centre taps.
 
-Both neutralized pairs are drawn in Magic and pass DRC and LVS, and every row of the specification is judged with their capacitance-only extraction, while the transformers, matching capacitors and bias generator are simulated from their schematics. A real-number SystemVerilog model of the chain, fitted from the transistors at each corner, gives the system view (section 8). The gain step, the enable and the controller are not built yet (section 10).
+A three-cell attenuator at rfin sets the gain in steps of 3 dB (0, -3, -6 and -9 dB), and pa_en powers the chain down. The synthesisable controller biapa_ctrl turns the chain on and ramps its gain one step a clock (section 9).
+
+Both neutralized pairs are drawn in Magic and pass DRC and LVS, and every row of the specification is judged with their capacitance-only extraction, while the attenuator, the bias generator, the transformers and the matching capacitors are simulated from their schematics. A real-number SystemVerilog model of the chain, fitted from the transistors at each corner, gives the system view (section 8).
 
 ## 1. Block diagram
 
 The signal path is shown below.
 
 ```
-         T1 (k 0.75)          driver pair         T2 (k 0.86)          power pair          T3 (k 0.81)
-rfin --> single-ended --> gp/gn -> Md+ Md- -> dp/dn -> diff -> diff -> gp/gn -> Mp+ Mp- -> dp/dn -> diff --> rfout
-50 ohm   tap = vb_drv            Cn crossed          tap = vdd / vb_pa         Cn crossed          tap = vdd    50 ohm
-                ^                                                  ^
-                +-------------- biapa_bias (replica mirrors, iref) +
+         biapa_atten        T1 (k 0.75)          driver pair         T2 (k 0.86)          power pair          T3 (k 0.81)
+rfin --> 3 x 3 dB pi --> single-ended --> gp/gn -> Md+ Md- -> dp/dn -> diff -> diff -> gp/gn -> Mp+ Mp- -> dp/dn -> diff --> rfout
+50 ohm   att0..att2      tap = vb_drv            Cn crossed          tap = vdd / vb_pa         Cn crossed          tap = vdd    50 ohm
+                                ^                                                  ^
+                                +--------- biapa_bias (replica mirrors, iref, pa_en) +
+
+clk, rst_n, en, gain[1:0] --> biapa_ctrl --> pa_en, att[2:0]
 ```
 
 The blocks are listed in the following table.
@@ -21,14 +25,16 @@ The blocks are listed in the following table.
 | Block | File | Content |
 |---|---|---|
 | biapa | spice/biapa.spice | Top level, damped centre-tap and supply decoupling |
+| biapa_atten | xschem/biapa_atten.sch | Three switched 3 dB pi cells of res_generic_po units, nfet_01v8 bypass, shunt and thru switches |
 | biapa_balun_in | spice/biapa_balun_in.spice | T1, lp 5 nH, ls 8 nH, MIM matching capacitors |
 | biapa_drv_pair | xschem/biapa_drv_pair.sch, layout/biapa_pairs.tcl | 2 x nfet_01v8 48 um / 0.15 um, Cn 11.6 fF crossed |
 | biapa_interstage | spice/biapa_interstage.spice | T2, lp 5.7 nH, ls 12 nH, MIM tuning, poly damping resistor across the driver drains |
 | biapa_pa_pair | xschem/biapa_pa_pair.sch, layout/biapa_pairs.tcl | 2 x nfet_01v8 160 um / 0.18 um, Cn 40.5 fF crossed |
 | biapa_balun_out | spice/biapa_balun_out.spice | T3, lp 5 nH, ls 1.5 nH, about 170 ohm differential at the drains, 2.9 ohm poly in the secondary return for low-frequency stability |
 | biapa_xfmr | spice/biapa_xfmr.spice | Lumped centre-tapped transformer, winding Q of 10 at 2.4 GHz |
-| biapa_bias | xschem/biapa_bias.sch | Reference mirror, pfet mirrors, replica diodes, poly feed resistors |
-| biapa_model | model/biapa_model.sv | Real-number model of the chain on the complex envelope, AM-AM and AM-PM read from a table |
+| biapa_bias | xschem/biapa_bias.sch | Reference mirror, pfet mirrors, replica diodes, poly feed resistors, power-down switches |
+| biapa_ctrl | rtl/biapa_ctrl.sv | Enable and gain-ramp sequencer, synthesised on sky130hd |
+| biapa_model | model/biapa_model.sv | Real-number model of the chain on the complex envelope, AM-AM and AM-PM read from a table, gain step and turn-on |
 
 The pins of the IP are listed in the following table.
 
@@ -36,39 +42,55 @@ The pins of the IP are listed in the following table.
 |---|---|---|
 | rfin | input | 2.4 GHz input, 50 ohm, DC path to vss through T1 |
 | rfout | output | 2.4 GHz output into 50 ohm, DC path to vss through T3 |
-| iref | input | 50 uA reference current sunk by the block |
+| iref | input | 50 uA reference current sunk by the block, which the chip must switch off with pa_en |
+| pa_en | input | Enable, 1.8 V CMOS, high turns the chain on, from biapa_ctrl |
+| att0, att1, att2 | input | 1.8 V CMOS, high switches that 3 dB cell in, thermometer code from biapa_ctrl |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/biapa.toml` on commit 55836cd, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. Both pairs were simulated as extracted from their layouts (capacitance only), and the bias generator and the passives (transformers, matching capacitors) from their schematics, which signoff reports as "on the schematic" because biapa_bias has no layout. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, followed by signoff's own worst figure, its place and its status.
+Every figure below comes from `signoff run signoff/biapa.toml` on commit 266143f, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. Both pairs were simulated as extracted from their layouts (capacitance only), and the attenuator, the bias generator and the passives (transformers, matching capacitors) from their schematics, which signoff reports as "on the schematic" because biapa_atten and biapa_bias have no layout. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. Every row of the chain is at the full-gain setting unless it names another. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, followed by signoff's own worst figure, its place and its status.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Where | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | at least 12 | 19.5 | 18.21 | 15.58 | 24.42 | 19.62 | 15.584 | ss_hot | met on the schematic |
-| ocp1db (dBm) | at least 8 | 11.11 | 11.12 | 10.45 | 10.08 | 10.93 | 10.077 | ff_cold | met on the schematic |
-| pae (%) | at least 12 | 24.47 | 29.48 | 26.1 | 16.45 | 19.24 | 16.45 | ff_cold | met on the schematic |
-| s12 (dB) | at most -25 | -120.6 to -118.2 (30 samples) |  |  |  |  | -118.15 | tt sample 19 | met on the schematic |
+| gain (dB) | at least 12 | 19.19 | 17.87 | 15.11 | 24.26 | 19.35 | 15.112 | ss_hot | met on the schematic |
+| ocp1db (dBm) | at least 8 | 11.13 | 11.15 | 10.46 | 10.14 | 10.95 | 10.139 | ff_cold | met on the schematic |
+| pae (%) | at least 12 | 24.55 | 29.55 | 26.01 | 16.62 | 19.28 | 16.619 | ff_cold | met on the schematic |
+| s12 (dB) | at most -25 | -120.5 to -117.6 (30 samples) |  |  |  |  | -117.6 | tt sample 16 | met on the schematic |
 | mu | at least 1 | 1.23 | 1.243 | 1.262 | 1.205 | 1.219 | 1.2051 | ff_cold | met on the schematic |
-| iq (mA) | at most 30 | 13.29 |  |  |  |  | 13.29 | tt | met on the schematic |
-| neut_drv (%) | at most 30 | 2.702 | 18.64 | 18.81 | 20.63 | 20.41 | 20.634 | ff_cold | met on the schematic |
-| neut_pa (%) | at most 30 | 1.73 | 18.46 | 18.42 | 18.03 | 17.88 | 18.459 | ss_cold | met on the schematic |
-| function_tt (dB) | at least 12 | 19.6 |  |  |  |  | 19.597 | tt | met on the schematic |
-| function (dB) | at least 12 | 19.6 | 18.31 | 15.66 | 24.26 | 19.8 | 15.658 | ss_hot | met on the schematic |
-| quiet (mV) | at most 10 | 2e-07 | 5.1e-06 | 6.7e-06 | 4.605e-12 | 1.933e-11 | 6.7e-06 | ss_hot | met on the schematic |
-| model_ocp1db (dBm) | at least 8 | 11.05 | 11.13 | 10.45 | 10.47 | 10.81 | 10.449 | ss_hot | met on the schematic |
-| model_error (dB) | at most 1 | 0.05861 | 0.01262 | 0.0002038 | 0.3891 | 0.1166 | 0.38913 | ff_cold | met on the schematic |
-| s11 (dB) | at most -10 | -9.074 | -11.1 | -11.1 | -7.575 | -7.55 | -7.5505 | ff_hot | missed on the schematic (stretch) |
-| oip3 (dB) | at least 9 | 12.7 | 10.42 | 14.03 | 7.849 | 9.239 | 7.8493 | ff_cold | missed on the schematic (stretch) |
-| spur (dBc) | at most -30 | -51.75 | -52.56 | -56.71 | -54.83 | -50.7 | -50.701 | ff_hot | met on the schematic |
-| s21_band (dB) | at least 12 | 18.89 | 16.29 | 13.53 | 24.42 | 19.62 | 13.533 | ss_hot | met on the schematic |
-| stress_vds (V) | at most 1.95 | 3.081 | 2.972 | 2.874 | 3.03 | 3.18 | 3.1802 | ff_hot | missed on the schematic (stretch) |
-| stress_vdg (V) | at most 1.95 | 2.963 | 2.818 | 2.853 | 2.717 | 3.114 | 3.1144 | ff_hot | missed on the schematic (stretch) |
+| iq (mA) | at most 30 | 13.25 |  |  |  |  | 13.249 | tt | met on the schematic |
+| neut_drv (%) | at most 30 | 2.7 | 18.64 | 18.82 | 20.63 | 20.4 | 20.632 | ff_cold | met on the schematic |
+| neut_pa (%) | at most 30 | 1.73 | 18.46 | 18.42 | 18.03 | 17.88 | 18.458 | ss_cold | met on the schematic |
+| function_tt (dB) | at least 12 | 19.29 |  |  |  |  | 19.293 | tt | met on the schematic |
+| function (dB) | at least 12 | 19.29 | 17.96 | 15.18 | 24.12 | 19.52 | 15.182 | ss_hot | met on the schematic |
+| quiet (mV) | at most 10 | 1e-07 | 5.2e-06 | 7.1e-06 | 4.01e-12 | 9.223e-11 | 7.1e-06 | ss_hot | met on the schematic |
+| model_ocp1db (dBm) | at least 8 | 11.07 | 11.16 | 10.47 | 10.45 | 10.84 | 10.45 | ff_cold | met on the schematic |
+| model_error (dB) | at most 1 | 0.05951 | 0.01108 | 0.01184 | 0.311 | 0.1161 | 0.31103 | ff_cold | met on the schematic |
+| s11 (dB) | at most -10 | -9.471 | -11.39 | -11.72 | -7.735 | -7.922 | -7.735 | ff_cold | missed on the schematic (stretch) |
+| oip3 (dB) | at least 9 | 13.34 | 10.16 | 14.02 | 7.709 | 9.486 | 7.7092 | ff_cold | missed on the schematic (stretch) |
+| ctrl_bench | at most 0 | 0 |  |  |  |  | 0 | tt | met on the schematic |
+| ctrl_reset | at most 0 | 0 |  |  |  |  | 0 | tt | met on the schematic |
+| spur (dBc) | at most -30 | -52.65 | -53.78 | -58.75 | -55.03 | -51.23 | -51.228 | ff_hot | met on the schematic |
+| s21_band (dB) | at least 12 | 18.58 | 15.94 | 13.05 | 24.26 | 19.35 | 13.049 | ss_hot | met on the schematic |
+| step1 (dB) | at least 2.25, at most 3.75 | 3.091 | 3.146 | 3.371 | 2.837 | 2.984 | 3.3705 | ss_hot | met on the schematic |
+| step2 (dB) | at least 2.25, at most 3.75 | 2.92 | 3.024 | 2.878 | 2.982 | 2.77 | 2.7704 | ff_hot | met on the schematic |
+| step3 (dB) | at least 2.25, at most 3.75 | 2.905 | 3.024 | 2.91 | 2.968 | 2.743 | 2.7433 | ff_hot | met on the schematic |
+| step_range (dB) | at least 8, at most 10 | 8.916 | 9.194 | 9.158 | 8.787 | 8.497 | 8.4974 | ff_hot | met on the schematic |
+| off_current_tt (uA) | at most 1 | 0.001634 |  |  |  |  | 0.0016339 | tt | met on the schematic |
+| off_current (uA) | at most 20 | 0.001634 | 0.0001831 | 0.004943 | 0.0005666 | 0.2992 | 0.29921 | ff_hot | met on the schematic |
+| turn_on_settled (dB) | at most 0.5 | 0.003768 | 0.03237 | 0.01498 | 0.02842 | 0.04318 | 0.043176 | ff_hot | met on the schematic |
+| turn_on (ns) | at most 200 | 84.17 | 105 | 104.2 | 70 | 70 | 105 | ss_cold | met on the schematic |
+| turn_on_wait (ns) | at most 125 | 84.17 | 105 | 104.2 | 70 | 70 | 105 | ss_cold | met on the schematic |
+| ramp_turn_on (ns) | at most 200 | 84.17 | 104.2 | 103.3 | 69.17 | 70.83 | 104.17 | ss_cold | met on the schematic |
+| ramp_gain (dB) | at least 12 | 19.18 | 17.85 | 15.1 | 23.99 | 19.39 | 15.103 | ss_hot | met on the schematic |
+| ramp_range (dB) | at least 8, at most 10 | 8.898 | 9.203 | 9.164 | 8.551 | 8.502 | 8.5022 | ff_hot | met on the schematic |
+| stress_vds (V) | at most 1.95 | 3.087 | 2.979 | 2.882 | 3.033 | 3.188 | 3.1877 | ff_hot | missed on the schematic (stretch) |
+| stress_vdg (V) | at most 1.95 | 2.974 | 2.831 | 2.864 | 2.721 | 3.125 | 3.125 | ff_hot | missed on the schematic (stretch) |
 
-signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -83.4 to -81.7 dB. The rows iq and function_tt are bounded at tt only. model_ocp1db and model_error come from the model bench (section 8), and s21_band is the project's row on the least S21 across the 2.400 to 2.4835 GHz band. The controller's rows are not measured, because the controller is not built. The stretch rows s11, oip3, stress_vds and stress_vdg are missed at one corner or more and gate nothing (section 10).
+signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -83.7 to -82.0 dB. The rows iq, function_tt, off_current_tt, ctrl_bench and ctrl_reset are bounded at tt only, and ctrl_bench and ctrl_reset come from one command bench that simulates no corner (section 9). model_ocp1db and model_error come from the model bench (section 8). The project's rows are s21_band, the least S21 across the 2.400 to 2.4835 GHz band, spur, the gain step rows step1 to step_range, the enable rows off_current, turn_on_settled and turn_on_wait, and the ramp rows with the controller in the loop (section 9). The stretch rows s11, oip3, stress_vds and stress_vdg are missed at one corner or more and gate nothing (section 11). The five rows of the controller's flow have no figure in this table, because signoff refuses the figures of a command bench that reads no netlist of the chain. They stand in signoff/pending with a reason starting 'tool:', and the flow script's own figures stand in for them (section 9).
 
-The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 15.58 dB and a least s21_band of 13.53 dB at ss_hot, an OCP1dB of 10.08 dBm, a PAE of 16.45% and a mu of 1.205 at ff_cold, and a worst S12 sample of -118.2 dB. The model error is 0.39 dB at ff_cold, above its aim (section 8).
+The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 15.11 dB and a least s21_band of 13.05 dB at ss_hot, an OCP1dB of 10.14 dBm, a PAE of 16.62% and a mu of 1.205 at ff_cold, and a worst S12 sample of -117.6 dB. The model error is 0.31 dB at ff_cold, above its aim (section 8). The attenuator's full-gain path costs 0.27 dB of gain at tt and 0.47 dB at ss_hot against the chain without it (doc/failures.rst, note 16).
 
 The compression curves and the S-parameters of the same run are plotted below (`make plots`, which needs matplotlib from PyPI and reads the last sign-off run). The right-hand panel shows the model's curve over the transistor levels of the model bench at tt and at ff_cold, the corner with the largest model error.
 
@@ -76,7 +98,7 @@ The compression curves and the S-parameters of the same run are plotted below (`
 
 ![S21 and S11 from 0.1 to 10 GHz, five corners](doc/sparameters.png)
 
-The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.87 to 3.18 V and the peak drain-gate voltage 2.72 to 3.11 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.42 and 3.49 V at ff_hot. The available input power should therefore stay at or below the top level of that run, which is -6 dBm at tt and -12 dBm at ff_cold. The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
+The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.88 to 3.19 V and the peak drain-gate voltage 2.72 to 3.13 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.55 V at ff_cold and 3.47 V at ss_hot (pcomp.vds_top_v and vdg_top_v). The available input power at the full-gain setting should therefore stay at or below the top level of that run, which is -6 dBm at tt and -9 dBm at ff_cold. The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
 
 ## 3. Layout
 
@@ -100,17 +122,17 @@ The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of t
 `signoff` is a tool that the project needs: it supplies the kit models and corners to the testbenches and judges every figure against the limits in signoff/biapa.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists each unmet row and unbuilt part with its reason.
 
     make run      # compression table at tt
-    make check    # Tcl tests, then signoff run on every configuration in signoff/
+    make check    # Tcl tests, signoff run on every configuration in signoff/, then the controller's flow
 
-`make` netlists the xschem leaves into build/xschem/. `make test` runs the tcltest suite alone, `tclsh tcl/match.tcl` prints the matching networks and their impedances, and `make quiet-record` repeats the recorded oscillation run of doc/quiet_record.rst. `make results` prints the table of section 2 from the last sign-off run, `make crossings` runs the crossings of section 7, and `make band-record`, `make coupling-record`, `make twotone-record` and `make touchstone` repeat the recorded runs of section 9. One testbench at one corner runs with `signoff sim signoff/biapa.toml BENCH --corner tt`. `make layout` draws both pairs into build/layout/, and `make layout-plot` redraws doc/biapa_pairs.png through the klayout module of $PYTHON_EXE. The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Debian packages, installs Debian's Icarus where none is found, and stops if one of the others is missing.
+`make` netlists the xschem leaves into build/xschem/ and compiles the controller for the ramp bench into build/sim/. `make test` runs the tcltest suite alone, `tclsh tcl/match.tcl` prints the matching networks and their impedances, and `make quiet-record` repeats the recorded oscillation run of doc/quiet_record.rst. `make results` prints the table of section 2 from the last sign-off run, `make crossings` runs the crossings of section 7, and `make band-record`, `make coupling-record`, `make twotone-record` and `make touchstone` repeat the recorded runs of section 10, as does `make atten-record`. `make ctrl-sim` runs the controller's Icarus benches on hand-written model tables, `make ctrl-fault` runs them on a copy with the planted ramp fault, and `make flow` takes the controller through the stock OpenROAD flow (section 9). One testbench at one corner runs with `signoff sim signoff/biapa.toml BENCH --corner tt`. `make layout` draws both pairs into build/layout/, and `make layout-plot` redraws doc/biapa_pairs.png through the klayout module of $PYTHON_EXE. The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts flow under FLOW_HOME, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Debian packages, installs Debian's Icarus where none is found, and stops if one of the others is missing. It runs `make check` and then `make run`.
 
 ## 5. Operating point
 
-The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt is 11.5, 13.3 and 14.3 mA at 1.62, 1.8 and 1.98 V (`signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98` on the circuits of commit bca601d, pairs extracted). The supply current at OCP1dB at 1.98 V is 31.1 mA at ff_cold and 32.1 mA at ff_hot, the supply power that rfmeas::compression interpolates at the input compression point of the section 2 run's pcomp levels, divided by 1.98 V. The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so the slow corners, whose tanks sit lowest, keep 13.5 dB at 2.4835 GHz. A lower damping resistor or a tank tuned higher still costs band gain or OCP1dB at ff_cold (doc/failures.rst, note 15). S21 at 2.4 GHz lies within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the section 2 run, whose peaks fall at 2.37 GHz at tt and the slow corners and at 2.51 GHz at the fast corners. The output balun presents about 170 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.08 V at tt).
+The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt is 11.5, 13.3 and 14.3 mA at 1.62, 1.8 and 1.98 V (`signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98` on the circuits of commit bca601d, pairs extracted). The supply current at OCP1dB at 1.98 V is 31.1 mA at ff_cold and 32.1 mA at ff_hot, the supply power that rfmeas::compression interpolates at the input compression point of the pcomp levels of `signoff run signoff/biapa.toml` on commit 55836cd, divided by 1.98 V. The attenuator draws no supply current but its inverters' leakage, so the supply current is that of full gain at every setting. The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so the slow corners, whose tanks sit lowest, keep 13.5 dB at 2.4835 GHz. A lower damping resistor or a tank tuned higher still costs band gain or OCP1dB at ff_cold (doc/failures.rst, note 15). S21 at 2.4 GHz lay within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the run on commit 55836cd, before the attenuator, whose peaks fall at 2.37 GHz at tt and the slow corners and at 2.51 GHz at the fast corners. The output balun presents about 170 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.08 V at tt).
 
 ## 6. Testbenches
 
-The testbenches are plain ngspice decks in benches/, and their post scripts in tcl/ print the figures. Every bench drives rfin from a 50 ohm source, loads rfout with 50 ohm, and feeds vdd through 1 nH and 0.3 ohm.
+The testbenches are plain ngspice decks in benches/, and their post scripts in tcl/ print the figures. Every bench of the chain drives rfin from a 50 ohm source, loads rfout with 50 ohm, and feeds vdd through 1 nH and 0.3 ohm. iref comes from chip_iref (benches/chip_iref.spice), a model of the chip's reference: a 50 uA source switched by pa_en into a pfet mirror from vdd, so that its current is counted in every supply figure. Unless a bench sets them, pa_en is tied to vdd and att0 to att2 to vss (full gain).
 
 | Bench | Run | Figures |
 |---|---|---|
@@ -120,9 +142,15 @@ The testbenches are plain ngspice decks in benches/, and their post scripts in t
 | idle | 400 ns transient, vdd ramped from 0 V, differential and common-mode kicks at 150 ns | iq_ma, ripple_mv and its five parts |
 | model | Command bench: pcomp's ladder and eight fit levels on the transistors, then the fitted model in Icarus over the ladder and with two tones (section 8) | ocp1db_dbm, error_db, oip3_margin_db, transistor_ocp1db_dbm, icp1db_dbm, oip3_dbm, tone_dbm, im3_dbc, per-level outputs |
 | neut_pair_drv, neut_pair_pa | neut of one pair alone, gates servoed to its tt side current (analog configurations) | drv_residual_pct or pa_residual_pct, with Cgd and Cn |
+| steps | .sp at 2.4 GHz at the codes 000, 001, 011 and 111 | gain and s11 at each code, step1_db, step2_db, step3_db, range_db, s11_worst_db |
+| enable | .ac at 2.4 GHz with pa_en high, then a 670 ns transient: vdd ramped from 0 V with pa_en low, -25 dBm from 300 ns, pa_en through a standard-cell buffer at 350 ns, all cells in | off_ua, ton_ns, gain_db, gain_ac_db, settled_db |
+| ramp | 641 ns transient with biapa_ctrl in ngspice through d_cosim and Icarus, its outputs through sky130_fd_sc_hd__buf_2 cells, a 32 MHz clock through a buffer, -25 dBm on, each setting requested in turn (section 9) | gain at each setting, step1_db to step3_db, range_db, ton_ns |
+| ctrl | Command bench at tt: the steps deck with one more point powered down and the enable deck on the transistors, then the controller's Icarus benches around the model, on the RTL and on its Yosys gates (section 9) | failures, reset_unknowns |
+| flow | Command bench: flow/flow.tcl, the stock OpenROAD flow of biapa_ctrl on sky130hd (section 9) | violations, setup and hold slack at both corners, refused by signoff |
+| atten | Recorded run outside CI: the attenuator alone between 50 ohm ports, .sp at the four codes and transients at -27 and +3 dBm (records/biapa_atten.toml) | loss_db, step1_db to step3_db, range_db, s11_db, drive_000_db, drive_111_db |
 | twotone | Recorded run outside CI: two tones at 2.39 and 2.41 GHz, 30 ns to settle and 100 ns measured (records/biapa_twotone.toml) | tone_in_dbm, tone_dbm, im3_dbc, oip3_dbm |
 
-The crossings run every bench once more at four corners outside the specification's set (`make crossings`, section 7). `make results` prints the table of section 2 from the spec/values.csv and spec/table.md of the last `signoff run signoff/biapa.toml`. Both targets write through tcl/quote_table.tcl, which quotes signoff's figures and statuses and judges nothing itself. The measurement procs (Fourier over whole cycles, OCP1dB interpolation, PAE, Edwards-Sinsky mu, neutralization capacitances, ripple, least in-band gain) are in tcl/rfmeas.tcl, the model's curve fit in tcl/amfit.tcl, the two-tone intercept in tcl/twotone.tcl, the Touchstone writer in tcl/touchstone.tcl, and the loaded-transformer equation with the netlist reader in tcl/xfmr.tcl. Each has tcltests in tests/, and tests/model.test runs the SystemVerilog model in Icarus against the Tcl curves.
+The crossings run every bench once more at four corners outside the specification's set (`make crossings`, section 7). `make results` prints the table of section 2 from the spec/values.csv and spec/table.md of the last `signoff run signoff/biapa.toml`. Both targets write through tcl/quote_table.tcl, which quotes signoff's figures and statuses and judges nothing itself. The measurement procs (Fourier over whole cycles, OCP1dB interpolation, PAE, Edwards-Sinsky mu, neutralization capacitances, ripple, least in-band gain, gain steps, envelopes, edges and settling time) are in tcl/rfmeas.tcl, the steps shared by the command benches in tcl/bench.tcl, the model's curve fit in tcl/amfit.tcl, the two-tone intercept in tcl/twotone.tcl, the Touchstone writer in tcl/touchstone.tcl, and the loaded-transformer equation with the netlist reader in tcl/xfmr.tcl. Each has tcltests in tests/, and tests/model.test runs the SystemVerilog model in Icarus against the Tcl curves.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy of the project, each as a [[fault]] of signoff/biapa.toml. They are listed in the following table with the result of the section 2 run.
 
@@ -153,27 +181,109 @@ where G is the transducer gain in dB and Phi the phase shift. G and Phi are piec
 |---|---|---|
 | in_re, in_im | input, real | Available input wave at rfin, peak volts |
 | out_re, out_im | output, real | Envelope of v(rfout), peak volts |
+| pa_en | input, logic | Enable of the chain |
+| att[2:0] | input, logic | Attenuator cells switched in |
 | TABLE | parameter | Path of the corner's AM-AM and AM-PM table |
+| SETTINGS | parameter | Path of the corner's settings table, or empty for full gain at every code with no turn-on |
 
 The table is read when the model starts. It holds comment lines starting with #, the number of rows, then one row a line of pin_dbm, gain_db, phase_deg, gain_slope and phase_slope by rising pin_dbm. The model stops with an error on a missing file, a short or garbled row, or a pin that does not rise.
 
-The table of each corner is written by the model bench (benches/model.tcl, the command bench `model` of signoff/biapa.toml), which simulates the chain through signoff's header and netlist of that corner, so the pairs are extracted as in every other bench. It runs pcomp's own deck with its adaptive ladder for the transistor OCP1dB, then eight fit levels, one 1 dB above the -25 dBm reference and one half a ladder step above each of the seven other levels, so that the highest lies past that corner's knee. Each fit level settles 20 cycles and is measured over 30. The gain and phase are those of the rfout fundamental against half the open-circuit source, and amfit::fit (tcl/amfit.tcl) computes the slopes. No fit level may lie within 0.05 dB of a ladder level. The model then runs in Icarus at the ladder's eight levels, and the same rfmeas::compression that pcomp uses gives model.ocp1db_dbm, with model.error_db the absolute difference from the transistors. Two equal tones each 10 dB below the model's own input compression point drive it over 256 samples of one beat period, and the third-order products at three times the tone offset give OIP3 = P_tone + (P_tone - P_IM3)/2, from the weaker tone and the stronger product. model.oip3_margin_db is OIP3 less the model's OCP1dB. The bench takes about 95 s at one corner.
+The settings table holds one `off` line with the chain's gain and phase with pa_en low, four `setting` lines with the small-signal gain and phase of the codes 0, 1, 3 and 7 relative to code 0, and `turnon` lines of time after pa_en rises (ns) and gain relative to the settled gain at code 7, the last at 0 dB. With pa_en high the input is first multiplied by the complex gain of each cell that is in (cell 0 is setting 1 over setting 0, cell 1 setting 3 over setting 1, cell 2 setting 7 over setting 3), then the curves apply, then the turn-on gain interpolated linearly in time since pa_en last rose. With pa_en low the output is the input times the off gain. The ctrl bench writes the table at tt from the transistor chain (section 9), and the model stops with an error on a missing line, a garbled number or turn-on times that do not rise.
+
+The AM-AM table of each corner is written by the model bench (benches/model.tcl, the command bench `model` of signoff/biapa.toml), which simulates the chain through signoff's header and netlist of that corner, so the pairs are extracted as in every other bench. It runs pcomp's own deck with its adaptive ladder for the transistor OCP1dB, then eight fit levels, one 1 dB above the -25 dBm reference and one half a ladder step above each of the seven other levels, so that the highest lies past that corner's knee. Each fit level settles 20 cycles and is measured over 30. The gain and phase are those of the rfout fundamental against half the open-circuit source, and amfit::fit (tcl/amfit.tcl) computes the slopes. No fit level may lie within 0.05 dB of a ladder level. The model then runs in Icarus at the ladder's eight levels, and the same rfmeas::compression that pcomp uses gives model.ocp1db_dbm, with model.error_db the absolute difference from the transistors. Two equal tones each 10 dB below the model's own input compression point drive it over 256 samples of one beat period, and the third-order products at three times the tone offset give OIP3 = P_tone + (P_tone - P_IM3)/2, from the weaker tone and the stronger product. model.oip3_margin_db is OIP3 less the model's OCP1dB. The bench takes about 95 s at one corner.
 
 The model's figures of the section 2 run are listed in the following table. OCP1dB of the transistors is the pcomp row, and the other columns are the model rows as signoff wrote them, with OIP3 from the model bench's log.
 
 | Corner | Transistor OCP1dB (dBm) | Model OCP1dB (dBm) | Error (dB) | OIP3 (dBm) | OIP3 less OCP1dB (dB) |
 |---|---|---|---|---|---|
-| tt | 11.11 | 11.05 | 0.059 | 23.75 | 12.70 |
-| ss_cold | 11.12 | 11.13 | 0.013 | 21.55 | 10.42 |
-| ss_hot | 10.45 | 10.45 | 0.0002 | 24.48 | 14.03 |
-| ff_cold | 10.08 | 10.47 | 0.389 | 18.32 | 7.85 |
-| ff_hot | 10.93 | 10.81 | 0.117 | 20.05 | 9.24 |
+| tt | 11.13 | 11.07 | 0.060 | 24.41 | 13.34 |
+| ss_cold | 11.15 | 11.16 | 0.011 | 21.32 | 10.16 |
+| ss_hot | 10.46 | 10.47 | 0.012 | 24.49 | 14.02 |
+| ff_cold | 10.14 | 10.45 | 0.311 | 18.16 | 7.71 |
+| ff_hot | 10.95 | 10.84 | 0.116 | 20.32 | 9.49 |
 
-The model meets both model rows at every corner, and its error is within the 0.3 dB aim except at ff_cold. There the chain compresses softly from small signals, and its gain at the -25 dBm reference lies 0.08 dB above that of the lowest fit level, which the model holds below -24 dBm. The model's compression at each ladder level therefore reads about 0.08 dB low, which moves its 1 dB point 0.39 dB up the gentle slope. The stretch row oip3 is missed at ff_cold, where OIP3 lies 7.85 dB above OCP1dB against the 9 dB asked.
+The model meets both model rows at every corner, and its error is within the 0.3 dB aim except at ff_cold. There the chain compresses softly from small signals, and its gain at the -25 dBm reference lies above that of the lowest fit level, which the model holds below -24 dBm. The model's compression at each ladder level therefore reads low, which moves its 1 dB point 0.31 dB up the gentle slope. The stretch row oip3 is missed at ff_cold, where OIP3 lies 7.71 dB above OCP1dB against the 9 dB asked.
 
-The model is memoryless. A transistor two-tone run at tt compares its OIP3 with the chain's own (section 9).
+The model is memoryless. A transistor two-tone run at tt compares its OIP3 with the chain's own (section 10).
 
-## 9. Recorded runs
+## 9. Gain step, enable and controller
+
+### 9.1 Gain step
+
+biapa_atten sets the gain in three steps of 3 dB ahead of T1, so that each step is a ratio of like resistors and does not depend on the tanks. Each of its three cells is a pi of res_generic_po units (2 um by 3.8 um, about 92 ohm at tt), built as separate instances in series and parallel. Cells 1 and 2 have series arms of five units in parallel and shunt arms of two units in series, and each shunt arm is switched to vss by a 25 um nfet_01v8. A 120 um nfet_01v8 bypasses each series arm while its cell is out. A 280 um nfet_01v8 from the attenuator's input to its output is on only at full gain, so the three bypass switches are not the only path there. Cell 0 is built from nine units in parallel and three in series to keep its step at 3 dB against that thru path. Every switch gate is fed from its cell's own inverter through about 28 kohm of res_high_po, so the gates follow the signal and the off switches stay off at large drive. rfin sits at 0 V through T1, so the switches are fully on at vdd and off at 0 V.
+
+att[k] high switches cell k in. The codes and the gain of the chain at each code from the steps bench of the section 2 run (.sp at 2.4 GHz) are listed in the following table. The chain's input match is the stretch row s11 at full gain and reads better at the lower settings.
+
+| Corner | 0 dB (000) | -3 dB (001) | -6 dB (011) | -9 dB (111) | Step 1 | Step 2 | Step 3 | Range | Worst S11 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 19.19 | 16.10 | 13.18 | 10.28 | 3.09 | 2.92 | 2.91 | 8.92 | -9.47 |
+| ss_cold | 17.87 | 14.72 | 11.70 | 8.68 | 3.15 | 3.02 | 3.02 | 9.19 | -11.39 |
+| ss_hot | 15.11 | 11.74 | 8.86 | 5.95 | 3.37 | 2.88 | 2.91 | 9.16 | -11.72 |
+| ff_cold | 24.26 | 21.42 | 18.44 | 15.47 | 2.84 | 2.98 | 2.97 | 8.79 | -7.74 |
+| ff_hot | 19.35 | 16.36 | 13.59 | 10.85 | 2.98 | 2.77 | 2.74 | 8.50 | -7.91 |
+
+Gains, steps and S11 are in dB. Every step lies within 3 +- 0.75 dB and the range within 9 +- 1 dB. Step 1 spreads most over the corners (2.84 to 3.37 dB), because it trades the thru switch for two bypass switches, whose on-resistance follows the transistors and not the poly. The steps at the crossings of section 7 and the attenuator alone between 50 ohm ports (doc/atten_record.rst) are recorded outside CI. The attenuator's loss changes by at most 0.026 dB at +3 dBm available, at every corner and crossing.
+
+### 9.2 Enable
+
+pa_en low powers the chain down. In biapa_bias a pfet then holds the gate of the pfet mirrors at vdd, an nfet holds the reference diode at vss, and one nfet on each of vb_drv and vb_pa pulls both centre taps to vss, driven by a local inverter. The reference current comes from the chip, which must switch it off with pa_en, and every bench models that source as chip_iref (section 6). The enable bench counts every vdd current with pa_en low, then times the turn-on after pa_en rises at the -9 dB setting against the small-signal gain of the same deck with pa_en high, so that a chain that never turns on cannot pass. Its figures in the section 2 run are listed in the following table.
+
+| Corner | Supply current with pa_en low (nA) | Turn-on (ns) | Gain at -9 dB after turn-on (dB) | Small-signal gain at -9 dB (dB) |
+|---|---|---|---|---|
+| tt | 1.6 | 84.2 | 10.28 | 10.28 |
+| ss_cold | 0.18 | 105.0 | 8.64 | 8.68 |
+| ss_hot | 4.9 | 104.2 | 5.94 | 5.95 |
+| ff_cold | 0.57 | 70.0 | 15.44 | 15.47 |
+| ff_hot | 299 | 70.0 | 10.89 | 10.85 |
+
+The rows bound the power-down current to 1 uA at tt and 20 uA at every corner, and the turn-on to 200 ns at every corner. The turn-on begins with about 20 ns in which the reference and the mirrors start and no output appears, and then follows the centre taps, which settle through their 4.5 kohm feed resistors and 1.8 pF capacitors while the power pair's gain near threshold follows its gate bias closely. The project row turn_on_wait also bounds the turn-on to 125 ns, the controller's bias wait (doc/failures.rst, note 18).
+
+### 9.3 Controller
+
+biapa_ctrl (rtl/biapa_ctrl.sv) is synthesisable SystemVerilog clocked at 32 MHz from the radio's reference. Its ports are listed in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32 MHz clock |
+| rst_n | input | Reset, active low, asserted asynchronously and released synchronously through two flip-flops |
+| en | input | Transmit request, synchronous to clk |
+| gain[1:0] | input | Requested setting: 3 is 0 dB, 2 is -3 dB, 1 is -6 dB, 0 is -9 dB |
+| pa_en | output | Enable of the chain |
+| att[2:0] | output | Cells switched in, thermometer code: 000, 001, 011 and 111 for gain 3 to 0 |
+
+Under reset pa_en is low and all three cells are in. When en rises, pa_en rises at the next clock edge, the bias settles for four clocks (125 ns) with every cell in, and then one cell is switched out a clock until the requested setting is reached. A change of gain while en is high moves one cell a clock. When en falls, the cells are switched in one a clock and pa_en falls one clock after the last. en rising again while the cells are being switched in finds pa_en still high, so the ramp turns round at the next edge with no second wait. Every output comes straight from a flip-flop. Each step of the output envelope is therefore about 3 dB, which limits spectral splatter at turn-on.
+
+The controller is judged by two locked rows from the ctrl command bench (benches/ctrl.tcl), which first simulates the transistor chain at tt through signoff's header and netlist: the steps deck with one more point with pa_en low, and the enable deck. From them it writes the model's settings table, with an AM-AM table flat at the small-signal gain, because the benches drive the model at -30 dBm. It then runs rtl/biapa_ctrl_tb.sv, which clocks biapa_ctrl around biapa_model and checks every output after every clock edge against a reference of the sequence written in the bench, the output power step from clock to clock (at most 3.75 dB once the turn-on has settled), the settled gain at each setting (within 0.1 dB of the table) and the powered-down output. The sequences are reset, en rising at each setting, gain changes of one and of three settings both ways, en falling, en rising again during the switch-in, and 400 clocks of random requests from a fixed seed. rtl/biapa_ctrl_reset_tb.sv drives en and gain unknown and random during reset, asserts rst_n between clock edges, and tests pa_en and each bit of att on its own for an unknown value during reset, at its release and after it. Both benches run on the RTL and on the gates that Yosys makes of it, because Icarus takes an unknown condition as false and hides most unknowns in the RTL. In the section 2 run the bench gave 0 failures and the reset test 0 unknowns, and the planted fault ramp_skips_steps, which loads the requested code at once, is caught by ctrl_bench.
+
+flow/flow.tcl takes biapa_ctrl through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, a 50 um by 50 um die, flow/biapa_ctrl.sdc at 32 MHz) and reads the routed database once for each library corner, with parasitics from the kit's OpenRCX rules and a 5% derate (early 0.95, late 1.05). It exits non-zero when the flow fails, a figure cannot be read, a violation is found or a slack is negative. The flow bench of the section 2 run printed the figures in the following table, which signoff refuses because the flow reads no netlist of the chain (section 2), and CI prints them again through `make flow`.
+
+| Figure | Value |
+|---|---|
+| Router violations | 0 |
+| Setup slack, slow corner (ss, 100 C, 1.60 V) | 18.30 ns |
+| Hold slack, slow corner | 0.803 ns |
+| Setup slack, fast corner (ff, -40 C, 1.95 V) | 20.15 ns |
+| Hold slack, fast corner | 0.094 ns |
+| Cells after synthesis | 53 (8 flip-flops), 511.7 um^2 |
+| Cells in the routed netlist | 66, with 4 clock buffers and 11 delay buffers for hold |
+
+The flow took 90 s. The hold slack at the fast corner is the smallest margin, and the delay buffers that the flow inserted are what hold it positive.
+
+The ramp bench (benches/ramp.sp) runs the whole circuit with its logic in ngspice at every corner. biapa_ctrl runs in Icarus through d_cosim (benches/ramp_cosim.sv gives it one input and one output vector), the 32 MHz clock passes through a sky130_fd_sc_hd__buf_2, and pa_en and att[2:0] reach the bias generator and the attenuator through four sky130_fd_sc_hd__buf_2 cells from the kit's SPICE library, on a logic supply at vdd. With -25 dBm available at rfin, en rises with the -9 dB setting requested at 109 ns, and -6, -3 and 0 dB are requested at 359, 453 and 547 ns, each held at least two clocks after the ramp reaches it. The gain of each setting is taken over the 24 cycles before the next request. The ramp rows bound the turn-on to 200 ns, the full-gain transient gain to 12 dB and the range to 9 +- 1 dB. The figures of the section 2 run are listed in the following table.
+
+| Corner | Turn-on (ns) | -9 dB | -6 dB | -3 dB | 0 dB | Range (dB) |
+|---|---|---|---|---|---|---|
+| tt | 84.2 | 10.28 | 13.18 | 16.10 | 19.18 | 8.90 |
+| ss_cold | 104.2 | 8.64 | 11.67 | 14.70 | 17.85 | 9.20 |
+| ss_hot | 103.3 | 5.94 | 8.83 | 11.73 | 15.10 | 9.16 |
+| ff_cold | 69.2 | 15.44 | 18.37 | 21.27 | 23.99 | 8.55 |
+| ff_hot | 70.8 | 10.89 | 13.64 | 16.41 | 19.39 | 8.50 |
+
+The gains are transient gains in dB. The bench takes about 100 s at one corner. Its run at tt is plotted below (`make plots`): pa_en and the attenuator code from the controller, and the output power in windows of two cycles.
+
+![Ramp bench at tt: pa_en, att[2:0] and the output power](doc/ramp.png)
+
+## 10. Recorded runs
 
 The runs below are made outside CI on request, each as a make target that runs signoff on a configuration that signoff judges. Their documents give the commands, corners and commits.
 
@@ -205,10 +315,8 @@ The model's OIP3 was compared with a transistor two-tone transient at tt by `mak
 
 `make touchstone` writes build/touchstone/biapa_CORNER.s2p for tt, ss_cold, ss_hot, ff_cold and ff_hot. They are Touchstone version 1 files (`# GHZ S RI R 50`, 0.1 to 10 GHz at 40 points a decade) converted by tcl/touchstone.tcl from the sweep of `signoff sim signoff/biapa.toml sp --corner CORNER --samples 0`, and a comment line in each names the corner, the commit and the command. The files are not committed.
 
-## 10. Open items
+## 11. Open items
 
-The following parts are not built yet and stand in signoff/pending: the programmable gain step biapa_atten, the enable pa_en with its power-down and turn-on rows, the controller biapa_ctrl with its self-checking bench, reset test, ramp bench and OpenROAD flow, the controller's locked rows, and its planted fault ramp_skips_steps.
-
-The planted fault swapped_output_balun is a listed miss (section 6, doc/failures.rst, note 14). Four stretch rows are missed and stand there too. S11 is -9.07 dB at tt and -7.55 dB at ff_hot against -10 dB (doc/failures.rst, note 8). The model's OIP3 lies 7.85 dB above its OCP1dB at ff_cold against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2). The transformers, the matching capacitors and the bias generator are not drawn, so the wiring between the pairs and the transformers is not in the simulations, the bias generator keeps an estimated 10 fF on each centre-tap feed, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 9).
+The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss (section 6, doc/failures.rst, note 14). Four stretch rows are missed and stand there too. S11 is -9.47 dB at tt and -7.74 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match (doc/failures.rst, notes 8 and 16). The model's OIP3 lies 7.71 dB above its OCP1dB at ff_cold against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2). The attenuator, the bias generator, the transformers and the matching capacitors are not drawn, so the wiring between the pairs and the transformers is not in the simulations, the attenuator and the bias generator carry estimated wire loads, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 10). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
