@@ -160,8 +160,10 @@ The planted faults are patches in tests/faults/ that signoff applies to a copy o
 | undamped_centre_tap | The power pair's centre tap decoupled by a bare MIM capacitor, its damping resistor left out | quiet | caught |
 | swapped_output_balun | T3's windings exchanged | model_ocp1db | not caught, listed in signoff/pending |
 | swapped_output_balun_gain | The same patch | gain | caught |
+| ramp_skips_steps | The controller loads the requested code at once instead of one cell a clock | ctrl_bench | caught |
+| slow_tap_feed | The power pair's tap feed resistor drawn 100 times too long | turn_on_settled | caught, in a separate run |
 
-The exchanged windings load the power drains with about 15 ohm in place of about 170 ohm, so the chain loses gain but compresses later, and the model's OCP1dB rises to 13.01 dBm at tt instead of falling (doc/failures.rst, note 14). LVS of biapa_pa_pair also fails under the layout patch (section 3).
+The exchanged windings load the power drains with about 15 ohm in place of about 170 ohm, so the chain loses gain but compresses later, and the model's OCP1dB rises to 13.05 dBm at tt instead of falling (doc/failures.rst, note 14). LVS of biapa_pa_pair also fails under the layout patch (section 3). slow_tap_feed was added after the section 2 run. On a patched copy of commit 266143f, `signoff sim signoff/biapa.toml enable --corner tt` read turn_on_settled 52.8 dB and turn_on 319 ns, because the power pair had not turned on when the run ended.
 
 ## 7. Mismatch and crossings
 
@@ -312,6 +314,8 @@ A magnetic coupling k between T3's secondary and T1's primary was added to a cop
 Any coupling of 0.005 or more sets the isolation in place of the pairs, so only about 49, 43 and 37 dB of the simulated 82 dB survive couplings of 0.005, 0.01 and 0.02. The s12 limit still holds at 0.02, but stability does not, so the transformers must be drawn with this coupling under 0.01 (doc/failures.rst, note 13).
 
 The model's OIP3 was compared with a transistor two-tone transient at tt by `make twotone-record` (commit db2eb78, doc/twotone_record.rst). Tones at 2.39 and 2.41 GHz, each -17.57 dBm available and 10 dB below the model's input compression point, gave an OIP3 of 22.07 dBm and third-order products of -40.5 dBc at rfout, against 23.75 dBm and -43.8 dBc from the model at the same drive. The memoryless model is optimistic by about 1.7 dB of OIP3 at tt.
+
+The attenuator alone between 50 ohm ports was run at the five corners and at the crossings ss_lowcap and ff_highcap by `make atten-record` (records/biapa_atten.toml, circuits of commit 266143f, doc/atten_record.rst). Its loss at full gain is 0.71 to 1.18 dB, its worst S11 at full gain -9.2 to -11.0 dB, and its loss changes by at most 0.026 dB from -27 to +3 dBm available at every setting, so it adds no compression of its own ahead of the chain's.
 
 `make touchstone` writes build/touchstone/biapa_CORNER.s2p for tt, ss_cold, ss_hot, ff_cold and ff_hot. They are Touchstone version 1 files (`# GHZ S RI R 50`, 0.1 to 10 GHz at 40 points a decade) converted by tcl/touchstone.tcl from the sweep of `signoff sim signoff/biapa.toml sp --corner CORNER --samples 0`, and a comment line in each names the corner, the commit and the command. The files are not committed.
 
