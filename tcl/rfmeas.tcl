@@ -285,19 +285,23 @@ proc rfmeas::read_printed {path name} {
 # Peak phasor of harmonic h over whole cycles, so A cos(w t + phi) gives
 # A exp(j phi) with t measured from time zero.
 proc rfmeas::fourier {times values freq start cycles {harmonic 1}} {
-    variable pi
     lassign [waveform $times $values] times values
     set freq [positive $freq frequency]
     set start [number $start start]
     set cycles [count $cycles cycles]
     set harmonic [count $harmonic harmonic]
 
-    set span [expr {$cycles/$freq}]
+    return [window_phasor $times $values [expr {$harmonic*$freq}] $start \
+        [expr {$cycles/$freq}]]
+}
+
+# Phasor at freq over [start, start + span] of a waveform already checked
+proc rfmeas::window_phasor {times values freq start span} {
+    variable pi
     lassign [window $times $values $start [expr {$start + $span}]] \
         window_times window_values
-    check_density $window_times [expr {1.0/($harmonic*$freq)}]
-    return [phasor $window_times $window_values \
-        [expr {2.0*$pi*$harmonic*$freq}] $span]
+    check_density $window_times [expr {1.0/$freq}]
+    return [phasor $window_times $window_values [expr {2.0*$pi*$freq}] $span]
 }
 
 # Largest DFT bin at m freq/cycles that is not a harmonic or DC
@@ -774,7 +778,6 @@ proc rfmeas::ringing_frequency {times values start stop} {
 # Fundamental amplitude in consecutive windows of whole cycles from start,
 # as {end amplitude} pairs. The windows stop where the next would pass stop.
 proc rfmeas::envelope {times values freq start stop cycles} {
-    variable pi
     lassign [waveform $times $values] times values
     set freq [positive $freq frequency]
     set start [number $start start]
@@ -789,11 +792,8 @@ proc rfmeas::envelope {times values freq start stop cycles} {
     set result {}
     for {set index 0} {$index < $windows} {incr index} {
         set from [expr {$start + $index*$span}]
-        lassign [window $times $values $from [expr {$from + $span}]] \
-            window_times window_values
-        check_density $window_times [expr {1.0/$freq}]
-        lappend result [list [expr {$from + $span}] [cabs [phasor $window_times \
-            $window_values [expr {2.0*$pi*$freq}] $span]]]
+        lappend result [list [expr {$from + $span}] \
+            [cabs [window_phasor $times $values $freq $from $span]]]
     }
     return $result
 }
