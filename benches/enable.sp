@@ -15,13 +15,15 @@ Lfeed vsup  vfeed 1n
 Rfeed vfeed vdd   0.3
 Xref  pa_en iref  vdd 0 chip_iref
 
-* enable through a standard-cell buffer on the logic supply
-Vdig  vdig  0     {vdd}
+* enable through a standard-cell buffer on the logic supply, at vdd unless
+* a run sets vlogic
+.param vlogic = {vdd}
+Vdig  vdig  0     {vlogic}
 Ven   en    0     dc 0 pwl(0 0 350n 0 350.1n {vdd})
 Xbuf  en    0     0 vdig vdig pa_en sky130_fd_sc_hd__buf_2
 
 * all three cells in, -9 dB
-Vatt  att   0     {vdd}
+Vatt  att   0     {vlogic}
 
 * -25 dBm available from 300 ns, 50 ohm source and load
 Vsrc  src   0     dc 0 ac 1 sin(0 35.57m 2.4g 300n)

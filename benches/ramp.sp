@@ -14,17 +14,19 @@ Rfeed vfeed vdd   0.3
 Xref  pa_en iref  vdd 0 chip_iref
 
 * logic supply and stimulus
-* The clock is 32 MHz and every request changes on a falling edge: reset
-* ends at 46.9 ns, en rises at 109.4 ns with the -9 dB setting, and -6, -3
-* and 0 dB follow at 359.4, 453.1 and 546.9 ns.
+* The clock is 32 MHz and every request changes on a falling edge. Reset
+* ends at 46.9 ns, and en rises at 109.4 ns with -6 dB requested, so the
+* first cell goes out four clocks after pa_en, at 250 ns. -3 and 0 dB are
+* requested at 328.1 and 421.9 ns, and -9 dB at 515.6 ns, which the
+* controller reaches one cell a clock.
 Vdig  vdig  0     pwl(0 0 40n {vdd})
 Vclk  clk_src 0   pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
 Xclk  clk_src 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 Vrst  rst_n 0     pwl(0 0 46.875n 0 46.975n {vdd})
 Ven   en    0     pwl(0 0 109.375n 0 109.475n {vdd})
-Vg1   gain1 0     pwl(0 0 453.125n 0 453.225n {vdd})
-Vg0   gain0 0     pwl(0 0 359.375n 0 359.475n {vdd} 453.125n {vdd} 453.225n 0
-+                     546.875n 0 546.975n {vdd})
+Vg1   gain1 0     pwl(0 0 328.125n 0 328.225n {vdd} 515.625n {vdd} 515.725n 0)
+Vg0   gain0 0     pwl(0 {vdd} 328.125n {vdd} 328.225n 0 421.875n 0 421.975n {vdd}
++                     515.625n {vdd} 515.725n 0)
 
 * controller
 Ain   [clk rst_n en gain1 gain0] [dclk drst den dg1 dg0] to_logic
@@ -56,7 +58,7 @@ set wr_vecnames
 set numdgt=10
 
 * 64 points a cycle at 2.4 GHz
-tran 6.5p 640.625n 80n 6.5p
+tran 6.5p 671.875n 80n 6.5p
 wrdata ramp.txt v(src) v(rfout) v(pa_en) v(att0) v(att1) v(att2)
 .endc
 .end

@@ -862,4 +862,19 @@ proc rfmeas::steps {gains} {
     return $result
 }
 
+# Largest change between neighbours of a sequence, and the index of the
+# later of the two
+proc rfmeas::largest_change {values} {
+    set values [numbers $values values]
+    if {[llength $values] < 2} {
+        error "rfmeas: a change needs at least two values"
+    }
+    set changes {}
+    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
+        lappend changes [expr {abs($next - $previous)}]
+    }
+    lassign [extreme max $changes] change index
+    return [list $change [expr {$index + 1}]]
+}
+
 package provide rfmeas 1.0

@@ -676,4 +676,21 @@ test steps-garbled {a garbled gain fails} -body {
     rfmeas::steps {19.5 abc 13.5}
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test largest-change-rise {the largest change, rising} -body {
+    rfmeas::largest_change {-15.0 -12.1 -9.2 -6.3 -6.2}
+} -match each1e-9 -result {2.9 1}
+
+test largest-change-fall {a fall counts as much as a rise, either order} -body {
+    list {*}[rfmeas::largest_change {-6.0 -6.1 -15.2 -12.2}] \
+         {*}[rfmeas::largest_change {-12.2 -15.2 -6.1 -6.0}]
+} -match each1e-9 -result {9.1 2 9.1 2}
+
+test largest-change-one {one value has no change} -body {
+    rfmeas::largest_change {3.0}
+} -returnCodes error -match glob -result {*at least two*}
+
+test largest-change-garbled {a garbled value fails} -body {
+    rfmeas::largest_change {3.0 x}
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests

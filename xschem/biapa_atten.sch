@@ -99,8 +99,9 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 320 340 0 0 {name=R11 L=60 model=res_high_
 C {devices/lab_pin.sym} 300 340 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 310 0 0 {name=l35 sig_type=std_logic lab=att0_bar}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l36 sig_type=std_logic lab=gate_bypass0}
-T {inverter} 560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 340 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {inverter, hvt pfet, so that an att driven
+from logic below vdd leaks nanoamps} 560 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 340 0 0 {name=M4 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 370 0 0 {name=l37 sig_type=std_logic lab=att0_bar}
 C {devices/lab_pin.sym} 640 310 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 340 0 0 {name=l39 sig_type=std_logic lab=att0}
@@ -181,8 +182,8 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1420 340 0 0 {name=R22 L=60 model=res_high
 C {devices/lab_pin.sym} 1400 340 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 310 0 0 {name=l79 sig_type=std_logic lab=att1_bar}
 C {devices/lab_pin.sym} 1420 370 0 0 {name=l80 sig_type=std_logic lab=gate_bypass1}
-T {inverter} 1660 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 340 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {inverter, hvt pfet} 1660 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1720 340 0 0 {name=M9 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1740 370 0 0 {name=l81 sig_type=std_logic lab=att1_bar}
 C {devices/lab_pin.sym} 1740 310 0 0 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 340 0 0 {name=l83 sig_type=std_logic lab=att1}
@@ -250,8 +251,8 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 2520 340 0 0 {name=R33 L=60 model=res_high
 C {devices/lab_pin.sym} 2500 340 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2520 310 0 0 {name=l123 sig_type=std_logic lab=att2_bar}
 C {devices/lab_pin.sym} 2520 370 0 0 {name=l124 sig_type=std_logic lab=gate_bypass2}
-T {inverter} 2760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 340 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {inverter, hvt pfet} 2760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2820 340 0 0 {name=M14 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2840 370 0 0 {name=l125 sig_type=std_logic lab=att2_bar}
 C {devices/lab_pin.sym} 2840 310 0 0 {name=l126 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2800 340 0 0 {name=l127 sig_type=std_logic lab=att2}

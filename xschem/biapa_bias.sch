@@ -67,8 +67,10 @@ C {devices/lab_pin.sym} 950 -30 0 0 {name=l32 sig_type=std_logic lab=rep_pa}
 C {devices/lab_pin.sym} 950 30 0 0 {name=l33 sig_type=std_logic lab=vb_pa}
 C {devices/lab_pin.sym} 930 0 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {enable, pa_en low powers the chain down} 0 200 0 0 0.25 0.25 {}
-T {local inverter for the pull-downs} 0 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 50 320 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {local inverter for the pull-downs, hvt pfets here
+and on the mirror gate, so that a pa_en from logic
+below vdd neither leaks nor steals mirror current} 0 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 50 320 0 0 {name=M8 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 70 290 0 0 {name=lM8t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 30 320 0 0 {name=lM8g sig_type=std_logic lab=pa_en}
 C {devices/lab_pin.sym} 70 350 0 0 {name=lM8b sig_type=std_logic lab=pa_en_n}
@@ -79,7 +81,7 @@ C {devices/lab_pin.sym} 30 420 0 0 {name=lM9g sig_type=std_logic lab=pa_en}
 C {devices/lab_pin.sym} 70 450 0 0 {name=lM9b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 70 420 0 0 {name=lM9w sig_type=std_logic lab=vss}
 T {holds the pfet mirrors off} 200 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 320 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 250 320 0 0 {name=M10 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 270 290 0 0 {name=lM10t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 230 320 0 0 {name=lM10g sig_type=std_logic lab=pa_en}
 C {devices/lab_pin.sym} 270 350 0 0 {name=lM10b sig_type=std_logic lab=pmir}
