@@ -318,3 +318,74 @@ The reviewer did not check the mirror and inverter sizes, the leakage
 figures, the controller's behaviour when en rises during the switch-in, or
 the CPU time of the runs.
 
+
+7. Review of the built gain step, enable and controller
+-------------------------------------------------------
+
+After the attenuator gained its thru switch and the bias wait its fourth
+clock, the whole of section 9 as built was reviewed again by one reviewer
+given only the specification, the plan and a description of the change with
+the built chain's figures. The reviewer worked by hand calculation and by
+single kit devices run alone in ngspice, and ran no simulation of the circuit.
+The findings are listed in the following table with their disposition.
+
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| Id | Failing case                     | Severity    | Fix or disposition                | Test or run                       |
++====+==================================+=============+===================================+===================================+
+| F1 | pa_en and att come from logic    | costs       | Confirmed: 18.3 uA. The inverter  | enable at ff_hot with vlogic 1.62 |
+|    | that may sit at 1.62 V while vdd | margin      | and enable pfets became           | and 1.98 V: 13 nA at both after   |
+|    | is 1.98 V. With every cell in,   |             | pfet_01v8_hvt, L = 0.35 um, and   | the change; off_current at every  |
+|    | each attenuator inverter's pfet  |             | off_current is judged with the    | corner with both logic levels     |
+|    | leaks about 5 uA, about 16 uA in |             | logic at 1.62 and 1.98 V          |                                   |
+|    | all at ff_hot, against the 20 uA |             | (doc/failures.rst, note 19)       |                                   |
+|    | power-down row                   |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| F2 | en high at edge E, low at E+1    | minor       | Does not hold for the built       | ctrl bench (rtl/biapa_ctrl_tb.sv, |
+|    | and high at E+2 could let the    |             | controller: with every cell in,   | the sequence en down during the   |
+|    | first cell out before the four-  |             | pa_en falls at E+1, so en at E+2  | wait and up again, on the RTL and |
+|    | clock wait ends                  |             | starts a full wait. The bench's   | the gates)                        |
+|    |                                  |             | reference of the sequence covers  |                                   |
+|    |                                  |             | en falling and rising within the  |                                   |
+|    |                                  |             | wait                              |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| F3 | When en falls, the last cell     | minor       | The turn-off is abrupt by design, | README section 9.3                |
+|    | goes in and pa_en falls one      |             | after the ramp down has taken 9   |                                   |
+|    | clock later, and the output      |             | dB off in 3 dB steps. The         |                                   |
+|    | drops from the -9 dB gain to the |             | datasheet states it, and the      |                                   |
+|    | off gain within about a          |             | bench's step check runs while     |                                   |
+|    | nanosecond, a step that no row   |             | pa_en is high                     |                                   |
+|    | bounds                           |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| F4 | The model bench at every corner  | blocks a    | Does not hold: an empty SETTINGS  | model bench at all five corners   |
+|    | has no settings table, so the    | row         | gives full gain at every code and | in the README's section 2 run;    |
+|    | model could not start            |             | no turn-on, and the model bench   | tests/model.test                  |
+|    |                                  |             | runs without it                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| F5 | The ramp run requested one       | minor       | Fixed. en rises with -6 dB        | ramp at every corner; the fault   |
+|    | setting at a time, each one cell |             | requested, so the first cell goes | ramp_skips_steps_chain (8.89 dB   |
+|    | away, so neither the bias wait   |             | out when the wait ends, and -9 dB | at tt on a patched copy) fails    |
+|    | against the real turn-on nor a   |             | is later requested from 0 dB in   | ramp_step                         |
+|    | multi-cell ramp was run with the |             | one change. The row ramp_step     |                                   |
+|    | transistors, and a controller    |             | bounds the gain's change from one |                                   |
+|    | that loads the code at once      |             | clock to the next to 3.75 dB      |                                   |
+|    | passed                           |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| F6 | The enable and ctrl benches were | costs       | Measured against the budget of 4  | run times of the README's section |
+|    | not in the CPU budget, and the   | margin      | minutes at one corner             | 2 run, listed in README section 6 |
+|    | ctrl bench runs the enable deck  |             |                                   |                                   |
+|    | and five sp runs                 |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+| F7 | The measured turn-on assumes     | minor       | The datasheet asks the chip for   | README section 9.2                |
+|    | that the chip's reference starts |             | its reference within 10 ns of     |                                   |
+|    | within a few nanoseconds of      |             | pa_en rising. Not simulated with  |                                   |
+|    | pa_en. A reference that takes 25 |             | a slower reference                |                                   |
+|    | ns more would push the slow      |             |                                   |                                   |
+|    | corners past the 125 ns wait     |             |                                   |                                   |
++----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
+
+The reviewer's own network model put the steps at 2.53 to 3.38 dB and the
+range at 8.55 to 9.34 dB at the five corners and both crossings, and found
+that the off thru switch carries at most 0.22 mA at +6 dBm at code 111. The
+reviewer did not see T1's real input impedance, the mirror sizes behind the
+turn-on, the measured run times, the flow or the layouts.
+

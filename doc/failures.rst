@@ -280,3 +280,19 @@ mirrors start, and the gain then follows the centre taps, which settle through
 4.5 kohm and 1.8 pF while the power pair near threshold follows its gate bias
 closely. The wait was lengthened to four clocks (125 ns), and the project row
 turn_on_wait bounds the turn-on to 125 ns at every corner.
+
+19. Power-down leakage with logic below vdd
+-------------------------------------------
+
+pa_en and att0 to att2 come from standard cells on the logic supply, which
+may sit anywhere from 1.62 to 1.98 V while vdd sits at the other end. With
+pa_en low all three cells are in, and each attenuator inverter's pfet then
+saw 0.36 V of source-gate voltage at ff_hot with vdd at 1.98 V and the logic
+at 1.62 V. The enable bench read 18.3 uA with pa_en low against 0.30 uA with
+both at 1.98 V, next to the 20 uA row (``signoff sim signoff/biapa.toml
+enable --corner ff_hot --at vlogic=1.62,1.98`` on the working tree of commit
+ddc6e37). The pfets of the three inverters, of the bias generator's inverter
+and of its mirror-gate switch, whose leakage would also steal mirror current
+with pa_en high, became pfet_01v8_hvt with L = 0.35 um. The same run then
+read 13 nA at both logic levels, and the row off_current is now judged at
+both ends of the logic supply at every corner.

@@ -167,10 +167,12 @@ proc quote::number {value} {
     return [format %.4g $value]
 }
 
-# Figure of a row at one corner. Mismatch samples give their range.
+# Figure of a row at one corner. Mismatch samples give their range, and a
+# figure at a setting of the row's at list is given with that setting.
 proc quote::cell {places corner} {
     set plain {}
     set samples {}
+    set settings {}
     dict for {where value} $places {
         if {$value eq ""} {
             continue
@@ -179,6 +181,8 @@ proc quote::cell {places corner} {
             set plain [number $value]
         } elseif {[string match "$corner sample *" $where]} {
             lappend samples $value
+        } elseif {[string match "$corner *=*" $where]} {
+            lappend settings [list [string range $where [string length "$corner "] end] $value]
         }
     }
     set parts {}
@@ -190,6 +194,10 @@ proc quote::cell {places corner} {
         lappend parts "[number [lindex $samples 0]] to [number [lindex $samples end]]\
             ([llength $samples] samples)"
     }
+    foreach setting [lsort -index 0 $settings] {
+        lassign $setting name value
+        lappend parts "[number $value] ($name)"
+    }
     return [join $parts ", "]
 }
 
@@ -197,7 +205,8 @@ proc quote::cell {places corner} {
 proc quote::check_places {rows corners} {
     dict for {name row} $rows {
         foreach where [dict keys [dict get $row places]] {
-            if {![regexp {^(\S+)( sample \d+)?$} $where -> corner] || $corner ni $corners} {
+            if {![regexp {^(\S+)( sample \d+|( [^ =]+=\S+)+)?$} $where -> corner]
+                    || $corner ni $corners} {
                 error "quote: row $name has a figure at $where, which is no column"
             }
         }

@@ -145,13 +145,22 @@ test corner-unlisted {a figure at a corner with no column fails} -body {
     quote::markdown [quote::read_run $case] {tt}
 } -returnCodes error -match glob -result {*row gain has a figure at ss_hot, which is no column}
 
-test place-swept {a figure of a supply sweep has no column and fails} -body {
+test place-swept {a figure of a supply sweep at an unlisted corner fails} -body {
     set values [case_lines values.csv]
-    lset values 1 {gain,tt vdd=1.62,19.2595,dB,schematic}
+    lset values 1 {gain,ff_hot vdd=1.62,19.2595,dB,schematic}
     set table [case_lines table.md]
     set folder [run_folder swept $values $table]
     quote::markdown [quote::read_run $folder] {tt ss_hot}
-} -returnCodes error -match glob -result {*row gain has a figure at tt vdd=1.62, which is no column}
+} -returnCodes error -match glob -result {*row gain has a figure at ff_hot vdd=1.62, which is no column}
+
+test place-setting {figures at the settings of an at list are quoted with them} -body {
+    list [quote::cell {{tt vlogic=1.98} 0.3 {tt vlogic=1.62} 18.26 {ss_hot vlogic=1.62} 5} tt] \
+         [quote::cell {{tt vlogic=1.62} 18.26 {tt vlogic=1.98} 0.3} tt]
+} -result {{18.26 (vlogic=1.62), 0.3 (vlogic=1.98)} {18.26 (vlogic=1.62), 0.3 (vlogic=1.98)}}
+
+test place-setting-garbled {a place with a setting that has no value fails} -body {
+    quote::check_places {gain {places {{tt vdd=} 1}}} {tt}
+} -returnCodes error -match glob -result {*row gain has a figure at tt vdd=, which is no column}
 
 test values-repeated {a row given twice at one place fails} -body {
     set values [case_lines values.csv]

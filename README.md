@@ -43,54 +43,55 @@ The pins of the IP are listed in the following table.
 | rfin | input | 2.4 GHz input, 50 ohm, DC path to vss through T1 |
 | rfout | output | 2.4 GHz output into 50 ohm, DC path to vss through T3 |
 | iref | input | 50 uA reference current sunk by the block, which the chip must switch off with pa_en |
-| pa_en | input | Enable, 1.8 V CMOS, high turns the chain on, from biapa_ctrl |
-| att0, att1, att2 | input | 1.8 V CMOS, high switches that 3 dB cell in, thermometer code from biapa_ctrl |
+| pa_en | input | Enable, CMOS from logic at 1.62 to 1.98 V, high turns the chain on, from biapa_ctrl |
+| att0, att1, att2 | input | CMOS from logic at 1.62 to 1.98 V, high switches that 3 dB cell in, thermometer code from biapa_ctrl |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/biapa.toml` on commit 266143f, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. Both pairs were simulated as extracted from their layouts (capacitance only), and the attenuator, the bias generator and the passives (transformers, matching capacitors) from their schematics, which signoff reports as "on the schematic" because biapa_atten and biapa_bias have no layout. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. Every row of the chain is at the full-gain setting unless it names another. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, followed by signoff's own worst figure, its place and its status.
+Every figure below comes from `signoff run signoff/biapa.toml` on commit 9c9f598, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. Both pairs were simulated as extracted from their layouts (capacitance only), and the attenuator, the bias generator and the passives (transformers, matching capacitors) from their schematics, which signoff reports as "on the schematic" because biapa_atten and biapa_bias have no layout. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. Every row of the chain is at the full-gain setting unless it names another. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, followed by signoff's own worst figure, its place and its status.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Where | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | at least 12 | 19.19 | 17.87 | 15.11 | 24.26 | 19.35 | 15.112 | ss_hot | met on the schematic |
-| ocp1db (dBm) | at least 8 | 11.13 | 11.15 | 10.46 | 10.14 | 10.95 | 10.139 | ff_cold | met on the schematic |
-| pae (%) | at least 12 | 24.55 | 29.55 | 26.01 | 16.62 | 19.28 | 16.619 | ff_cold | met on the schematic |
-| s12 (dB) | at most -25 | -120.5 to -117.6 (30 samples) |  |  |  |  | -117.6 | tt sample 16 | met on the schematic |
+| gain (dB) | at least 12 | 19.19 | 17.87 | 15.11 | 24.26 | 19.35 | 15.114 | ss_hot | met on the schematic |
+| ocp1db (dBm) | at least 8 | 11.13 | 11.15 | 10.46 | 10.13 | 10.95 | 10.135 | ff_cold | met on the schematic |
+| pae (%) | at least 12 | 24.55 | 29.56 | 26.01 | 16.61 | 19.28 | 16.609 | ff_cold | met on the schematic |
+| s12 (dB) | at most -25 | -120.5 to -118.3 (30 samples) |  |  |  |  | -118.26 | tt sample 13 | met on the schematic |
 | mu | at least 1 | 1.23 | 1.243 | 1.262 | 1.205 | 1.219 | 1.2051 | ff_cold | met on the schematic |
 | iq (mA) | at most 30 | 13.25 |  |  |  |  | 13.249 | tt | met on the schematic |
 | neut_drv (%) | at most 30 | 2.7 | 18.64 | 18.82 | 20.63 | 20.4 | 20.632 | ff_cold | met on the schematic |
 | neut_pa (%) | at most 30 | 1.73 | 18.46 | 18.42 | 18.03 | 17.88 | 18.458 | ss_cold | met on the schematic |
-| function_tt (dB) | at least 12 | 19.29 |  |  |  |  | 19.293 | tt | met on the schematic |
-| function (dB) | at least 12 | 19.29 | 17.96 | 15.18 | 24.12 | 19.52 | 15.182 | ss_hot | met on the schematic |
-| quiet (mV) | at most 10 | 1e-07 | 5.2e-06 | 7.1e-06 | 4.01e-12 | 9.223e-11 | 7.1e-06 | ss_hot | met on the schematic |
-| model_ocp1db (dBm) | at least 8 | 11.07 | 11.16 | 10.47 | 10.45 | 10.84 | 10.45 | ff_cold | met on the schematic |
-| model_error (dB) | at most 1 | 0.05951 | 0.01108 | 0.01184 | 0.311 | 0.1161 | 0.31103 | ff_cold | met on the schematic |
-| s11 (dB) | at most -10 | -9.471 | -11.39 | -11.72 | -7.735 | -7.922 | -7.735 | ff_cold | missed on the schematic (stretch) |
-| oip3 (dB) | at least 9 | 13.34 | 10.16 | 14.02 | 7.709 | 9.486 | 7.7092 | ff_cold | missed on the schematic (stretch) |
+| function_tt (dB) | at least 12 | 19.29 |  |  |  |  | 19.294 | tt | met on the schematic |
+| function (dB) | at least 12 | 19.29 | 17.96 | 15.18 | 24.12 | 19.52 | 15.183 | ss_hot | met on the schematic |
+| quiet (mV) | at most 10 | 1e-07 | 5.2e-06 | 7.1e-06 | 9.339e-12 | 2.997e-10 | 7.1e-06 | ss_hot | met on the schematic |
+| model_ocp1db (dBm) | at least 8 | 11.07 | 11.16 | 10.47 | 10.47 | 10.84 | 10.47 | ss_hot | met on the schematic |
+| model_error (dB) | at most 1 | 0.0605 | 0.01089 | 0.01263 | 0.335 | 0.1159 | 0.335 | ff_cold | met on the schematic |
+| s11 (dB) | at most -10 | -9.467 | -11.39 | -11.72 | -7.737 | -7.916 | -7.7367 | ff_cold | missed on the schematic (stretch) |
+| oip3 (dB) | at least 9 | 13.32 | 10.17 | 14.04 | 7.721 | 9.504 | 7.7214 | ff_cold | missed on the schematic (stretch) |
 | ctrl_bench | at most 0 | 0 |  |  |  |  | 0 | tt | met on the schematic |
 | ctrl_reset | at most 0 | 0 |  |  |  |  | 0 | tt | met on the schematic |
-| spur (dBc) | at most -30 | -52.65 | -53.78 | -58.75 | -55.03 | -51.23 | -51.228 | ff_hot | met on the schematic |
-| s21_band (dB) | at least 12 | 18.58 | 15.94 | 13.05 | 24.26 | 19.35 | 13.049 | ss_hot | met on the schematic |
-| step1 (dB) | at least 2.25, at most 3.75 | 3.091 | 3.146 | 3.371 | 2.837 | 2.984 | 3.3705 | ss_hot | met on the schematic |
-| step2 (dB) | at least 2.25, at most 3.75 | 2.92 | 3.024 | 2.878 | 2.982 | 2.77 | 2.7704 | ff_hot | met on the schematic |
-| step3 (dB) | at least 2.25, at most 3.75 | 2.905 | 3.024 | 2.91 | 2.968 | 2.743 | 2.7433 | ff_hot | met on the schematic |
-| step_range (dB) | at least 8, at most 10 | 8.916 | 9.194 | 9.158 | 8.787 | 8.497 | 8.4974 | ff_hot | met on the schematic |
-| off_current_tt (uA) | at most 1 | 0.001634 |  |  |  |  | 0.0016339 | tt | met on the schematic |
-| off_current (uA) | at most 20 | 0.001634 | 0.0001831 | 0.004943 | 0.0005666 | 0.2992 | 0.29921 | ff_hot | met on the schematic |
-| turn_on_settled (dB) | at most 0.5 | 0.003768 | 0.03237 | 0.01498 | 0.02842 | 0.04318 | 0.043176 | ff_hot | met on the schematic |
+| spur (dBc) | at most -30 | -52.25 | -53.77 | -58.74 | -55.03 | -51.18 | -51.182 | ff_hot | met on the schematic |
+| s21_band (dB) | at least 12 | 18.58 | 15.94 | 13.05 | 24.26 | 19.35 | 13.05 | ss_hot | met on the schematic |
+| step1 (dB) | at least 2.25, at most 3.75 | 3.086 | 3.147 | 3.365 | 2.838 | 2.978 | 3.3655 | ss_hot | met on the schematic |
+| step2 (dB) | at least 2.25, at most 3.75 | 2.924 | 3.024 | 2.899 | 2.982 | 2.776 | 2.7763 | ff_hot | met on the schematic |
+| step3 (dB) | at least 2.25, at most 3.75 | 2.898 | 3.024 | 2.891 | 2.968 | 2.746 | 2.746 | ff_hot | met on the schematic |
+| step_range (dB) | at least 8, at most 10 | 8.908 | 9.195 | 9.155 | 8.788 | 8.501 | 8.5007 | ff_hot | met on the schematic |
+| off_current_tt (uA) | at most 1 | 0.0003658 |  |  |  |  | 0.00036581 | tt | met on the schematic |
+| off_current (uA) | at most 20 | 0.0003655 (vlogic=1.62), 0.0003664 (vlogic=1.98) | 0.0001823 (vlogic=1.62), 0.000183 (vlogic=1.98) | 0.002221 (vlogic=1.62), 0.002221 (vlogic=1.98) | 0.0002346 (vlogic=1.62), 0.0002357 (vlogic=1.98) | 0.01345 (vlogic=1.62), 0.01334 (vlogic=1.98) | 0.013454 | ff_hot vlogic=1.62 | met on the schematic |
+| turn_on_settled (dB) | at most 0.5 | 0.00342 | 0.03269 | 0.01506 | 0.02877 | 0.04315 | 0.04315 | ff_hot | met on the schematic |
 | turn_on (ns) | at most 200 | 84.17 | 105 | 104.2 | 70 | 70 | 105 | ss_cold | met on the schematic |
 | turn_on_wait (ns) | at most 125 | 84.17 | 105 | 104.2 | 70 | 70 | 105 | ss_cold | met on the schematic |
 | ramp_turn_on (ns) | at most 200 | 84.17 | 104.2 | 103.3 | 69.17 | 70.83 | 104.17 | ss_cold | met on the schematic |
-| ramp_gain (dB) | at least 12 | 19.18 | 17.85 | 15.1 | 23.99 | 19.39 | 15.103 | ss_hot | met on the schematic |
-| ramp_range (dB) | at least 8, at most 10 | 8.898 | 9.203 | 9.164 | 8.551 | 8.502 | 8.5022 | ff_hot | met on the schematic |
-| stress_vds (V) | at most 1.95 | 3.087 | 2.979 | 2.882 | 3.033 | 3.188 | 3.1877 | ff_hot | missed on the schematic (stretch) |
-| stress_vdg (V) | at most 1.95 | 2.974 | 2.831 | 2.864 | 2.721 | 3.125 | 3.125 | ff_hot | missed on the schematic (stretch) |
+| ramp_gain (dB) | at least 12 | 19.18 | 17.85 | 15.1 | 23.99 | 19.4 | 15.101 | ss_hot | met on the schematic |
+| ramp_step (dB) | at most 3.75 | 3.077 | 3.205 | 3.374 | 2.929 | 2.987 | 3.3744 | ss_hot | met on the schematic |
+| ramp_range (dB) | at least 8, at most 10 | 8.898 | 9.201 | 9.161 | 8.55 | 8.503 | 8.503 | ff_hot | met on the schematic |
+| stress_vds (V) | at most 1.95 | 3.087 | 2.979 | 2.882 | 3.032 | 3.187 | 3.1875 | ff_hot | missed on the schematic (stretch) |
+| stress_vdg (V) | at most 1.95 | 2.974 | 2.831 | 2.864 | 2.72 | 3.125 | 3.1246 | ff_hot | missed on the schematic (stretch) |
 
-signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -83.7 to -82.0 dB. The rows iq, function_tt, off_current_tt, ctrl_bench and ctrl_reset are bounded at tt only, and ctrl_bench and ctrl_reset come from one command bench that simulates no corner (section 9). model_ocp1db and model_error come from the model bench (section 8). The project's rows are s21_band, the least S21 across the 2.400 to 2.4835 GHz band, spur, the gain step rows step1 to step_range, the enable rows off_current, turn_on_settled and turn_on_wait, and the ramp rows with the controller in the loop (section 9). The stretch rows s11, oip3, stress_vds and stress_vdg are missed at one corner or more and gate nothing (section 11). The five rows of the controller's flow have no figure in this table, because signoff refuses the figures of a command bench that reads no netlist of the chain. They stand in signoff/pending with a reason starting 'tool:', and the flow script's own figures stand in for them (section 9).
+signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -83.7 to -82.0 dB. The row off_current is judged with the logic that drives pa_en and att at 1.62 V and at 1.98 V, and its cells give both. The rows iq, function_tt, off_current_tt, ctrl_bench and ctrl_reset are bounded at tt only, and ctrl_bench and ctrl_reset come from one command bench that simulates no corner (section 9). model_ocp1db and model_error come from the model bench (section 8). The project's rows are s21_band, the least S21 across the 2.400 to 2.4835 GHz band, spur, the gain step rows step1 to step_range, the enable rows off_current_tt, off_current, turn_on, turn_on_settled and turn_on_wait, and the ramp rows with the controller in the loop (section 9). The stretch rows s11, oip3, stress_vds and stress_vdg are missed at one corner or more and gate nothing (section 11). The five rows of the controller's flow have no figure in this table, because signoff refuses the figures of a command bench that reads no netlist of the chain. They stand in signoff/pending with a reason starting 'tool:', and the flow script's own figures stand in for them (section 9).
 
-The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 15.11 dB and a least s21_band of 13.05 dB at ss_hot, an OCP1dB of 10.14 dBm, a PAE of 16.62% and a mu of 1.205 at ff_cold, and a worst S12 sample of -117.6 dB. The model error is 0.31 dB at ff_cold, above its aim (section 8). The attenuator's full-gain path costs 0.27 dB of gain at tt and 0.47 dB at ss_hot against the chain without it (doc/failures.rst, note 16).
+The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 15.11 dB and a least s21_band of 13.05 dB at ss_hot, an OCP1dB of 10.13 dBm, a PAE of 16.61% and a mu of 1.205 at ff_cold, and a worst S12 sample of -118.3 dB. The model error is 0.34 dB at ff_cold, above its aim (section 8). The attenuator's full-gain path costs 0.27 dB of gain at tt and 0.47 dB at ss_hot against the chain without it (doc/failures.rst, note 16).
 
 The compression curves and the S-parameters of the same run are plotted below (`make plots`, which needs matplotlib from PyPI and reads the last sign-off run). The right-hand panel shows the model's curve over the transistor levels of the model bench at tt and at ff_cold, the corner with the largest model error.
 
@@ -98,7 +99,7 @@ The compression curves and the S-parameters of the same run are plotted below (`
 
 ![S21 and S11 from 0.1 to 10 GHz, five corners](doc/sparameters.png)
 
-The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.88 to 3.19 V and the peak drain-gate voltage 2.72 to 3.13 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.55 V at ff_cold and 3.47 V at ss_hot (pcomp.vds_top_v and vdg_top_v). The available input power at the full-gain setting should therefore stay at or below the top level of that run, which is -6 dBm at tt and -9 dBm at ff_cold. The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
+The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.88 to 3.19 V and the peak drain-gate voltage 2.72 to 3.12 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.55 V at ff_cold and 3.47 V at ss_hot (pcomp.vds_top_v and vdg_top_v). The available input power at the full-gain setting should therefore stay at or below the top level of that run, which is -6 dBm at tt and -9 dBm at ff_cold. The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
 
 ## 3. Layout
 
@@ -150,6 +151,8 @@ The testbenches are plain ngspice decks in benches/, and their post scripts in t
 | atten | Recorded run outside CI: the attenuator alone between 50 ohm ports, .sp at the four codes and transients at -27 and +3 dBm (records/biapa_atten.toml) | loss_db, step1_db to step3_db, range_db, s11_db, drive_000_db, drive_111_db |
 | twotone | Recorded run outside CI: two tones at 2.39 and 2.41 GHz, 30 ns to settle and 100 ns measured (records/biapa_twotone.toml) | tone_in_dbm, tone_dbm, im3_dbc, oip3_dbm |
 
+In the section 2 run, which shared the machine's eight cores with a second run, the longest single runs took 179 s (model at tt), 137 s (pcomp at ss_cold), 129 s (ctrl), 128 s (ramp at tt), 100 s (enable at tt) and 100 s (flow), each under the 4-minute budget of one bench at one corner, from the times of their run folders. `.ci/run` on a clean clone of commit ddc6e37 with an empty HOME took 23 min 18 s.
+
 The crossings run every bench once more at four corners outside the specification's set (`make crossings`, section 7). `make results` prints the table of section 2 from the spec/values.csv and spec/table.md of the last `signoff run signoff/biapa.toml`. Both targets write through tcl/quote_table.tcl, which quotes signoff's figures and statuses and judges nothing itself. The measurement procs (Fourier over whole cycles, OCP1dB interpolation, PAE, Edwards-Sinsky mu, neutralization capacitances, ripple, least in-band gain, gain steps, envelopes, edges and settling time) are in tcl/rfmeas.tcl, the steps shared by the command benches in tcl/bench.tcl, the model's curve fit in tcl/amfit.tcl, the two-tone intercept in tcl/twotone.tcl, the Touchstone writer in tcl/touchstone.tcl, and the loaded-transformer equation with the netlist reader in tcl/xfmr.tcl. Each has tcltests in tests/, and tests/model.test runs the SystemVerilog model in Icarus against the Tcl curves.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy of the project, each as a [[fault]] of signoff/biapa.toml. They are listed in the following table with the result of the section 2 run.
@@ -161,9 +164,10 @@ The planted faults are patches in tests/faults/ that signoff applies to a copy o
 | swapped_output_balun | T3's windings exchanged | model_ocp1db | not caught, listed in signoff/pending |
 | swapped_output_balun_gain | The same patch | gain | caught |
 | ramp_skips_steps | The controller loads the requested code at once instead of one cell a clock | ctrl_bench | caught |
-| slow_tap_feed | The power pair's tap feed resistor drawn 100 times too long | turn_on_settled | caught, in a separate run |
+| ramp_skips_steps_chain | The same patch, in the ramp bench with the transistor chain | ramp_step | caught |
+| slow_tap_feed | The power pair's tap feed resistor drawn 100 times too long | turn_on_settled | caught |
 
-The exchanged windings load the power drains with about 15 ohm in place of about 170 ohm, so the chain loses gain but compresses later, and the model's OCP1dB rises to 13.05 dBm at tt instead of falling (doc/failures.rst, note 14). LVS of biapa_pa_pair also fails under the layout patch (section 3). slow_tap_feed was added after the section 2 run. On a patched copy of commit 266143f, `signoff sim signoff/biapa.toml enable --corner tt` read turn_on_settled 52.8 dB and turn_on 319 ns, because the power pair had not turned on when the run ended.
+The exchanged windings load the power drains with about 15 ohm in place of about 170 ohm, so the chain loses gain but compresses later, and the model's OCP1dB rises to 13.05 dBm at tt instead of falling (doc/failures.rst, note 14). LVS of biapa_pa_pair also fails under the layout patch (section 3). Under slow_tap_feed the power pair has not turned on when the enable run ends, and on a patched copy of commit 266143f `signoff sim signoff/biapa.toml enable --corner tt` read turn_on_settled 52.8 dB and turn_on 319 ns.
 
 ## 7. Mismatch and crossings
 
@@ -198,13 +202,13 @@ The model's figures of the section 2 run are listed in the following table. OCP1
 
 | Corner | Transistor OCP1dB (dBm) | Model OCP1dB (dBm) | Error (dB) | OIP3 (dBm) | OIP3 less OCP1dB (dB) |
 |---|---|---|---|---|---|
-| tt | 11.13 | 11.07 | 0.060 | 24.41 | 13.34 |
-| ss_cold | 11.15 | 11.16 | 0.011 | 21.32 | 10.16 |
-| ss_hot | 10.46 | 10.47 | 0.012 | 24.49 | 14.02 |
-| ff_cold | 10.14 | 10.45 | 0.311 | 18.16 | 7.71 |
-| ff_hot | 10.95 | 10.84 | 0.116 | 20.32 | 9.49 |
+| tt | 11.13 | 11.07 | 0.061 | 24.38 | 13.32 |
+| ss_cold | 11.15 | 11.16 | 0.011 | 21.33 | 10.17 |
+| ss_hot | 10.46 | 10.47 | 0.013 | 24.51 | 14.04 |
+| ff_cold | 10.13 | 10.47 | 0.335 | 18.19 | 7.72 |
+| ff_hot | 10.95 | 10.84 | 0.116 | 20.34 | 9.50 |
 
-The model meets both model rows at every corner, and its error is within the 0.3 dB aim except at ff_cold. There the chain compresses softly from small signals, and its gain at the -25 dBm reference lies above that of the lowest fit level, which the model holds below -24 dBm. The model's compression at each ladder level therefore reads low, which moves its 1 dB point 0.31 dB up the gentle slope. The stretch row oip3 is missed at ff_cold, where OIP3 lies 7.71 dB above OCP1dB against the 9 dB asked.
+The model meets both model rows at every corner, and its error is within the 0.3 dB aim except at ff_cold. There the chain compresses softly from small signals, and its gain at the -25 dBm reference lies above that of the lowest fit level, which the model holds below -24 dBm. The model's compression at each ladder level therefore reads low, which moves its 1 dB point 0.34 dB up the gentle slope. The stretch row oip3 is missed at ff_cold, where OIP3 lies 7.72 dB above OCP1dB against the 9 dB asked.
 
 The model is memoryless. A transistor two-tone run at tt compares its OIP3 with the chain's own (section 10).
 
@@ -218,25 +222,25 @@ att[k] high switches cell k in. The codes and the gain of the chain at each code
 
 | Corner | 0 dB (000) | -3 dB (001) | -6 dB (011) | -9 dB (111) | Step 1 | Step 2 | Step 3 | Range | Worst S11 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19.19 | 16.10 | 13.18 | 10.28 | 3.09 | 2.92 | 2.91 | 8.92 | -9.47 |
-| ss_cold | 17.87 | 14.72 | 11.70 | 8.68 | 3.15 | 3.02 | 3.02 | 9.19 | -11.39 |
-| ss_hot | 15.11 | 11.74 | 8.86 | 5.95 | 3.37 | 2.88 | 2.91 | 9.16 | -11.72 |
+| tt | 19.19 | 16.11 | 13.18 | 10.29 | 3.09 | 2.92 | 2.90 | 8.91 | -9.47 |
+| ss_cold | 17.87 | 14.72 | 11.70 | 8.68 | 3.15 | 3.02 | 3.02 | 9.20 | -11.39 |
+| ss_hot | 15.11 | 11.74 | 8.84 | 5.95 | 3.37 | 2.90 | 2.89 | 9.16 | -11.70 |
 | ff_cold | 24.26 | 21.42 | 18.44 | 15.47 | 2.84 | 2.98 | 2.97 | 8.79 | -7.74 |
-| ff_hot | 19.35 | 16.36 | 13.59 | 10.85 | 2.98 | 2.77 | 2.74 | 8.50 | -7.91 |
+| ff_hot | 19.35 | 16.37 | 13.60 | 10.85 | 2.98 | 2.78 | 2.75 | 8.50 | -7.92 |
 
 Gains, steps and S11 are in dB. Every step lies within 3 +- 0.75 dB and the range within 9 +- 1 dB. Step 1 spreads most over the corners (2.84 to 3.37 dB), because it trades the thru switch for two bypass switches, whose on-resistance follows the transistors and not the poly. The steps at the crossings of section 7 and the attenuator alone between 50 ohm ports (doc/atten_record.rst) are recorded outside CI. The attenuator's loss changes by at most 0.026 dB at +3 dBm available, at every corner and crossing.
 
 ### 9.2 Enable
 
-pa_en low powers the chain down. In biapa_bias a pfet then holds the gate of the pfet mirrors at vdd, an nfet holds the reference diode at vss, and one nfet on each of vb_drv and vb_pa pulls both centre taps to vss, driven by a local inverter. The reference current comes from the chip, which must switch it off with pa_en, and every bench models that source as chip_iref (section 6). The enable bench counts every vdd current with pa_en low, then times the turn-on after pa_en rises at the -9 dB setting against the small-signal gain of the same deck with pa_en high, so that a chain that never turns on cannot pass. Its figures in the section 2 run are listed in the following table.
+pa_en low powers the chain down. In biapa_bias a pfet then holds the gate of the pfet mirrors at vdd, an nfet holds the reference diode at vss, and one nfet on each of vb_drv and vb_pa pulls both centre taps to vss, driven by a local inverter. The pfets of that inverter and of the mirror-gate switch, and those of the attenuator's inverters, are pfet_01v8_hvt, so that logic below vdd neither leaks nor steals mirror current (doc/failures.rst, note 19). The reference current comes from the chip, which must switch it off with pa_en and must bring it to 50 uA within 10 ns after pa_en rises, and every bench models that source as chip_iref (section 6), which starts within about 7 ns. The enable bench counts every vdd current with pa_en low, then times the turn-on after pa_en rises at the -9 dB setting against the small-signal gain of the same deck with pa_en high, so that a chain that never turns on cannot pass. Its figures in the section 2 run are listed in the following table.
 
-| Corner | Supply current with pa_en low (nA) | Turn-on (ns) | Gain at -9 dB after turn-on (dB) | Small-signal gain at -9 dB (dB) |
-|---|---|---|---|---|
-| tt | 1.6 | 84.2 | 10.28 | 10.28 |
-| ss_cold | 0.18 | 105.0 | 8.64 | 8.68 |
-| ss_hot | 4.9 | 104.2 | 5.94 | 5.95 |
-| ff_cold | 0.57 | 70.0 | 15.44 | 15.47 |
-| ff_hot | 299 | 70.0 | 10.89 | 10.85 |
+| Corner | Supply current with pa_en low, logic at vdd (nA) | Logic at 1.62 V (nA) | Logic at 1.98 V (nA) | Turn-on (ns) | Gain at -9 dB after turn-on (dB) | Small-signal gain at -9 dB (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.37 | 0.37 | 0.37 | 84.2 | 10.28 | 10.28 |
+| ss_cold | 0.18 | 0.18 | 0.18 | 105.0 | 8.64 | 8.68 |
+| ss_hot | 2.2 | 2.2 | 2.2 | 104.2 | 5.94 | 5.95 |
+| ff_cold | 0.24 | 0.23 | 0.24 | 70.0 | 15.44 | 15.47 |
+| ff_hot | 13.3 | 13.5 | 13.3 | 70.0 | 10.89 | 10.85 |
 
 The rows bound the power-down current to 1 uA at tt and 20 uA at every corner, and the turn-on to 200 ns at every corner. The turn-on begins with about 20 ns in which the reference and the mirrors start and no output appears, and then follows the centre taps, which settle through their 4.5 kohm feed resistors and 1.8 pF capacitors while the power pair's gain near threshold follows its gate bias closely. The project row turn_on_wait also bounds the turn-on to 125 ns, the controller's bias wait (doc/failures.rst, note 18).
 
@@ -253,11 +257,11 @@ biapa_ctrl (rtl/biapa_ctrl.sv) is synthesisable SystemVerilog clocked at 32 MHz 
 | pa_en | output | Enable of the chain |
 | att[2:0] | output | Cells switched in, thermometer code: 000, 001, 011 and 111 for gain 3 to 0 |
 
-Under reset pa_en is low and all three cells are in. When en rises, pa_en rises at the next clock edge, the bias settles for four clocks (125 ns) with every cell in, and then one cell is switched out a clock until the requested setting is reached. A change of gain while en is high moves one cell a clock. When en falls, the cells are switched in one a clock and pa_en falls one clock after the last. en rising again while the cells are being switched in finds pa_en still high, so the ramp turns round at the next edge with no second wait. Every output comes straight from a flip-flop. Each step of the output envelope is therefore about 3 dB, which limits spectral splatter at turn-on.
+Under reset pa_en is low and all three cells are in. When en rises, pa_en rises at the next clock edge, the bias settles for four clocks (125 ns) with every cell in, and then one cell is switched out a clock until the requested setting is reached. A change of gain while en is high moves one cell a clock. When en falls, the cells are switched in one a clock and pa_en falls one clock after the last. en rising again while the cells are being switched in finds pa_en still high, so the ramp turns round at the next edge with no second wait. Every output comes straight from a flip-flop. Each step of the output envelope is therefore about 3 dB, which limits spectral splatter at turn-on. The turn-off is abrupt by design: after the ramp down has taken 9 dB off in 3 dB steps, pa_en falls and the output drops to the off gain within a few nanoseconds.
 
 The controller is judged by two locked rows from the ctrl command bench (benches/ctrl.tcl), which first simulates the transistor chain at tt through signoff's header and netlist: the steps deck with one more point with pa_en low, and the enable deck. From them it writes the model's settings table, with an AM-AM table flat at the small-signal gain, because the benches drive the model at -30 dBm. It then runs rtl/biapa_ctrl_tb.sv, which clocks biapa_ctrl around biapa_model and checks every output after every clock edge against a reference of the sequence written in the bench, the output power step from clock to clock (at most 3.75 dB once the turn-on has settled), the settled gain at each setting (within 0.1 dB of the table) and the powered-down output. The sequences are reset, en rising at each setting, gain changes of one and of three settings both ways, en falling, en rising again during the switch-in, and 400 clocks of random requests from a fixed seed. rtl/biapa_ctrl_reset_tb.sv drives en and gain unknown and random during reset, asserts rst_n between clock edges, and tests pa_en and each bit of att on its own for an unknown value during reset, at its release and after it. Both benches run on the RTL and on the gates that Yosys makes of it, because Icarus takes an unknown condition as false and hides most unknowns in the RTL. In the section 2 run the bench gave 0 failures and the reset test 0 unknowns, and the planted fault ramp_skips_steps, which loads the requested code at once, is caught by ctrl_bench.
 
-flow/flow.tcl takes biapa_ctrl through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, a 50 um by 50 um die, flow/biapa_ctrl.sdc at 32 MHz) and reads the routed database once for each library corner, with parasitics from the kit's OpenRCX rules and a 5% derate (early 0.95, late 1.05). It exits non-zero when the flow fails, a figure cannot be read, a violation is found or a slack is negative. The flow bench of the section 2 run printed the figures in the following table, which signoff refuses because the flow reads no netlist of the chain (section 2), and CI prints them again through `make flow`.
+flow/flow.tcl takes biapa_ctrl through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, a 50 um by 50 um die, flow/biapa_ctrl.sdc at 32 MHz) and reads the routed database once for each library corner, with parasitics from the kit's OpenRCX rules and a 5% derate (early 0.95, late 1.05). It exits non-zero when the flow fails, a figure cannot be read, a violation is found or a slack is negative. The flow bench of the section 2 run printed the figures in the following table, and the cell counts are those of its synthesised and routed netlists, which signoff refuses because the flow reads no netlist of the chain (section 2), and CI prints them again through `make flow`.
 
 | Figure | Value |
 |---|---|
@@ -269,19 +273,19 @@ flow/flow.tcl takes biapa_ctrl through the kit's stock OpenROAD flow on sky130hd
 | Cells after synthesis | 53 (8 flip-flops), 511.7 um^2 |
 | Cells in the routed netlist | 66, with 4 clock buffers and 11 delay buffers for hold |
 
-The flow took 90 s. The hold slack at the fast corner is the smallest margin, and the delay buffers that the flow inserted are what hold it positive.
+The flow took 98 s in that run. The hold slack at the fast corner is the smallest margin, and the delay buffers that the flow inserted are what hold it positive.
 
-The ramp bench (benches/ramp.sp) runs the whole circuit with its logic in ngspice at every corner. biapa_ctrl runs in Icarus through d_cosim (benches/ramp_cosim.sv gives it one input and one output vector), the 32 MHz clock passes through a sky130_fd_sc_hd__buf_2, and pa_en and att[2:0] reach the bias generator and the attenuator through four sky130_fd_sc_hd__buf_2 cells from the kit's SPICE library, on a logic supply at vdd. With -25 dBm available at rfin, en rises with the -9 dB setting requested at 109 ns, and -6, -3 and 0 dB are requested at 359, 453 and 547 ns, each held at least two clocks after the ramp reaches it. The gain of each setting is taken over the 24 cycles before the next request. The ramp rows bound the turn-on to 200 ns, the full-gain transient gain to 12 dB and the range to 9 +- 1 dB. The figures of the section 2 run are listed in the following table.
+The ramp bench (benches/ramp.sp) runs the whole circuit with its logic in ngspice at every corner. biapa_ctrl runs in Icarus through d_cosim (benches/ramp_cosim.sv gives it one input and one output vector), the 32 MHz clock passes through a sky130_fd_sc_hd__buf_2, and pa_en and att[2:0] reach the bias generator and the attenuator through four sky130_fd_sc_hd__buf_2 cells from the kit's SPICE library, on a logic supply at vdd. With -25 dBm available at rfin, en rises at 109 ns with -6 dB requested, so the chain turns on at -9 dB and the first cell goes out when the bias wait ends, four clocks after pa_en. -3 and 0 dB are requested at 328 and 422 ns, and -9 dB at 516 ns, which the controller reaches one cell a clock, and each setting is held at least two clocks after the ramp reaches it. The gain of each setting is taken over the 24 cycles before the next request or the end of the run, the turn-on from pa_en to the first cell out against the -9 dB gain at the end, and the clock-to-clock change over the 24 cycles before each rising clock edge from the end of the wait. The ramp rows bound the turn-on to 200 ns, the full-gain transient gain to 12 dB, the range to 9 +- 1 dB and each clock's change to 3.75 dB. The figures of the section 2 run are listed in the following table.
 
-| Corner | Turn-on (ns) | -9 dB | -6 dB | -3 dB | 0 dB | Range (dB) |
-|---|---|---|---|---|---|---|
-| tt | 84.2 | 10.28 | 13.18 | 16.10 | 19.18 | 8.90 |
-| ss_cold | 104.2 | 8.64 | 11.67 | 14.70 | 17.85 | 9.20 |
-| ss_hot | 103.3 | 5.94 | 8.83 | 11.73 | 15.10 | 9.16 |
-| ff_cold | 69.2 | 15.44 | 18.37 | 21.27 | 23.99 | 8.55 |
-| ff_hot | 70.8 | 10.89 | 13.64 | 16.41 | 19.39 | 8.50 |
+| Corner | Wait (ns) | Turn-on (ns) | -6 dB | -3 dB | 0 dB | -9 dB | Range (dB) | Largest step (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 125.0 | 84.2 | 13.18 | 16.10 | 19.18 | 10.28 | 8.90 | 3.08 |
+| ss_cold | 125.0 | 104.2 | 11.67 | 14.70 | 17.85 | 8.64 | 9.20 | 3.21 |
+| ss_hot | 125.0 | 103.3 | 8.83 | 11.73 | 15.10 | 5.94 | 9.16 | 3.37 |
+| ff_cold | 125.0 | 69.2 | 18.36 | 21.27 | 23.99 | 15.44 | 8.55 | 2.93 |
+| ff_hot | 125.0 | 70.8 | 13.64 | 16.41 | 19.40 | 10.89 | 8.50 | 2.99 |
 
-The gains are transient gains in dB. The bench takes about 100 s at one corner. Its run at tt is plotted below (`make plots`): pa_en and the attenuator code from the controller, and the output power in windows of two cycles.
+The gains are transient gains in dB, the wait is from pa_en to the first cell out at the buffers' outputs, and the largest step is the largest change of the gain from one clock to the next. Every step of the ramp down from 0 to -9 dB is one cell, so the planted fault ramp_skips_steps, which switches all three cells in on one edge, reads 8.89 dB there at tt (section 6). Its run at tt is plotted below (`make plots`): pa_en and the attenuator code from the controller, and the output power in windows of two cycles.
 
 ![Ramp bench at tt: pa_en, att[2:0] and the output power](doc/ramp.png)
 
@@ -321,6 +325,6 @@ The attenuator alone between 50 ohm ports was run at the five corners and at the
 
 ## 11. Open items
 
-The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss (section 6, doc/failures.rst, note 14). Four stretch rows are missed and stand there too. S11 is -9.47 dB at tt and -7.74 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match (doc/failures.rst, notes 8 and 16). The model's OIP3 lies 7.71 dB above its OCP1dB at ff_cold against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2). The attenuator, the bias generator, the transformers and the matching capacitors are not drawn, so the wiring between the pairs and the transformers is not in the simulations, the attenuator and the bias generator carry estimated wire loads, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 10). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
+The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss (section 6, doc/failures.rst, note 14). Four stretch rows are missed and stand there too. S11 is -9.47 dB at tt and -7.74 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match (doc/failures.rst, notes 8 and 16). The model's OIP3 lies 7.72 dB above its OCP1dB at ff_cold against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2). The attenuator, the bias generator, the transformers and the matching capacitors are not drawn, so the wiring between the pairs and the transformers is not in the simulations, the attenuator and the bias generator carry estimated wire loads, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 10). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
