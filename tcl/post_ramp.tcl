@@ -47,12 +47,8 @@ foreach {name end} $settings {
 }
 
 # the settings from full gain down
-set steps [rfmeas::steps [list [dict get $gain_of 0] [dict get $gain_of m3] \
-    [dict get $gain_of m6] [dict get $gain_of m9]]]
-foreach index {1 2 3} {
-    rfmeas::print_figure step${index}_db [lindex $steps $index-1]
-}
-rfmeas::print_figure range_db [lindex $steps 3]
+rfmeas::print_steps [list [dict get $gain_of 0] [dict get $gain_of m3] \
+    [dict get $gain_of m6] [dict get $gain_of m9]]
 
 # ------------------------------------------------------------------------------
 # Turn-on and the bias wait

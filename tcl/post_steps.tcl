@@ -18,9 +18,5 @@ foreach code {000 001 011 111} {
     lappend matches $match
 }
 
-set steps [rfmeas::steps $gains]
-foreach index {1 2 3} {
-    rfmeas::print_figure step${index}_db [lindex $steps $index-1]
-}
-rfmeas::print_figure range_db [lindex $steps 3]
+rfmeas::print_steps $gains
 rfmeas::print_figure s11_worst_db [lindex [rfmeas::extreme max $matches] 0]

@@ -862,16 +862,22 @@ proc rfmeas::steps {gains} {
     return $result
 }
 
+# Prints step1_db and on, one a step, and range_db
+proc rfmeas::print_steps {gains} {
+    set steps [steps $gains]
+    set index 0
+    foreach step [lrange $steps 0 end-1] {
+        print_figure step[incr index]_db $step
+    }
+    print_figure range_db [lindex $steps end]
+}
+
 # Largest change between neighbours of a sequence, and the index of the
 # later of the two
 proc rfmeas::largest_change {values} {
-    set values [numbers $values values]
-    if {[llength $values] < 2} {
-        error "rfmeas: a change needs at least two values"
-    }
     set changes {}
-    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
-        lappend changes [expr {abs($next - $previous)}]
+    foreach step [lrange [steps $values] 0 end-1] {
+        lappend changes [expr {abs($step)}]
     }
     lassign [extreme max $changes] change index
     return [list $change [expr {$index + 1}]]
