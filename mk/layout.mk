@@ -1,22 +1,27 @@
 # ==============================================================================
-# layout.mk: drawn layouts of the pairs and their plot
+# layout.mk: drawn layouts and their plot
 # ==============================================================================
 
 LAYOUT_DIR   := build/layout
 LAYOUT_CELLS := biapa_drv_pair biapa_pa_pair
+LAYOUT_TCL   := $(sort $(wildcard layout/*.tcl))
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE   ?= python3
 
 .PHONY: layout layout-plot
 
-# The script loads each top cell before drawing it, and Magic would read an
+# Each script loads its top cells before drawing them, and Magic would read an
 # old .mag of that name, so the folder is emptied first. The generator writes
 # its device cells into the working folder.
 layout:
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
-	cd $(LAYOUT_DIR) && $(MAGIC) ../../layout/biapa_pairs.tcl < /dev/null > magic.log 2>&1 \
-	    || { cat magic.log; exit 1; }
+	@for script in $(LAYOUT_TCL); do \
+	    echo "magic $$script"; \
+	    log=$(LAYOUT_DIR)/$$(basename $$script .tcl).log; \
+	    (cd $(LAYOUT_DIR) && $(MAGIC) ../../$$script < /dev/null) > $$log 2>&1 \
+	        || { cat $$log; exit 1; }; \
+	done
 	@for cell in $(LAYOUT_CELLS); do \
 	    test -s $(LAYOUT_DIR)/$$cell.mag || { echo "layout: no $(LAYOUT_DIR)/$$cell.mag"; exit 1; }; \
 	done
