@@ -125,3 +125,24 @@ atten-record: netlists
 	signoff sim -j 2 --out $(ATTEN_DIR) records/biapa_atten.toml atten \
 	    --corner $(ATTEN_CORNERS) | tee $(ATTEN_DIR).log
 	cat $(ATTEN_DIR)/spec/table.md
+
+# ------------------------------------------------------------------------------
+# Load mismatch
+# ------------------------------------------------------------------------------
+
+RUGGED_DIR     := build/rugged_record
+RUGGED_CORNERS := tt,ff_cold
+
+.PHONY: ruggedness-record
+
+# The rows are stretch rows and a miss is part of the record, so only a run
+# without figures fails the target.
+ruggedness-record: netlists layout
+	rm -rf $(RUGGED_DIR)
+	{ signoff sim -j 2 --out $(RUGGED_DIR) records/biapa_rugged.toml rugged \
+	    --corner $(RUGGED_CORNERS); true; } | tee $(RUGGED_DIR).log
+	for log in $(RUGGED_DIR)/spec/rugged/*/post.log; do \
+	    echo "== $$log"; grep -v ' = ' $$log; \
+	done
+	cat $(RUGGED_DIR)/spec/table.md
+	! grep -E 'not measured|^SIGNOFF ERROR' $(RUGGED_DIR).log

@@ -6,7 +6,8 @@ namespace eval rfmeas {
     namespace export read_table fourier nonharmonic mean peak_to_peak \
         maximum minimum db10 db20 dbm_of_watts watts_of_dbm power_of_peak \
         cadd csub cmul cdiv cabs conj mu extreme band_least_db compression \
-        print_figure read_printed
+        print_figure read_printed swing_envelope ringdown \
+        tail_db worst_load
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -492,6 +493,28 @@ proc rfmeas::extreme {which values} {
     return [list $best $best_index]
 }
 
+# Loads are {label figures ...} with figures a dict. Returns the largest
+# (max) or least (min) value of the named figure and its label, the first on
+# a tie.
+proc rfmeas::worst_load {which loads name} {
+    if {![string is list $loads] || [llength $loads] == 0
+            || [llength $loads] % 2 != 0} {
+        error "rfmeas: loads are not {label figures ...}: \"$loads\""
+    }
+    set labels {}
+    set values {}
+    foreach {label figures} $loads {
+        if {![string is list $figures] || [llength $figures] % 2 != 0
+                || ![dict exists $figures $name]} {
+            error "rfmeas: load $label has no $name"
+        }
+        lappend labels $label
+        lappend values [dict get $figures $name]
+    }
+    lassign [extreme $which $values] value index
+    return [list $value [lindex $labels $index]]
+}
+
 # Least 20 log10 |response| from low to high, as {db frequency}, the first
 # frequency on a tie. Points outside the band are skipped. Both edges must be
 # swept, to 1e-6 of the band, with five points at least, so a sweep that stops
@@ -841,6 +864,87 @@ proc rfmeas::settling_time {envelope final tolerance_db} {
         error "rfmeas: the envelope never leaves $tolerance_db dB of its final value"
     }
     return $settled
+}
+
+# Peak-to-peak swing in consecutive windows of whole cycles from start, as
+# {end swing} pairs. Unlike the fundamental of envelope, the swing also
+# shows a ringing far from freq.
+proc rfmeas::swing_envelope {times values freq start stop cycles} {
+    lassign [waveform $times $values] times values
+    set freq [positive $freq frequency]
+    set start [number $start start]
+    set stop [number $stop stop]
+    set cycles [count $cycles cycles]
+
+    set span [expr {$cycles/$freq}]
+    set windows [expr {int(floor(($stop - $start)/$span + 1e-9))}]
+    if {$windows < 1} {
+        error "rfmeas: no window of $cycles cycles fits in \[$start, $stop\]"
+    }
+    set result {}
+    for {set index 0} {$index < $windows} {incr index} {
+        set from [expr {$start + $index*$span}]
+        lassign [window $times $values $from [expr {$from + $span}]] \
+            window_times window_values
+        check_density $window_times [expr {1.0/$freq}]
+        lappend result [list [expr {$from + $span}] \
+            [expr {[tcl::mathfunc::max {*}$window_values]
+                   - [tcl::mathfunc::min {*}$window_values]}]]
+    }
+    return $result
+}
+
+proc rfmeas::envelope_points {envelope} {
+    if {![string is list $envelope] || [llength $envelope] == 0} {
+        error "rfmeas: envelope is not a non-empty list"
+    }
+    set result {}
+    foreach point $envelope {
+        if {![string is list $point] || [llength $point] != 2} {
+            error "rfmeas: envelope point \"$point\" is not {time amplitude}"
+        }
+        lassign $point t amplitude
+        lappend result [list [number $t "envelope time"] \
+            [number $amplitude "envelope amplitude"]]
+    }
+    return $result
+}
+
+# Time from drive_off to the end of the last envelope window above fraction
+# of reference, zero when none is. A ringing that lasts into the last window
+# reads that window's end, so a sustained oscillation gives the whole span.
+proc rfmeas::ringdown {envelope drive_off reference fraction} {
+    set drive_off [number $drive_off "drive-off time"]
+    set reference [positive $reference "reference amplitude"]
+    set fraction [positive $fraction fraction]
+    set threshold [expr {$fraction*$reference}]
+    set last $drive_off
+    foreach point [envelope_points $envelope] {
+        lassign $point t amplitude
+        if {$t <= $drive_off} {
+            error "rfmeas: envelope window ending at $t is not after drive-off"
+        }
+        if {$amplitude > $threshold} {
+            set last $t
+        }
+    }
+    return [expr {$last - $drive_off}]
+}
+
+# Largest amplitude of the last count windows in dB against reference. A
+# silent tail is floored at -240 dB, so that it still gives a number.
+proc rfmeas::tail_db {envelope reference count} {
+    set reference [positive $reference "reference amplitude"]
+    set count [count $count count]
+    set points [envelope_points $envelope]
+    if {[llength $points] < $count} {
+        error "rfmeas: [llength $points] envelope windows, $count needed"
+    }
+    set largest 0.0
+    foreach point [lrange $points end-[expr {$count - 1}] end] {
+        set largest [expr {max($largest, abs([lindex $point 1]))}]
+    }
+    return [db20 [expr {max($largest, 1e-12*$reference)/$reference}]]
 }
 
 # ==============================================================================

@@ -47,6 +47,7 @@ proc each {tolerance expected actual} {
 }
 customMatch complex1e-3 [list near 1e-3]
 customMatch complex1e-4 [list near 1e-4]
+customMatch each1e-2    [list each 1e-2]
 customMatch each1e-3    [list each 1e-3]
 customMatch each1e-9    [list each 1e-9]
 
@@ -655,6 +656,121 @@ test settling-time-never {an envelope inside the band from the start fails} -bod
 test settling-time-garbled {a garbled amplitude fails} -body {
     rfmeas::settling_time {{1 0.1} {2 abc}} 1.0 0.5
 } -returnCodes error -match glob -result {*not a finite number*}
+
+# ==============================================================================
+# Swing and ring-down
+# ==============================================================================
+
+# A 1 GHz tone of amplitude 1 gated off at 10 ns, then amplitude
+# 0.5^k in the k-th whole cycle after drive-off, or growth^k
+proc gated_tone {{ratio 0.5}} {
+    global pi
+    set times [grid 20e-9 10e-12]
+    set values {}
+    foreach t $times {
+        if {$t < 10e-9} {
+            set amplitude 1.0
+        } else {
+            set amplitude [expr {$ratio**(int(floor(($t - 10e-9)/1e-9)) + 1)}]
+        }
+        lappend values [expr {$amplitude*sin(2*$pi*1e9*$t)}]
+    }
+    return [list $times $values]
+}
+
+test swing-envelope-tone {peak-to-peak of a tone is twice its amplitude} -body {
+    set times [grid 5e-9 10e-12]
+    set envelope [rfmeas::swing_envelope $times [tones $times {{0.3 1e9 0.7}}] \
+        1e9 0 5e-9 1]
+    set swings {}
+    foreach point $envelope {
+        lappend swings [lindex $point 1]
+    }
+    concat [llength $envelope] [lindex $envelope 0 0] $swings
+} -match each1e-3 -result {5 1e-9 0.6 0.6 0.6 0.6 0.6}
+
+test swing-envelope-off-tone {a ringing far from the fundamental is seen} -body {
+    set times [grid 4e-9 10e-12]
+    set envelope [rfmeas::swing_envelope $times [tones $times {{0.2 3.3e9 0}}] \
+        1e9 0 4e-9 2]
+    list [lindex $envelope 0 1] [lindex $envelope 1 1]
+} -match each1e-2 -result {0.4 0.4}
+
+test swing-envelope-sparse {fewer than 16 samples a cycle fail} -body {
+    set times [grid 5e-9 100e-12]
+    rfmeas::swing_envelope $times [tones $times {{1 1e9 0}}] 1e9 0 5e-9 1
+} -returnCodes error -match glob -result {*fewer than 16 samples*}
+
+test ringdown-halving {the last cycle above 1% of the driven swing} -body {
+    lassign [gated_tone] times values
+    set driven [rfmeas::swing_envelope $times $values 1e9 5e-9 10e-9 1]
+    set ringing [rfmeas::swing_envelope $times $values 1e9 10e-9 20e-9 1]
+    list [lindex $driven 0 1] \
+        [rfmeas::ringdown $ringing 10e-9 [lindex $driven 0 1] 0.01] \
+        [rfmeas::ringdown $ringing 10e-9 [lindex $driven 0 1] 0.02]
+} -match each1e-3 -result {2 6e-9 5e-9}
+
+test ringdown-sustained {a sustained ringing reads the whole span} -body {
+    lassign [gated_tone 1.0] times values
+    set ringing [rfmeas::swing_envelope $times $values 1e9 10e-9 20e-9 1]
+    rfmeas::ringdown $ringing 10e-9 2.0 0.01
+} -match each1e-9 -result 10e-9
+
+test ringdown-growing {a growing ringing reads the whole span} -body {
+    lassign [gated_tone 1.1] times values
+    set ringing [rfmeas::swing_envelope $times $values 1e9 10e-9 20e-9 1]
+    rfmeas::ringdown $ringing 10e-9 2.0 0.01
+} -match each1e-9 -result 10e-9
+
+test ringdown-quiet {nothing above the threshold reads zero} -body {
+    rfmeas::ringdown {{11e-9 0.001} {12e-9 0.0005}} 10e-9 2.0 0.01
+} -match each1e-9 -result 0
+
+test ringdown-bad {early, garbled or empty envelopes and a zero reference fail} -body {
+    list [catch {rfmeas::ringdown {{9e-9 0.5} {11e-9 0.1}} 10e-9 2.0 0.01}] \
+        [catch {rfmeas::ringdown {{11e-9 x}} 10e-9 2.0 0.01}] \
+        [catch {rfmeas::ringdown {{11e-9}} 10e-9 2.0 0.01}] \
+        [catch {rfmeas::ringdown {} 10e-9 2.0 0.01}] \
+        [catch {rfmeas::ringdown {{11e-9 0.1}} 10e-9 0 0.01}]
+} -result {1 1 1 1 1}
+
+test tail-db {largest of the last windows, in either order} -body {
+    list [rfmeas::tail_db {{1 0.5} {2 0.02} {3 0.01}} 2.0 2] \
+        [rfmeas::tail_db {{1 0.5} {2 0.01} {3 0.02}} 2.0 2] \
+        [rfmeas::tail_db {{1 0.5} {2 0.01} {3 0.02}} 2.0 3]
+} -match each1e-9 -result {-40 -40 -12.0411998265592}
+
+test tail-db-silent {a silent tail is floored at -240 dB} -body {
+    rfmeas::tail_db {{1 0} {2 0}} 2.0 2
+} -match each1e-9 -result -240
+
+test tail-db-short {more windows asked than given fail} -body {
+    rfmeas::tail_db {{1 0.5} {2 0.01}} 2.0 3
+} -returnCodes error -match glob -result {*2 envelope windows, 3 needed*}
+
+# ==============================================================================
+# worst_load
+# ==============================================================================
+
+test worst-load-order {worst first, in the middle and last} -body {
+    set loads {a {x 1.0 y 7} b {x 3.0 y 5} c {x 2.0 y 6}}
+    set reversed {c {x 2.0 y 6} b {x 3.0 y 5} a {x 1.0 y 7}}
+    list [rfmeas::worst_load max $loads x] [rfmeas::worst_load max $reversed x] \
+        [rfmeas::worst_load min $loads x] [rfmeas::worst_load min $reversed x] \
+        [rfmeas::worst_load min $loads y]
+} -result {{3.0 b} {3.0 b} {1.0 a} {1.0 a} {5.0 b}}
+
+test worst-load-negative {dBc figures, the least negative is the worst} -body {
+    rfmeas::worst_load max {50ohm {s -52.0} 0deg {s -31.5} 45deg {s -48.0}} s
+} -result {-31.5 0deg}
+
+test worst-load-bad {a missing figure, a garbled value or a bad list fails} -body {
+    list [catch {rfmeas::worst_load max {a {x 1} b {y 2}} x} missing] $missing \
+        [catch {rfmeas::worst_load max {a {x 1} b {x nan}} x}] \
+        [catch {rfmeas::worst_load max {a {x 1} b} x}] \
+        [catch {rfmeas::worst_load max {} x}] \
+        [catch {rfmeas::worst_load worst {a {x 1}} x}]
+} -result {1 {rfmeas: load b has no x} 1 1 1 1}
 
 # ==============================================================================
 # Gain steps
