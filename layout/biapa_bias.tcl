@@ -88,11 +88,12 @@ proc half_width {def} {
 # Mirror rows
 # ------------------------------------------------------------------------------
 
-# One row of single-finger L = 1 units with abutted rings, the letters of
-# order naming each unit's net: D dummy, G diode (drain on the gate bus),
-# or a drain net. The source strap is metal2 at y +-0.4 and the gate bus
-# metal1 just above the diffusion. Returns the unit centres.
-proc mirror_row {def y order tracks} {
+# One row of single-finger L = 1 units with abutted rings. Each entry of
+# order names where a unit's drain goes: D for a dummy, G for the gate bus
+# (diode), or one of the metal3 tracks, given by their offsets from the row.
+# Sources sit on a metal2 strap at y +-0.4, and the gate bus is metal1 at
+# bus above the row. Returns the unit centres.
+proc mirror_row {def y bus order tracks} {
     set pitch [expr {2 * [half_width $def]}]
     set stripe 0.645
     set centres {}
@@ -119,7 +120,7 @@ proc mirror_row {def y order tracks} {
     rect metal2 -0.16 [expr {$y - 0.4}] [expr {$right + 0.16}] [expr {$y + 0.4}]
 
     # gate bus over the active units
-    set bus_y0 [expr {$y + [dict get $tracks bus_y0]}]
+    set bus_y0 [expr {$y + $bus}]
     set bus_y1 [expr {$bus_y0 + 0.23}]
     rect metal1 [expr {[lindex $active 0] - 0.48}] $bus_y0 \
         [expr {[lindex $active end] + 0.48}] $bus_y1
@@ -147,7 +148,6 @@ proc mirror_row {def y order tracks} {
 
     # drain tracks
     dict for {net offset} $tracks {
-        if {$net eq "bus_y0"} continue
         set xs {}
         foreach x $centres name $order {
             if {$name eq $net} {lappend xs [expr {$x + $stripe}]}
@@ -219,32 +219,31 @@ proc bias {} {
         topc 1 botc 0 viagl 50 viagr 50]
     set nunit [generate sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 1 \
         topc 1 botc 0 viagl 50 viagr 50]
-    set drv [generate sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 1 \
+    set finger [generate sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 1 \
         topc 1 botc 0 viagl 50 viagr 50]
     set pa [generate sky130_fd_pr__nfet_01v8 w 4 l 0.18 nf 2 guard 1 \
         viagl 50 viagr 50]
-    set pull [generate sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 1 \
-        topc 1 botc 0 viagl 50 viagr 50]
     set small [generate sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1 \
         topc 1 botc 0 viagl 50 viagr 50]
     set hvt [generate sky130_fd_pr__pfet_01v8_hvt w 2 l 0.35 nf 1 guard 1 \
         topc 1 botc 0 viagl 50 viagr 50]
     set res [generate sky130_fd_pr__res_high_po_0p69 l 10 viagl 50 viagr 50]
 
+    # The pfet mirror is the lower row at y = 0 with M10 and M8 at its right
+    # end, and every nfet and both resistors sit in the upper row at y = top.
+    # Nets between the rows run on metal3 channels across and metal4 up and
+    # down, which no device uses.
     set top 9.0
 
     # pfet mirror, A = M3 (diode), B = M4, C = M5, symmetric about the
     # middle C unit so that every ratio shares one centroid
     set order {D B B A B B C B A B C B A B C B B A B B D}
     set pmos_order [string map {A G B rep_drv C rep_pa} $order]
-    set pcentres [mirror_row $punit 0 $pmos_order \
-        {bus_y0 2.025 rep_drv 1.1 rep_pa -1.5}]
+    set pcentres [mirror_row $punit 0 2.025 $pmos_order {rep_drv 1.1 rep_pa -1.5}]
     set pright [expr {[lindex $pcentres end] + 1.215}]
 
     # nfet mirror, M2 M1 M2 between dummies
-    set ncentres [mirror_row $nunit $top {D pmir G pmir D} \
-        {bus_y0 2.005 pmir 1.1}]
-    set nright [expr {[lindex $ncentres end] + 1.215}]
+    mirror_row $nunit $top 2.005 {D pmir G pmir D} {pmir 1.1}
 
     # channel tracks between the rows
     set t_pmir    3.4
@@ -266,7 +265,7 @@ proc bias {} {
     stack 8.0 $t_iref metal4 metal3
 
     # driver replica M6, one driver finger
-    set x6 [replica $drv M6 13.5 $top {-0.22 s 0.22 d} {0 2.005 2.235 1}]
+    set x6 [replica $finger M6 13.5 $top {-0.22 s 0.22 d} {0 2.005 2.235 1}]
     rect metal1 [expr {$x6 + 0.105}] [expr {$top + 1.8}] \
         [expr {$x6 + 0.335}] [expr {$top + 2.235}]
     rect metal1 [expr {$x6 - 0.145}] [expr {$top + 2.005}] \
@@ -288,9 +287,8 @@ proc bias {} {
     stack $x7 $t_rep_pa metal4 metal3
 
     # tap pull-downs M12 and M13
-    set vss_right 0
     foreach {name x net} {M12 28.0 vb_drv M13 31.0 vb_pa} {
-        place $pull $name $x $top
+        place $finger $name $x $top
         foreach ring [list [expr {$x - 0.79}] [expr {$x + 0.79}]] {
             via via1 [expr {$ring - 0.13}] [expr {$top - 0.37}] \
                 [expr {$ring + 0.13}] [expr {$top + 0.37}]
