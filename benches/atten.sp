@@ -16,13 +16,6 @@ Vout out 0 dc 0 ac 0 portnum 2 z0 50
 
 Xdut in out att0 att1 att2 vdd 0 biapa_atten
 
-* Estimated wire loads of the undrawn cell. Remove them once the cell is
-* drawn and simulated as extracted.
-Cwire_in    in          0 4f
-Cwire_node1 xdut.node1  0 8f
-Cwire_node2 xdut.node2  0 8f
-Cwire_out   out         0 4f
-
 .control
 set num_threads=1
 let vhigh = @vdd[dc]
@@ -154,6 +147,7 @@ let step1_db = $loss1 - $loss0
 let step2_db = $loss2 - $loss1
 let step3_db = $loss3 - $loss2
 let range_db = $loss3 - $loss0
+let step_error_db = upper(upper(abs(step1_db - 3), abs(step2_db - 3)), abs(step3_db - 3))
 let s11_db   = upper(upper($match0, $match1), upper($match2, $match3))
 let drive_000_db = abs($large0 - $small0)
 let drive_111_db = abs($large3 - $small3)
@@ -167,6 +161,7 @@ echo "step1_db = $&step1_db"
 echo "step2_db = $&step2_db"
 echo "step3_db = $&step3_db"
 echo "range_db = $&range_db"
+echo "step_error_db = $&step_error_db"
 echo "s11_db = $&s11_db"
 echo "s11_000_db = $match0"
 echo "s11_001_db = $match1"
