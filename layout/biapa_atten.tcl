@@ -32,9 +32,13 @@ proc via {cut x0 y0 x1 y1} {
 proc stack {x y top {half 0.14}} {
     set cuts [lrange {via1 via2 via3} 0 [expr {[string index $top end] - 2}]]
     foreach cut $cuts {
-        set size [expr {$cut eq "via1" ? min($half, 0.13) : $half}]
+        set size [dict get [list via1 [expr {min($half, 0.13)}] via2 $half \
+            via3 [expr {max($half, 0.16)}]] $cut]
         via $cut [expr {$x - $size}] [expr {$y - $size}] \
             [expr {$x + $size}] [expr {$y + $size}]
+    }
+    if {$top eq "metal4"} {
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
     }
 }
 
@@ -265,8 +269,8 @@ proc atten {} {
     set shunt [generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 5 guard 1 viagr 100]
     set thru [generate sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 70 guard 1 viagr 100]
     set feeds [generate sky130_fd_pr__res_high_po_0p69 l 60 nx 7 guard 1]
-    set pfet [generate sky130_fd_pr__pfet_01v8_hvt w 2 l 0.35 nf 1 guard 1 viagl 100]
-    set nfet [generate sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1 viagl 100]
+    set pfet [generate sky130_fd_pr__pfet_01v8_hvt w 2 l 0.35 nf 1 guard 1 viagt 100]
+    set nfet [generate sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1 viagb 100]
 
     set x0 0.0
     set x1 [expr {$x0 + 2 * [half_width $cell0] + $gap}]
@@ -289,6 +293,7 @@ proc atten {} {
     # switches of each cell: shunt, bypass, shunt
     set gates {}
     set bypass_info {}
+    set shunt_rings {}
     foreach r [list $r0 $r1 $r2] x [list $x0 $x1 $x2] k {0 1 2} {
         set bypass_half [half_width $bypass]
         set shunt_half [half_width $shunt]
@@ -306,6 +311,7 @@ proc atten {} {
         leg $x [dict get $r out_leg] $right
         ground $left $y_switch
         ground $right $y_switch
+        lappend shunt_rings [dict get $left ring] [dict get $right ring]
         lappend gates [list [dict get $left column] [dict get $left tap] \
             [dict get $right column] [dict get $right tap]]
         lappend gates [list [dict get $mid column] [dict get $mid tap]]
@@ -394,11 +400,44 @@ proc atten {} {
         via via1 [expr {$xi + 0.09}] [expr {$y_n - 0.33}] [expr {$xi + 0.35}] [expr {$y_n - 0.07}]
         rect metal2 [expr {$xi + 0.16}] [expr {$y_p + 0.53}] [expr {$xi + 0.95}] [expr {$y_p + 0.83}]
         rect metal2 [expr {$xi + 0.06}] [expr {$y_n - 0.35}] [expr {$xi + 0.95}] [expr {$y_n - 0.05}]
-        rect metal1 [expr {$xi - 0.95}] [expr {$y_p - 0.2}] [expr {$xi - 0.3}] [expr {$y_p + 0.2}]
-        rect metal1 [expr {$xi - 0.85}] [expr {$y_n - 0.2}] [expr {$xi - 0.2}] [expr {$y_n + 0.2}]
+
+        # sources round the gate contacts to the rings
+        rect metal1 [expr {$xi - 0.6}] [expr {$y_p + 0.7}] [expr {$xi - 0.205}] [expr {$y_p + 1.0}]
+        rect metal1 [expr {$xi - 0.6}] [expr {$y_p + 0.7}] [expr {$xi - 0.4}] [expr {$y_p + 1.915}]
+        rect metal1 [expr {$xi - 0.55}] [expr {$y_n - 0.5}] [expr {$xi - 0.105}] [expr {$y_n - 0.2}]
+        rect metal1 [expr {$xi - 0.55}] [expr {$y_n - 1.37}] [expr {$xi - 0.35}] [expr {$y_n - 0.2}]
         lappend inverters [expr {$xi - 0.75}] [expr {$xi + 0.8}]
     }
     rect nwell 2.845 [expr {$y_p - 2.095}] 12.155 [expr {$y_p + 2.095}]
+    rect metal1 3.2 [expr {$y_p + 1.745}] 11.8 [expr {$y_p + 1.915}]
+    rect metal1 0.74 [expr {$y_n - 1.37}] 11.8 [expr {$y_n - 1.2}]
+
+    # vss bus on metal4 below the switches, stepping down to metal3 under
+    # the in and out straps
+    set y_vss [expr {$y_switch - 3.9}]
+    set jumps [list $in_x $out_x]
+    set ends [list 0.5]
+    foreach x $jumps {
+        lappend ends [expr {$x - 0.85}] [expr {$x + 0.85}]
+    }
+    lappend ends [expr {$x2 + 2 * [half_width $cell12]}]
+    foreach {a b} $ends {
+        rect metal4 $a [expr {$y_vss - 0.3}] $b [expr {$y_vss + 0.3}]
+    }
+    foreach x $jumps {
+        rect metal3 [expr {$x - 1.2}] [expr {$y_vss - 0.2}] [expr {$x + 1.2}] [expr {$y_vss + 0.2}]
+        foreach dx {-1.0 1.0} {
+            via via3 [expr {$x + $dx - 0.16}] [expr {$y_vss - 0.16}] \
+                [expr {$x + $dx + 0.16}] [expr {$y_vss + 0.16}]
+        }
+    }
+    foreach ring $shunt_rings {
+        stack $ring [expr {$y_switch - 2.0}] metal4
+        rect metal4 [expr {$ring - 0.165}] [expr {$y_vss - 0.3}] \
+            [expr {$ring + 0.165}] [expr {$y_switch - 1.835}]
+    }
+    stack 0.9 [expr {$y_n - 1.285}] metal4
+    rect metal4 0.6 [expr {$y_n - 1.285}] 1.2 $y_vss
 
     # control ends, metal3 from each strip to its inverter's input or output
     set ends {0 1 1 3 4 5 6}
@@ -431,8 +470,8 @@ proc atten {} {
     foreach k {0 1 2} {
         label_port att$k metal2 [lindex $inverters [expr {2 * $k}]] $y_g
     }
-    label_port vdd metal1 3.35 $y_p
-    label_port vss metal1 3.45 $y_n
+    label_port vdd metal1 5.75 [expr {$y_p + 1.83}]
+    label_port vss metal1 5.75 [expr {$y_n - 1.285}]
 }
 
 # ------------------------------------------------------------------------------
