@@ -130,10 +130,6 @@ proc rf_switch {name def nf w xc yc side} {
 # Resistor cell
 # ------------------------------------------------------------------------------
 
-# One row of unit resistors: dummy, input arm, series arm, output arm, dummy.
-# The input arm hangs from the unit next to the series arm, on the side of
-# the cell's input, and its units alternate ends in series. The output arm
-# is its mirror image. Returns the centres of the units.
 proc unit_centre {x0 i} {
     return [expr {$x0 + 1.565 + 2.21 * $i}]
 }
@@ -167,6 +163,11 @@ proc tap_bar {x0 i side} {
     }
 }
 
+# One row of unit resistors: dummy, input arm, series arm, output arm, dummy.
+# The input arm hangs from the unit next to the series arm, on the side of
+# the cell's input, and its units alternate ends in series. The output arm
+# is its mirror image. The input side's pads join a metal4 bar on top or a
+# metal3 bar below, the output side's the other one.
 proc resistor_cell {name def x0 parallel arm input_side} {
     set units [expr {2 + 2 * $arm + $parallel}]
     set fb [half_width $def]
@@ -320,7 +321,6 @@ proc atten {} {
 
         # bottom bar down into the bypass upper band, top bar down to its
         # lower band
-        set top [dict get $mid top]
         foreach dx {-5 0 5} {
             set sx [expr {$p_mid + $dx}]
             rect metal3 [expr {$sx - 0.6}] [expr {$y_switch + 0.4}] [expr {$sx + 0.6}] -2.1
@@ -440,7 +440,6 @@ proc atten {} {
     rect metal4 0.6 [expr {$y_n - 1.285}] 1.2 $y_vss
 
     # control ends, metal3 from each strip to its inverter's input or output
-    set ends {0 1 1 3 4 5 6}
     set columns {}
     foreach r {0 1 2 3 4 5 6} column [list 0 1 1 2 3 4 5] {
         set x [lindex $inverters $column]
