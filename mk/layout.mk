@@ -30,5 +30,5 @@ layout-plot: layout netlists
 	for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON_EXE) doc/plots/plot_layout.py
 
-# the pair configurations judge the drawn cells
+# the configurations of the drawn cells judge their layouts
 signoff: layout
