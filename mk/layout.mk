@@ -3,7 +3,7 @@
 # ==============================================================================
 
 LAYOUT_DIR   := build/layout
-LAYOUT_CELLS := biapa_drv_pair biapa_pa_pair biapa_bias
+LAYOUT_CELLS := biapa_drv_pair biapa_pa_pair biapa_bias biapa_atten
 LAYOUT_TCL   := $(sort $(wildcard layout/*.tcl))
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE   ?= python3
@@ -30,5 +30,5 @@ layout-plot: layout netlists
 	for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON_EXE) doc/plots/plot_layout.py
 
-# the pair configurations judge the drawn cells
+# the configurations of the drawn cells judge their layouts
 signoff: layout
