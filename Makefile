@@ -9,12 +9,11 @@ CONFIGS         := $(wildcard signoff/*.toml)
 TOPS            := $(filter-out %.limits.toml,$(CONFIGS))
 RESULTS_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-# Printed with every quoted table. The pairs have layouts and nothing else has.
-NETLIST_NOTE    := Both pairs were simulated as extracted from their layouts \
-    (capacitance only), and the attenuator, the bias generator and the \
-    passives (transformers, matching capacitors) from their schematics, which \
-    signoff reports as "on the schematic" because biapa_atten and biapa_bias \
-    have no layout.
+# Printed with every quoted table
+NETLIST_NOTE    := Every transistor block (both pairs, the bias generator and \
+    the attenuator) was simulated as extracted from its layout (capacitance \
+    only), and the passives of the top level (transformers, matching, \
+    centre-tap and supply decoupling) from SPICE.
 
 .PHONY: all netlists cosim test check signoff run results plots clean
 

@@ -26,18 +26,6 @@ Xrdt  ndt  vss sky130_fd_pr__res_generic_po W=5 L=10
 Xcpt  ctp  npt sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 Xrpt  npt  vss sky130_fd_pr__res_generic_po W=5 L=10
 
-* estimated wire loads of the undrawn bias generator, to vss
-* It sits within about 100 um of the taps, at roughly 0.1 fF/um of wide
-* metal. The pairs are drawn and their wiring comes from extraction.
-Cwctd ctd vss 10f
-Cwctp ctp vss 10f
-
-* estimated wire loads of the undrawn attenuator, to vss
-* About 4 fF at each port and 8 fF at each of its two inner nodes, whose
-* share is carried on the ports because they are not reached from here.
-Cwatti rfin vss 12f
-Cwatto rfa  vss 12f
-
 * supply decoupling, damped
 Xcvd1 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 Xcvd2 vdd  nvd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
