@@ -1,8 +1,8 @@
 # ==============================================================================
-# plot_layout.py: generates doc/biapa_pairs.png from the drawn pairs
+# plot_layout.py: generates doc/biapa_layout.png from the drawn cells
 # ==============================================================================
-"""Writes doc/biapa_pairs.png, the driver pair above the power pair, from the
-GDS files that `signoff extract` leaves in build/extracted. Run it through
+"""Writes doc/biapa_layout.png, the four drawn cells one above the other, from
+the GDS files that `signoff extract` leaves in build/extracted. Run it through
 `make layout-plot`, with the klayout module of $PYTHON_EXE."""
 
 import sys
@@ -11,10 +11,10 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["biapa_drv_pair", "biapa_pa_pair"]
+CELLS = ["biapa_drv_pair", "biapa_pa_pair", "biapa_bias", "biapa_atten"]
 SOURCE = Path("build/extracted")
-IMAGE = Path("doc/biapa_pairs.png")
-WIDTH = 1000
+IMAGE = Path("doc/biapa_layout.png")
+WIDTH = 720
 GAP_UM = 4.0
 TITLE_UM = 1.6
 TITLE_LAYER = (255, 0)
@@ -38,7 +38,7 @@ def fail(message):
     sys.exit(f"plot_layout: {message}")
 
 
-# both pairs in one layout
+# every cell in one layout
 layout = db.Layout()
 for cell in CELLS:
     path = SOURCE / f"{cell}.gds"
@@ -46,7 +46,7 @@ for cell in CELLS:
         fail(f"no {path}; run signoff extract first")
     layout.read(str(path))
 
-top = layout.create_cell("biapa_pairs")
+top = layout.create_cell("biapa_core")
 title = layout.layer(*TITLE_LAYER)
 writer = db.TextGenerator.default_generator()
 y = 0.0
