@@ -2,31 +2,11 @@
 # biapa_atten.tcl: layout of the three-cell gain step
 # ==============================================================================
 
-units microns
-snap internal
+source [file join [file dirname [info script]] draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Painting
 # ------------------------------------------------------------------------------
-
-proc rect {layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    paint $layer
-}
-
-# cut with its landing pads, lower metal first
-proc via {cut x0 y0 x1 y1} {
-    set pads [dict get {
-        via1 {metal1 0.03  metal2 0.03}
-        via2 {metal2 0.045 metal3 0.025}
-        via3 {metal3 0.03  metal4 0.005}
-    } $cut]
-    foreach {layer grow} $pads {
-        rect $layer [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
-            [expr {$x1 + $grow}] [expr {$y1 + $grow}]
-    }
-    rect $cut $x0 $y0 $x1 $y1
-}
 
 # vias from metal1 up to the given metal, centred on x y
 proc stack {x y top {half 0.14}} {
@@ -40,31 +20,6 @@ proc stack {x y top {half 0.14}} {
     if {$top eq "metal4"} {
         rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
     }
-}
-
-proc generate {device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device seed {*}$args
-    set def [instance list celldef seed]
-    select cell seed
-    delete
-    return $def
-}
-
-proc place {def name x y {orient ""}} {
-    getcell $def {*}$orient child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-proc label_port {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
-proc half_width {def} {
-    lassign [cellname property $def FIXED_BBOX] x0 - x1
-    return [expr {($x1 - $x0) / 2.0}]
 }
 
 # ------------------------------------------------------------------------------
@@ -477,13 +432,6 @@ proc atten {} {
 # Cells
 # ------------------------------------------------------------------------------
 
-# Magic ends a script that fails with status 0, so the error is passed on.
-if {[catch {
+draw biapa_atten.tcl {
     atten
-} message]} {
-    puts stderr "biapa_atten.tcl: $message"
-    exit 1
 }
-cellname delete (UNNAMED)
-writeall force
-quit -noprompt

@@ -2,31 +2,11 @@
 # biapa_bias.tcl: layout of the replica-mirror bias generator
 # ==============================================================================
 
-units microns
-snap internal
+source [file join [file dirname [info script]] draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Painting
 # ------------------------------------------------------------------------------
-
-proc rect {layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    paint $layer
-}
-
-# cut with its landing pads, lower metal first
-proc via {cut x0 y0 x1 y1} {
-    set pads [dict get {
-        via1 {metal1 0.03  metal2 0.03}
-        via2 {metal2 0.045 metal3 0.025}
-        via3 {metal3 0.03  metal4 0.005}
-    } $cut]
-    foreach {layer grow} $pads {
-        rect $layer [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
-            [expr {$x1 + $grow}] [expr {$y1 + $grow}]
-    }
-    rect $cut $x0 $y0 $x1 $y1
-}
 
 # vias centred on x y between two metals
 proc stack {x y to {from metal1}} {
@@ -57,31 +37,6 @@ proc wire {layer x0 y0 x1 y1 {width 0.4}} {
     set half [expr {$width / 2}]
     rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
         [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
-}
-
-proc generate {device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device seed {*}$args
-    set def [instance list celldef seed]
-    select cell seed
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    getcell $def child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-proc label_port {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
-proc half_width {def} {
-    lassign [cellname property $def FIXED_BBOX] x0 - x1
-    return [expr {($x1 - $x0) / 2}]
 }
 
 # ------------------------------------------------------------------------------
@@ -411,11 +366,6 @@ proc bias {} {
     label_port vss    metal2 0.5 $top
 }
 
-# Magic ends a script that fails with status 0, so the error is passed on.
-if {[catch {bias} message]} {
-    puts stderr "biapa_bias.tcl: $message"
-    exit 1
+draw biapa_bias.tcl {
+    bias
 }
-cellname delete (UNNAMED)
-writeall force
-quit -noprompt

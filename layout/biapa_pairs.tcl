@@ -2,57 +2,13 @@
 # biapa_pairs.tcl: layout of the driver and power pairs
 # ==============================================================================
 
-units microns
-snap internal
-
-# ------------------------------------------------------------------------------
-# Painting
-# ------------------------------------------------------------------------------
-
-proc rect {layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Every shape of the gp and dp side is painted again turned by 180 degrees
 # about the centre, where it becomes the matching shape of the gn and dn side.
 proc both {layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     rect $layer [expr {-$x1}] [expr {-$y1}] [expr {-$x0}] [expr {-$y0}]
-}
-
-# cut with its landing pads, lower metal first
-proc via {cut x0 y0 x1 y1} {
-    set pads [dict get {
-        via1 {metal1 0.03  metal2 0.03}
-        via2 {metal2 0.045 metal3 0.025}
-        via3 {metal3 0.03  metal4 0.005}
-    } $cut]
-    foreach {layer grow} $pads {
-        both $layer [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
-            [expr {$x1 + $grow}] [expr {$y1 + $grow}]
-    }
-    both $cut $x0 $y0 $x1 $y1
-}
-
-proc generate {device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device seed {*}$args
-    set def [instance list celldef seed]
-    select cell seed
-    delete
-    return $def
-}
-
-proc place {def name x {orient ""}} {
-    getcell $def {*}$orient child 0 0 parent ${x}um 0um
-    identify $name
-}
-
-proc label_port {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------------------------
@@ -95,15 +51,15 @@ proc pair {cell length fingers units side} {
     set dummy_centre [expr {$left + $dummy_width / 2}]
 
     # devices
-    place $dummy DL $dummy_centre
-    place $dummy DR [expr {-$dummy_centre}]
+    place $dummy DL $dummy_centre 0
+    place $dummy DR [expr {-$dummy_centre}] 0
     set a_centres {}
     for {set k 0} {$k < 2 * $units} {incr k} {
         set x [lindex $centres $k]
         if {$k % 2} {
-            place $unit B[expr {$k / 2 + 1}] $x
+            place $unit B[expr {$k / 2 + 1}] $x 0
         } else {
-            place $unit A[expr {$k / 2 + 1}] $x
+            place $unit A[expr {$k / 2 + 1}] $x 0
             lappend a_centres $x
         }
     }
@@ -111,7 +67,7 @@ proc pair {cell length fingers units side} {
     # dummies tied to vss
     foreach x [list $left [expr {$dummy_centre - $pitch}] $dummy_centre \
             [expr {$dummy_centre + $pitch}]] {
-        via via1 [expr {$x - 0.13}] -0.37 [expr {$x + 0.13}] 0.37
+        via via1 [expr {$x - 0.13}] -0.37 [expr {$x + 0.13}] 0.37 both
     }
     both metal1 [expr {$dummy_centre + 0.095}] 2.16 [expr {$dummy_centre + 0.385}] 2.48
     both locali [expr {$dummy_centre + 0.155}] 2.19 [expr {$dummy_centre + 0.325}] 2.75
@@ -125,22 +81,22 @@ proc pair {cell length fingers units side} {
     set bar [expr {($half - 1) * $pitch + 0.145}]
     foreach x $a_centres {
         foreach ring [list [expr {$x - $unit_width / 2}] [expr {$x + $unit_width / 2}]] {
-            via via1 [expr {$ring - 0.13}] -0.37 [expr {$ring + 0.13}] 0.37
+            via via1 [expr {$ring - 0.13}] -0.37 [expr {$ring + 0.13}] 0.37 both
         }
 
         for {set j 0} {$j <= $fingers} {incr j} {
             set stripe [expr {$x + ($j - $half) * $pitch}]
             if {$j % 2 == 0} {
-                via via1 [expr {$stripe - 0.13}] -0.37 [expr {$stripe + 0.13}] 0.37
+                via via1 [expr {$stripe - 0.13}] -0.37 [expr {$stripe + 0.13}] 0.37 both
                 if {$j > 0 && $j < $fingers} {
-                    via via3 [expr {$stripe - 0.16}] 0.7 [expr {$stripe + 0.16}] 1.7
+                    via via3 [expr {$stripe - 0.16}] 0.7 [expr {$stripe + 0.16}] 1.7 both
                     if {$x != [lindex $centres 0]} {
-                        via via3 [expr {$stripe - 0.16}] -1.7 [expr {$stripe + 0.16}] -0.7
+                        via via3 [expr {$stripe - 0.16}] -1.7 [expr {$stripe + 0.16}] -0.7 both
                     }
                 }
             } else {
-                via via1 [expr {$stripe - 0.13}] 0.66 [expr {$stripe + 0.13}] 1.74
-                via via2 [expr {$stripe - 0.14}] 0.645 [expr {$stripe + 0.14}] 1.755
+                via via1 [expr {$stripe - 0.13}] 0.66 [expr {$stripe + 0.13}] 1.74 both
+                via via2 [expr {$stripe - 0.14}] 0.645 [expr {$stripe + 0.14}] 1.755 both
             }
         }
 
@@ -150,14 +106,14 @@ proc pair {cell length fingers units side} {
         # gate, top row up to the outer bus
         set gate [expr {$x + 0.24}]
         both metal1 [expr {$gate - $bar}] 2.16 [expr {$gate + $bar}] 2.48
-        via via1 [expr {$gate - 0.13}] 2.19 [expr {$gate + 0.13}] 2.45
-        via via2 [expr {$gate - 0.14}] 2.18 [expr {$gate + 0.14}] 2.46
+        via via1 [expr {$gate - 0.13}] 2.19 [expr {$gate + 0.13}] 2.45 both
+        via via2 [expr {$gate - 0.14}] 2.18 [expr {$gate + 0.14}] 2.46 both
         both metal3 [expr {$gate - 0.2}] 2.155 [expr {$gate + 0.2}] 3.7
 
         # gate, bottom row down to the inner bus
         set gate [expr {$x - 0.24}]
         both metal1 [expr {$gate - $bar}] -2.48 [expr {$gate + $bar}] -2.16
-        via via1 [expr {$gate - 0.13}] -2.45 [expr {$gate + 0.13}] -2.19
+        via via1 [expr {$gate - 0.13}] -2.45 [expr {$gate + 0.13}] -2.19 both
         both metal2 [expr {$gate - 0.16}] -3.02 [expr {$gate + 0.16}] -2.16
     }
 
@@ -167,7 +123,7 @@ proc pair {cell length fingers units side} {
     both metal3 [expr {$first + 0.04}] 3.2 [expr {-$left + 0.9}] 3.7
     both metal2 [expr {$first - 0.4}] -3.02 [expr {-$left + 0.835}] -2.65
     both metal3 [expr {$left - 0.9}] -3.7 [expr {$left - 0.4}] 3.02
-    via via2 [expr {$left - 0.79}] 2.695 [expr {$left - 0.51}] 2.975
+    via via2 [expr {$left - 0.79}] 2.695 [expr {$left - 0.51}] 2.975 both
 
     # drain band
     set first_drain [expr {$first - ($half - 1) * $pitch}]
@@ -178,13 +134,13 @@ proc pair {cell length fingers units side} {
     # metal3 edge but the plate's own outline 1.34 um from the MIM (capm.11),
     # so the plate runs on at full height to the connector, and only metal4
     # reaches the top plate. The generator leaves 0.2 um of plate around it.
-    place $cap C1 0 h
+    place $cap C1 0 0 h
     lassign [box values] - - plate_edge plate_top
     select cell C1
     delete
     set shift [expr {$left - 2.09 - $plate_edge}]
-    place $cap C1 $shift h
-    place $cap C2 [expr {-$shift}]
+    place $cap C1 $shift 0 h
+    place $cap C2 [expr {-$shift}] 0
     both metal3 [expr {$left - 2.19}] [expr {-$plate_top}] [expr {$left - 0.9}] $plate_top
     both metal4 $shift 0.6 [expr {$last_drain + 0.2}] 1.8
 
@@ -200,14 +156,7 @@ proc pair {cell length fingers units side} {
 # Cells
 # ------------------------------------------------------------------------------
 
-# Magic ends a script that fails with status 0, so the error is passed on.
-if {[catch {
+draw biapa_pairs.tcl {
     pair biapa_drv_pair 0.15 4 3 2.26
     pair biapa_pa_pair 0.18 8 5 4.35
-} message]} {
-    puts stderr "biapa_pairs.tcl: $message"
-    exit 1
 }
-cellname delete (UNNAMED)
-writeall force
-quit -noprompt

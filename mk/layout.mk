@@ -4,7 +4,7 @@
 
 LAYOUT_DIR   := build/layout
 LAYOUT_CELLS := biapa_drv_pair biapa_pa_pair biapa_bias biapa_atten
-LAYOUT_TCL   := $(sort $(wildcard layout/*.tcl))
+LAYOUT_TCL   := $(filter-out layout/draw.tcl,$(sort $(wildcard layout/*.tcl)))
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE   ?= python3
 
