@@ -798,9 +798,10 @@ proc rfmeas::ringing_frequency {times values start stop} {
 # Envelopes and settling
 # ==============================================================================
 
-# Fundamental amplitude in consecutive windows of whole cycles from start,
-# as {end amplitude} pairs. The windows stop where the next would pass stop.
-proc rfmeas::envelope {times values freq start stop cycles} {
+# Measure of consecutive windows of whole cycles from start, as {end value}
+# pairs. The windows stop where the next would pass stop, and measure is
+# called with times, values, freq, the window's start and its span.
+proc rfmeas::windowed {times values freq start stop cycles measure} {
     lassign [waveform $times $values] times values
     set freq [positive $freq frequency]
     set start [number $start start]
@@ -816,9 +817,18 @@ proc rfmeas::envelope {times values freq start stop cycles} {
     for {set index 0} {$index < $windows} {incr index} {
         set from [expr {$start + $index*$span}]
         lappend result [list [expr {$from + $span}] \
-            [cabs [window_phasor $times $values $freq $from $span]]]
+            [{*}$measure $times $values $freq $from $span]]
     }
     return $result
+}
+
+# Fundamental amplitude in consecutive windows of whole cycles from start,
+# as {end amplitude} pairs
+proc rfmeas::envelope {times values freq start stop cycles} {
+    windowed $times $values $freq $start $stop $cycles [list apply {
+        {times values freq from span} {
+            cabs [window_phasor $times $values $freq $from $span]
+        } ::rfmeas}]
 }
 
 # First upward crossing of level after from, by linear interpolation
@@ -870,28 +880,14 @@ proc rfmeas::settling_time {envelope final tolerance_db} {
 # {end swing} pairs. Unlike the fundamental of envelope, the swing also
 # shows a ringing far from freq.
 proc rfmeas::swing_envelope {times values freq start stop cycles} {
-    lassign [waveform $times $values] times values
-    set freq [positive $freq frequency]
-    set start [number $start start]
-    set stop [number $stop stop]
-    set cycles [count $cycles cycles]
-
-    set span [expr {$cycles/$freq}]
-    set windows [expr {int(floor(($stop - $start)/$span + 1e-9))}]
-    if {$windows < 1} {
-        error "rfmeas: no window of $cycles cycles fits in \[$start, $stop\]"
-    }
-    set result {}
-    for {set index 0} {$index < $windows} {incr index} {
-        set from [expr {$start + $index*$span}]
-        lassign [window $times $values $from [expr {$from + $span}]] \
-            window_times window_values
-        check_density $window_times [expr {1.0/$freq}]
-        lappend result [list [expr {$from + $span}] \
-            [expr {[tcl::mathfunc::max {*}$window_values]
-                   - [tcl::mathfunc::min {*}$window_values]}]]
-    }
-    return $result
+    windowed $times $values $freq $start $stop $cycles [list apply {
+        {times values freq from span} {
+            lassign [window $times $values $from [expr {$from + $span}]] \
+                window_times window_values
+            check_density $window_times [expr {1.0/$freq}]
+            expr {[tcl::mathfunc::max {*}$window_values]
+                  - [tcl::mathfunc::min {*}$window_values]}
+        } ::rfmeas}]
 }
 
 proc rfmeas::envelope_points {envelope} {
