@@ -170,7 +170,7 @@ proc replica {def name x0 y stripes gates} {
 proc bias {} {
     load biapa_bias
 
-    set punit [generate sky130_fd_pr__pfet_01v8 w 4 l 1 nf 1 guard 1 \
+    set punit [generate sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 1 guard 1 \
         topc 1 botc 0 viagl 50 viagr 50]
     set nunit [generate sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 1 \
         topc 1 botc 0 viagl 50 viagr 50]

@@ -27,19 +27,19 @@ C {devices/lab_pin.sym} 130 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 170 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {pfet diode, four units} 260 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M3 L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M3 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l10 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l11 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {twelve units, 300 uA into the driver replica} 410 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -200 0 0 {name=M4 L=1 W=48 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -200 0 0 {name=M4 L=1 W=48 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 430 -200 0 0 {name=l14 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 470 -170 0 0 {name=l15 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 470 -200 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {three units, 75 uA into the power replica} 610 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 -200 0 0 {name=M5 L=1 W=12 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -200 0 0 {name=M5 L=1 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 670 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 630 -200 0 0 {name=l18 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 670 -170 0 0 {name=l19 sig_type=std_logic lab=rep_pa}
