@@ -6,7 +6,7 @@ S {}
 E {}
 T {biapa_bias.sch: replica-mirror bias of both pairs} 0 -400 0 0 0.4 0.4 {}
 T {iref 50 uA sunk, L = 1 um mirrors} 0 -360 0 0 0.25 0.25 {}
-T {pfet unit 4 um at 25 uA} 0 -335 0 0 0.25 0.25 {}
+T {lvt pfet unit 4 um at 25 uA, which leaves M2 its headroom at ss_cold} 0 -335 0 0 0.25 0.25 {}
 T {replicas keep the stages' fingers, 4 um wide} 0 -310 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -180 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} -300 -165 0 0 {name=p6 lab=pa_en}
