@@ -296,3 +296,61 @@ and of its mirror-gate switch, whose leakage would also steal mirror current
 with pa_en high, became pfet_01v8_hvt with L = 0.35 um. The same run then
 read 13 nA at both logic levels, and the row off_current is now judged at
 both ends of the logic supply at every corner.
+
+20. Bias mirror headroom at ss_cold
+-----------------------------------
+
+The bias generator alone (benches/bias.sp, ``signoff run
+signoff/biapa_bias.toml`` on commit afda06a, layout extracted) gave side
+currents 21% under iref times the mirror ratios at ss_cold, against 7% at
+tt and 6% at ff_hot, and the schematic showed the same shortfall (18 to
+19%). The pfet diode of pfet_01v8 units of 4 um by 1 um needed about 1.45 V
+of source-gate voltage at 25 uA a unit at 1.62 V and -40 C, so pmir, the
+drain of the reference mirror's output device M2, sat at only 0.17 V (0.39 V
+at tt, 0.64 V at ff_hot). M2 entered triode and every ratio delivered about
+0.8 of its value. The mirror units became pfet_01v8_lvt of the same size,
+which keeps the layout and the ratios. The same configuration then read
+1.7%, 6.7% and 2.0% at tt, ss_cold and ff_hot (commit f6917f8). The side
+currents with the drains at vdd rose at tt from 4.31 to 4.53 mA for the
+driver and from 1.94 to 2.06 mA for the power pair, and the pair benches now
+servo to 4.5 and 2.1 mA.
+
+21. Attenuator wiring on the extracted layout
+---------------------------------------------
+
+The extracted attenuator alone (benches/atten.sp, ``signoff run
+signoff/biapa_atten.toml`` on commit 0d624ca) loses 0.1 dB more at full gain
+than its schematic with estimated wire loads, its first step falls from 2.75
+to 2.63 dB at tt, and its worst S11 rises from -10.0 to -8.3 dB. The four RF
+nets carry 15 to 23 fF to vss, against the 4 and 8 fF estimated. About 1 fF of
+each comes from every unit resistor's head on the net, which the estimate
+left out, and the metal4 runs to the thru switch add 7 to 8 fF at in and
+out. The thru switch's finger stripes also couple in to out by about 56 fF,
+so at code 001 the off thru switch partly bypasses cell 0. Every step stays
+within 0.41 dB of 3 dB at the three corners of that configuration, and the
+chain's steps are judged on the extracted cell.
+
+22. Layout construction of the bias generator and the attenuator
+----------------------------------------------------------------
+
+The first LVS of the attenuator failed because the sources of the shunt
+switches and the inverters reached vss and vdd only through the substrate
+and the well. A metal4 vss bus under the switch row and metal1 bars along
+the inverter rings join them in metal. A layout proc named ``switch``
+replaced Tcl's own command, so the kit's generator failed with "wrong # args"
+and no FIXED_BBOX, and the proc is now rf_switch. Metal1 on two ring sides of
+a one-finger device put overlapping contacts at the corner (mcon.1, mcon.2),
+so one side only is contacted, and the unwired top gate pad of the inverter
+pfet failed the metal1 area rule (met1.6) until it was enlarged.
+
+23. Ring-down into a 150 ohm load
+---------------------------------
+
+Under the 3:1 load of the ruggedness record, the phase at which the chain
+sees 150 ohm (reflection +0.5) rings longest after the drive is gated off,
+7.1 to 7.5 ns to fall under 1% of the driven swing against 4.6 ns into
+50 ohm (``make ruggedness-record`` on commit f3fa1ee). The high load raises
+the output tank's loaded Q, and the envelope halves about every 0.8 ns. The
+decay is smooth and the tail 18 to 20 ns after drive-off lies under -100 dBc,
+so no oscillation is left, but the stretch rows of the ring-down (at most
+5 ns) are missed at that phase.

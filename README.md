@@ -4,7 +4,7 @@ biapa is a 2.4 GHz transmit driver for a SKY130 radio chip. It takes a single-en
 
 A three-cell attenuator at rfin sets the gain in steps of 3 dB (0, -3, -6 and -9 dB), and pa_en powers the chain down. The synthesisable controller biapa_ctrl turns the chain on and ramps its gain one step a clock (section 9).
 
-Both neutralized pairs are drawn in Magic and pass DRC and LVS, and every row of the specification is judged with their capacitance-only extraction, while the attenuator, the bias generator, the transformers and the matching capacitors are simulated from their schematics. A real-number SystemVerilog model of the chain, fitted from the transistors at each corner, gives the system view (section 8).
+Every transistor block is drawn in Magic and passes DRC and LVS: both neutralized pairs, the bias generator and the attenuator. Every row of the specification is judged with their capacitance-only extraction, while the transformers, the matching capacitors and the decoupling of the top level are simulated from SPICE. A real-number SystemVerilog model of the chain, fitted from the transistors at each corner, gives the system view (section 8).
 
 ## 1. Block diagram
 
@@ -25,14 +25,14 @@ The blocks are listed in the following table.
 | Block | File | Content |
 |---|---|---|
 | biapa | spice/biapa.spice | Top level, damped centre-tap and supply decoupling |
-| biapa_atten | xschem/biapa_atten.sch | Three switched 3 dB pi cells of res_generic_po units, nfet_01v8 bypass, shunt and thru switches |
+| biapa_atten | xschem/biapa_atten.sch, layout/biapa_atten.tcl | Three switched 3 dB pi cells of res_generic_po units, nfet_01v8 bypass, shunt and thru switches |
 | biapa_balun_in | spice/biapa_balun_in.spice | T1, lp 5 nH, ls 8 nH, MIM matching capacitors |
 | biapa_drv_pair | xschem/biapa_drv_pair.sch, layout/biapa_pairs.tcl | 2 x nfet_01v8 48 um / 0.15 um, Cn 11.6 fF crossed |
 | biapa_interstage | spice/biapa_interstage.spice | T2, lp 5.7 nH, ls 12 nH, MIM tuning, poly damping resistor across the driver drains |
 | biapa_pa_pair | xschem/biapa_pa_pair.sch, layout/biapa_pairs.tcl | 2 x nfet_01v8 160 um / 0.18 um, Cn 40.5 fF crossed |
 | biapa_balun_out | spice/biapa_balun_out.spice | T3, lp 5 nH, ls 1.5 nH, about 170 ohm differential at the drains, 2.9 ohm poly in the secondary return for low-frequency stability |
 | biapa_xfmr | spice/biapa_xfmr.spice | Lumped centre-tapped transformer, winding Q of 10 at 2.4 GHz |
-| biapa_bias | xschem/biapa_bias.sch | Reference mirror, pfet mirrors, replica diodes, poly feed resistors, power-down switches |
+| biapa_bias | xschem/biapa_bias.sch, layout/biapa_bias.tcl | Reference mirror, pfet mirrors, replica diodes, poly feed resistors, power-down switches |
 | biapa_ctrl | rtl/biapa_ctrl.sv | Enable and gain-ramp sequencer, synthesised on sky130hd |
 | biapa_model | model/biapa_model.sv | Real-number model of the chain on the complex envelope, AM-AM and AM-PM read from a table, gain step and turn-on |
 
@@ -50,48 +50,48 @@ The pins of the IP are listed in the following table.
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/biapa.toml` on commit 9c9f598, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. Both pairs were simulated as extracted from their layouts (capacitance only), and the attenuator, the bias generator and the passives (transformers, matching capacitors) from their schematics, which signoff reports as "on the schematic" because biapa_atten and biapa_bias have no layout. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. Every row of the chain is at the full-gain setting unless it names another. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, followed by signoff's own worst figure, its place and its status.
+Every figure below comes from `signoff run signoff/biapa.toml` on commit b08a273, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. Every transistor block (both pairs, the bias generator and the attenuator) was simulated as extracted from its layout (capacitance only), and so was the kit's sky130_fd_sc_hd__buf_2 that carries the logic to the chain in the enable and ramp benches. The passives of the top level (transformers, matching capacitors, centre-tap and supply decoupling) were simulated from SPICE. signoff marks no row "on the schematic". The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. Every row of the chain is at the full-gain setting unless it names another. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, followed by signoff's own worst figure, its place and its status.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Where | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | at least 12 | 19.19 | 17.87 | 15.11 | 24.26 | 19.35 | 15.114 | ss_hot | met on the schematic |
-| ocp1db (dBm) | at least 8 | 11.13 | 11.15 | 10.46 | 10.13 | 10.95 | 10.135 | ff_cold | met on the schematic |
-| pae (%) | at least 12 | 24.55 | 29.56 | 26.01 | 16.61 | 19.28 | 16.609 | ff_cold | met on the schematic |
-| s12 (dB) | at most -25 | -120.5 to -118.3 (30 samples) |  |  |  |  | -118.26 | tt sample 13 | met on the schematic |
-| mu | at least 1 | 1.23 | 1.243 | 1.262 | 1.205 | 1.219 | 1.2051 | ff_cold | met on the schematic |
-| iq (mA) | at most 30 | 13.25 |  |  |  |  | 13.249 | tt | met on the schematic |
-| neut_drv (%) | at most 30 | 2.7 | 18.64 | 18.82 | 20.63 | 20.4 | 20.632 | ff_cold | met on the schematic |
-| neut_pa (%) | at most 30 | 1.73 | 18.46 | 18.42 | 18.03 | 17.88 | 18.458 | ss_cold | met on the schematic |
-| function_tt (dB) | at least 12 | 19.29 |  |  |  |  | 19.294 | tt | met on the schematic |
-| function (dB) | at least 12 | 19.29 | 17.96 | 15.18 | 24.12 | 19.52 | 15.183 | ss_hot | met on the schematic |
-| quiet (mV) | at most 10 | 1e-07 | 5.2e-06 | 7.1e-06 | 9.339e-12 | 2.997e-10 | 7.1e-06 | ss_hot | met on the schematic |
-| model_ocp1db (dBm) | at least 8 | 11.07 | 11.16 | 10.47 | 10.47 | 10.84 | 10.47 | ss_hot | met on the schematic |
-| model_error (dB) | at most 1 | 0.0605 | 0.01089 | 0.01263 | 0.335 | 0.1159 | 0.335 | ff_cold | met on the schematic |
-| s11 (dB) | at most -10 | -9.467 | -11.39 | -11.72 | -7.737 | -7.916 | -7.7367 | ff_cold | missed on the schematic (stretch) |
-| oip3 (dB) | at least 9 | 13.32 | 10.17 | 14.04 | 7.721 | 9.504 | 7.7214 | ff_cold | missed on the schematic (stretch) |
-| ctrl_bench | at most 0 | 0 |  |  |  |  | 0 | tt | met on the schematic |
-| ctrl_reset | at most 0 | 0 |  |  |  |  | 0 | tt | met on the schematic |
-| spur (dBc) | at most -30 | -52.25 | -53.77 | -58.74 | -55.03 | -51.18 | -51.182 | ff_hot | met on the schematic |
-| s21_band (dB) | at least 12 | 18.58 | 15.94 | 13.05 | 24.26 | 19.35 | 13.05 | ss_hot | met on the schematic |
-| step1 (dB) | at least 2.25, at most 3.75 | 3.086 | 3.147 | 3.365 | 2.838 | 2.978 | 3.3655 | ss_hot | met on the schematic |
-| step2 (dB) | at least 2.25, at most 3.75 | 2.924 | 3.024 | 2.899 | 2.982 | 2.776 | 2.7763 | ff_hot | met on the schematic |
-| step3 (dB) | at least 2.25, at most 3.75 | 2.898 | 3.024 | 2.891 | 2.968 | 2.746 | 2.746 | ff_hot | met on the schematic |
-| step_range (dB) | at least 8, at most 10 | 8.908 | 9.195 | 9.155 | 8.788 | 8.501 | 8.5007 | ff_hot | met on the schematic |
-| off_current_tt (uA) | at most 1 | 0.0003658 |  |  |  |  | 0.00036581 | tt | met on the schematic |
-| off_current (uA) | at most 20 | 0.0003655 (vlogic=1.62), 0.0003664 (vlogic=1.98) | 0.0001823 (vlogic=1.62), 0.000183 (vlogic=1.98) | 0.002221 (vlogic=1.62), 0.002221 (vlogic=1.98) | 0.0002346 (vlogic=1.62), 0.0002357 (vlogic=1.98) | 0.01345 (vlogic=1.62), 0.01334 (vlogic=1.98) | 0.013454 | ff_hot vlogic=1.62 | met on the schematic |
-| turn_on_settled (dB) | at most 0.5 | 0.00342 | 0.03269 | 0.01506 | 0.02877 | 0.04315 | 0.04315 | ff_hot | met on the schematic |
-| turn_on (ns) | at most 200 | 84.17 | 105 | 104.2 | 70 | 70 | 105 | ss_cold | met on the schematic |
-| turn_on_wait (ns) | at most 125 | 84.17 | 105 | 104.2 | 70 | 70 | 105 | ss_cold | met on the schematic |
-| ramp_turn_on (ns) | at most 200 | 84.17 | 104.2 | 103.3 | 69.17 | 70.83 | 104.17 | ss_cold | met on the schematic |
-| ramp_gain (dB) | at least 12 | 19.18 | 17.85 | 15.1 | 23.99 | 19.4 | 15.101 | ss_hot | met on the schematic |
-| ramp_step (dB) | at most 3.75 | 3.077 | 3.205 | 3.374 | 2.929 | 2.987 | 3.3744 | ss_hot | met on the schematic |
-| ramp_range (dB) | at least 8, at most 10 | 8.898 | 9.201 | 9.161 | 8.55 | 8.503 | 8.503 | ff_hot | met on the schematic |
-| stress_vds (V) | at most 1.95 | 3.087 | 2.979 | 2.882 | 3.032 | 3.187 | 3.1875 | ff_hot | missed on the schematic (stretch) |
-| stress_vdg (V) | at most 1.95 | 2.974 | 2.831 | 2.864 | 2.72 | 3.125 | 3.1246 | ff_hot | missed on the schematic (stretch) |
+| gain (dB) | at least 12 | 19.57 | 19.12 | 16.06 | 24.42 | 19.58 | 16.062 | ss_hot | met |
+| ocp1db (dBm) | at least 8 | 10.92 | 10.75 | 10.08 | 9.609 | 10.61 | 9.6086 | ff_cold | met |
+| pae (%) | at least 12 | 23.64 | 27.17 | 24.26 | 15.12 | 18.09 | 15.121 | ff_cold | met |
+| s12 (dB) | at most -25 | -120.7 to -118.1 (30 samples) |  |  |  |  | -118.05 | tt sample 23 | met |
+| mu | at least 1 | 1.23 | 1.243 | 1.262 | 1.205 | 1.219 | 1.2051 | ff_cold | met |
+| iq (mA) | at most 30 | 13.66 |  |  |  |  | 13.659 | tt | met |
+| neut_drv (%) | at most 30 | 2.708 | 18.61 | 18.79 | 20.64 | 20.42 | 20.641 | ff_cold | met |
+| neut_pa (%) | at most 30 | 1.732 | 18.48 | 18.44 | 18.04 | 17.88 | 18.483 | ss_cold | met |
+| function_tt (dB) | at least 12 | 19.63 |  |  |  |  | 19.634 | tt | met |
+| function (dB) | at least 12 | 19.63 | 19.14 | 16.09 | 24.24 | 19.73 | 16.09 | ss_hot | met |
+| quiet (mV) | at most 10 | 2e-07 | 1.2e-06 | 2.8e-06 | 2.352e-10 | 1.408e-10 | 2.8e-06 | ss_hot | met |
+| model_ocp1db (dBm) | at least 8 | 10.85 | 10.74 | 10.08 | 10.03 | 10.46 | 10.029 | ff_cold | met |
+| model_error (dB) | at most 1 | 0.06819 | 0.007438 | 0.001479 | 0.4207 | 0.146 | 0.42072 | ff_cold | met |
+| s11 (dB) | at most -10 | -9.168 | -11.18 | -11.39 | -7.336 | -7.487 | -7.336 | ff_cold | missed (stretch) |
+| oip3 (dB) | at least 9 | 11.62 | 14.57 | 17.71 | 7.697 | 8.994 | 7.6973 | ff_cold | missed (stretch) |
+| ctrl_bench | at most 0 | 0 |  |  |  |  | 0 | tt | met |
+| ctrl_reset | at most 0 | 0 |  |  |  |  | 0 | tt | met |
+| spur (dBc) | at most -30 | -52.55 | -54.21 | -58.45 | -54.93 | -51.46 | -51.463 | ff_hot | met |
+| s21_band (dB) | at least 12 | 18.98 | 17.27 | 14.06 | 24.42 | 19.58 | 14.057 | ss_hot | met |
+| step1 (dB) | at least 2.25, at most 3.75 | 2.997 | 3.053 | 3.284 | 2.716 | 2.878 | 3.2841 | ss_hot | met |
+| step2 (dB) | at least 2.25, at most 3.75 | 3.01 | 3.112 | 2.955 | 3.093 | 2.848 | 2.8479 | ff_hot | met |
+| step3 (dB) | at least 2.25, at most 3.75 | 3.018 | 3.14 | 2.981 | 3.105 | 2.85 | 2.8504 | ff_hot | met |
+| step_range (dB) | at least 8, at most 10 | 9.025 | 9.306 | 9.22 | 8.915 | 8.576 | 8.5763 | ff_hot | met |
+| off_current_tt (uA) | at most 1 | 0.0009145 |  |  |  |  | 0.0009145 | tt | met |
+| off_current (uA) | at most 20 | 0.0009142 (vlogic=1.62), 0.0009151 (vlogic=1.98) | 0.0002046 (vlogic=1.62), 0.0002052 (vlogic=1.98) | 0.004916 (vlogic=1.62), 0.004917 (vlogic=1.98) | 0.0002734 (vlogic=1.62), 0.0002745 (vlogic=1.98) | 0.1314 (vlogic=1.62), 0.1313 (vlogic=1.98) | 0.13138 | ff_hot vlogic=1.62 | met |
+| turn_on_settled (dB) | at most 0.5 | 0.00482 | 0.03983 | 0.03486 | 0.03237 | 0.02975 | 0.03983 | ss_cold | met |
+| turn_on (ns) | at most 200 | 81.67 | 99.17 | 100.8 | 67.5 | 68.33 | 100.83 | ss_hot | met |
+| turn_on_wait (ns) | at most 125 | 81.67 | 99.17 | 100.8 | 67.5 | 68.33 | 100.83 | ss_hot | met |
+| ramp_turn_on (ns) | at most 200 | 81.67 | 97.5 | 99.17 | 66.67 | 68.33 | 99.167 | ss_hot | met |
+| ramp_gain (dB) | at least 12 | 19.52 | 19.02 | 16.01 | 24.12 | 19.61 | 16.008 | ss_hot | met |
+| ramp_step (dB) | at most 3.75 | 3.037 | 3.236 | 3.271 | 3.055 | 2.879 | 3.2715 | ss_hot | met |
+| ramp_range (dB) | at least 8, at most 10 | 8.983 | 9.246 | 9.2 | 8.654 | 8.571 | 8.5708 | ff_hot | met |
+| stress_vds (V) | at most 1.95 | 3.044 | 2.887 | 2.807 | 2.97 | 3.129 | 3.1286 | ff_hot | missed (stretch) |
+| stress_vdg (V) | at most 1.95 | 2.894 | 2.645 | 2.699 | 2.626 | 3.026 | 3.0264 | ff_hot | missed (stretch) |
 
-signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -83.7 to -82.0 dB. The row off_current is judged with the logic that drives pa_en and att at 1.62 V and at 1.98 V, and its cells give both. The rows iq, function_tt, off_current_tt, ctrl_bench and ctrl_reset are bounded at tt only, and ctrl_bench and ctrl_reset come from one command bench that simulates no corner (section 9). model_ocp1db and model_error come from the model bench (section 8). The project's rows are s21_band, the least S21 across the 2.400 to 2.4835 GHz band, spur, the gain step rows step1 to step_range, the enable rows off_current_tt, off_current, turn_on, turn_on_settled and turn_on_wait, and the ramp rows with the controller in the loop (section 9). The stretch rows s11, oip3, stress_vds and stress_vdg are missed at one corner or more and gate nothing (section 11). The five rows of the controller's flow have no figure in this table, because signoff refuses the figures of a command bench that reads no netlist of the chain. They stand in signoff/pending with a reason starting 'tool:', and the flow script's own figures stand in for them (section 9).
+signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -83.7 to -82.0 dB. The row off_current is judged with the logic that drives pa_en and att at 1.62 V and at 1.98 V, and its cells give both. The rows iq, function_tt, off_current_tt, ctrl_bench and ctrl_reset are bounded at tt only, and ctrl_bench and ctrl_reset come from one command bench that simulates no corner (section 9). model_ocp1db and model_error come from the model bench (section 8). The project's rows are s21_band, the least S21 across the 2.400 to 2.4835 GHz band, spur, the gain step rows step1 to step_range, the enable rows off_current_tt, off_current, turn_on, turn_on_settled and turn_on_wait, and the ramp rows with the controller in the loop (section 9). The stretch rows s11, oip3, stress_vds and stress_vdg are missed at one corner or more and gate nothing (section 12). The five rows of the controller's flow have no figure in this table, because signoff refuses the figures of a command bench that reads no netlist of the chain. They stand in signoff/pending with a reason starting 'tool:', and the flow script's own figures stand in for them (section 9).
 
-The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 15.11 dB and a least s21_band of 13.05 dB at ss_hot, an OCP1dB of 10.13 dBm, a PAE of 16.61% and a mu of 1.205 at ff_cold, and a worst S12 sample of -118.3 dB. The model error is 0.34 dB at ff_cold, above its aim (section 8). The attenuator's full-gain path costs 0.27 dB of gain at tt and 0.47 dB at ss_hot against the chain without it (doc/failures.rst, note 16).
+The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 16.06 dB and a least s21_band of 14.06 dB at ss_hot, an OCP1dB of 9.61 dBm, a PAE of 15.12% and a mu of 1.205 at ff_cold, and a worst S12 sample of -118.1 dB. The model error is 0.42 dB at ff_cold, above its aim (section 8). Against the run on commit 9c9f598, where the attenuator and the bias generator were schematics with estimated wire loads and the bias generator's pfet mirror was of pfet_01v8, the lvt mirror raises both pairs' currents, most at ss_cold, so the least gain rose by 0.95 dB at ss_hot, while OCP1dB fell by 0.52 dB and PAE by 1.5 points at ff_cold (doc/failures.rst, note 20).
 
 The compression curves and the S-parameters of the same run are plotted below (`make plots`, which needs matplotlib from PyPI and reads the last sign-off run). The right-hand panel shows the model's curve over the transistor levels of the model bench at tt and at ff_cold, the corner with the largest model error.
 
@@ -99,24 +99,36 @@ The compression curves and the S-parameters of the same run are plotted below (`
 
 ![S21 and S11 from 0.1 to 10 GHz, five corners](doc/sparameters.png)
 
-The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.88 to 3.19 V and the peak drain-gate voltage 2.72 to 3.12 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.55 V at ff_cold and 3.47 V at ss_hot (pcomp.vds_top_v and vdg_top_v). The available input power at the full-gain setting should therefore stay at or below the top level of that run, which is -6 dBm at tt and -9 dBm at ff_cold. The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
+The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.81 to 3.13 V and the peak drain-gate voltage 2.63 to 3.03 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.40 V and 3.44 V at ff_hot (pcomp.vds_top_v and vdg_top_v). The available input power at the full-gain setting should therefore stay at or below the top level of that run, which is -6 dBm at tt and -12 dBm at ff_cold. A 3:1 load mismatch raises both peaks further (section 10). The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
 
 ## 3. Layout
 
-Both pairs are drawn by layout/biapa_pairs.tcl, one Magic script that places the kit's nfet_01v8 and cap_mim_m3_1 generator cells and paints the wiring by hand. `make layout` writes the cells into build/layout/. Each pair is one row of units with their own tap rings, which overlap exactly so that together they form one p+ tap ring to vss around every unit. The units of the two sides alternate (A B A B), and a two-finger dummy unit with gate, source and drain on vss closes each end of the row. Every shape of the gp and dp side is painted again turned by 180 degrees about the centre, where it becomes the gn and dn side, so both Cn sit mirror-symmetric outside the row ends and both cross-coupling wires have the same length. The ports are labelled in the top cell, gp and gn on metal3, dp and dn on metal4 and vss on metal2.
+Every transistor block is drawn in Magic by one Tcl script of its own in layout/, which places the kit's device generator cells and paints the wiring by hand. `make layout` runs every script and writes the cells into build/layout/. The transformers, the matching capacitors and the centre-tap and supply decoupling of the top level are not drawn, and they are simulated from SPICE.
 
-The drawn pairs are listed in the following table, with the figures of `signoff run` on their own configurations (commit fb6d926).
+The pairs are drawn by layout/biapa_pairs.tcl. Each pair is one row of units with their own tap rings, which overlap exactly so that together they form one p+ tap ring to vss around every unit. The units of the two sides alternate (A B A B), and a two-finger dummy unit with gate, source and drain on vss closes each end of the row. Every shape of the gp and dp side is painted again turned by 180 degrees about the centre, where it becomes the gn and dn side, so both Cn sit mirror-symmetric outside the row ends and both cross-coupling wires have the same length.
 
-| Cell | Row | Units | Size (um) | Wiring (fF) | Residual tt / ss_cold / ff_hot (%) |
-|---|---|---|---|---|---|
-| biapa_drv_pair | D A B A B A B D | 4 fingers of 4 um | 34.98 x 7.40 | 49.5 | 2.69 / 18.6 / 20.3 |
-| biapa_pa_pair | D A B A B A B A B A B D | 8 fingers of 4 um | 70.60 x 7.40 | 145.0 | 1.73 / 18.5 / 17.9 |
+The bias generator is drawn by layout/biapa_bias.tcl. Every ratio of the pfet mirror is built from one pfet_01v8_lvt unit of 4 um by 1 um in a single row of 21 units with abutted rings, ordered D B B A B B C B A B C B A B C B B A B B D (A the diode M3, B the driver's M4, C the power pair's M5, D a dummy on vdd). The row is symmetric about its middle unit, so the three devices share one centroid. The reference mirror is D M2 M1 M2 D of an nfet unit of the same size. The replicas keep the pairs' 4 um fingers at L = 0.15 and 0.18 um, each between two copies of itself tied to vss, and the feed resistors and the power-down switches sit beside them.
 
-signoff/biapa_drv_pair.toml and signoff/biapa_pa_pair.toml are analog configurations at tt, ss_cold and ff_hot. Both pass DRC in the kit's KLayout and Magic decks with no error, and LVS matches four devices and five ports. Their own row is the pair's neutralization residual, at most 30%, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.3 and 1.9 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
+The attenuator is drawn by layout/biapa_atten.tcl. Each pi cell is one row of identical res_generic_po units (2 by 3.8 um) in one guard ring, ordered dummy, input shunt arm, series arm, output shunt arm, dummy, so each step is a ratio of like resistors of one row and follows the resistance corners. The three cells lie in a row with each bypass switch under its series arm and the shunt switches under their arms, and the thru switch lies under the middle of the row. The end dummies are tied to the ring on vss.
+
+The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations (commit 6bb354a). Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds.
+
+| Cell | Script | Matching | Size (um) | Wiring (fF) | Own row | tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|---|
+| biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.69 / 18.6 / 20.3 % |
+| biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.73 / 18.5 / 17.9 % |
+| biapa_bias | biapa_bias.tcl | 21 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 57.73 x 23.98 | 141.9 | bias_side, at most 25% | 7.24 / 20.9 / 5.69 % |
+| biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 40.32 | 477.3 | atten_step, at most 0.75 dB | 0.372 / 0.405 / 0.335 dB |
+
+Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.5 and 2.1 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
+
+The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit is one unit of the four in the diode, the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (37 to 45%). The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). Its four RF nets carry 15 to 23 fF each, and its first step reads about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
 
 The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of the power pair to its own side's gate. LVS of biapa_pa_pair fails under it, and in signoff/biapa.toml the same patch makes neut_pa read 95.8% at ff_cold.
 
-![Both drawn pairs, driver pair above and power pair below](doc/biapa_pairs.png)
+The four cells are shown below, as drawn (`make layout-plot`, commit 2b992ac).
+
+![The four drawn cells, from the top: driver pair, power pair, bias generator and attenuator](doc/biapa_layout.png)
 
 ## 4. Use
 
@@ -125,11 +137,11 @@ The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of t
     make run      # compression table at tt
     make check    # Tcl tests, signoff run on every configuration in signoff/, then the controller's flow
 
-`make` netlists the xschem leaves into build/xschem/ and compiles the controller for the ramp bench into build/sim/. `make test` runs the tcltest suite alone, `tclsh tcl/match.tcl` prints the matching networks and their impedances, and `make quiet-record` repeats the recorded oscillation run of doc/quiet_record.rst. `make results` prints the table of section 2 from the last sign-off run, `make crossings` runs the crossings of section 7, and `make band-record`, `make coupling-record`, `make twotone-record` and `make touchstone` repeat the recorded runs of section 10, as does `make atten-record`. `make ctrl-sim` runs the controller's Icarus benches on hand-written model tables, `make ctrl-fault` runs them on a copy with the planted ramp fault, and `make flow` takes the controller through the stock OpenROAD flow (section 9). One testbench at one corner runs with `signoff sim signoff/biapa.toml BENCH --corner tt`. `make layout` draws both pairs into build/layout/, and `make layout-plot` redraws doc/biapa_pairs.png through the klayout module of $PYTHON_EXE. The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts flow under FLOW_HOME, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Debian packages, installs Debian's Icarus where none is found, and stops if one of the others is missing. It runs `make check` and then `make run`.
+`make` netlists the xschem leaves into build/xschem/ and compiles the controller for the ramp bench into build/sim/. `make test` runs the tcltest suite alone, `tclsh tcl/match.tcl` prints the matching networks and their impedances, and `make quiet-record` repeats the recorded oscillation run of doc/quiet_record.rst. `make results` prints the table of section 2 from the last sign-off run, `make crossings` runs the crossings of section 7, and `make band-record`, `make coupling-record`, `make twotone-record` and `make touchstone` repeat the recorded runs of section 11, as does `make atten-record`, and `make ruggedness-record` runs the load mismatch record of section 10. `make ctrl-sim` runs the controller's Icarus benches on hand-written model tables, `make ctrl-fault` runs them on a copy with the planted ramp fault, and `make flow` takes the controller through the stock OpenROAD flow (section 9). One testbench at one corner runs with `signoff sim signoff/biapa.toml BENCH --corner tt`. `make layout` draws the four cells into build/layout/, and `make layout-plot` redraws doc/biapa_layout.png through the klayout module of $PYTHON_EXE. The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts flow under FLOW_HOME, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Debian packages, installs Debian's Icarus where none is found, and stops if one of the others is missing. It runs `make check` and then `make run`.
 
 ## 5. Operating point
 
-The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.3 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (1.9 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt is 11.5, 13.3 and 14.3 mA at 1.62, 1.8 and 1.98 V (`signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98` on the circuits of commit bca601d, pairs extracted). The supply current at OCP1dB at 1.98 V is 31.1 mA at ff_cold and 32.1 mA at ff_hot, the supply power that rfmeas::compression interpolates at the input compression point of the pcomp levels of `signoff run signoff/biapa.toml` on commit 55836cd, divided by 1.98 V. The attenuator draws no supply current but its inverters' leakage, so the supply current is that of full gain at every setting. The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so the slow corners, whose tanks sit lowest, keep 13.5 dB at 2.4835 GHz. A lower damping resistor or a tank tuned higher still costs band gain or OCP1dB at ff_cold (doc/failures.rst, note 15). S21 at 2.4 GHz lay within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the run on commit 55836cd, before the attenuator, whose peaks fall at 2.37 GHz at tt and the slow corners and at 2.51 GHz at the fast corners. The output balun presents about 170 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.08 V at tt).
+The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.5 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (2.1 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt is IQ162, IQ18 and IQ198 mA at 1.62, 1.8 and 1.98 V (`signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98` on commit b08a273, every transistor block extracted). The supply current at OCP1dB at 1.98 V is 30.4 mA at ff_cold and 31.7 mA at ff_hot, the supply power given by the pae, ocp1db and icp1db figures of the pcomp bench in the section 2 run, divided by 1.98 V. The attenuator draws no supply current but its inverters' leakage, so the supply current is that of full gain at every setting. The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so the slow corners, whose tanks sit lowest, keep 13.5 dB at 2.4835 GHz. A lower damping resistor or a tank tuned higher still costs band gain or OCP1dB at ff_cold (doc/failures.rst, note 15). S21 at 2.4 GHz lay within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the run on commit 55836cd, before the attenuator, whose peaks fall at 2.37 GHz at tt and the slow corners and at 2.51 GHz at the fast corners. The output balun presents about 170 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.08 V at tt).
 
 ## 6. Testbenches
 
@@ -148,8 +160,10 @@ The testbenches are plain ngspice decks in benches/, and their post scripts in t
 | ramp | 641 ns transient with biapa_ctrl in ngspice through d_cosim and Icarus, its outputs through sky130_fd_sc_hd__buf_2 cells, a 32 MHz clock through a buffer, -25 dBm on, each setting requested in turn (section 9) | gain at each setting, step1_db to step3_db, range_db, ton_ns |
 | ctrl | Command bench at tt: the steps deck with one more point powered down and the enable deck on the transistors, then the controller's Icarus benches around the model, on the RTL and on its Yosys gates (section 9) | failures, reset_unknowns |
 | flow | Command bench: flow/flow.tcl, the stock OpenROAD flow of biapa_ctrl on sky130hd (section 9) | violations, setup and hold slack at both corners, refused by signoff |
-| atten | Recorded run outside CI: the attenuator alone between 50 ohm ports, .sp at the four codes and transients at -27 and +3 dBm (records/biapa_atten.toml) | loss_db, step1_db to step3_db, range_db, s11_db, drive_000_db, drive_111_db |
+| bias | The bias generator alone with chip_iref, the centre-tap decoupling and one side of each pair on its taps, transient past pa_en rising (signoff/biapa_bias.toml) | side_error_pct, side currents with drains at the tap voltage and at vdd |
+| atten | The attenuator alone between 50 ohm ports, .sp at the four codes and transients at -27 and +3 dBm (signoff/biapa_atten.toml, and records/biapa_atten.toml outside CI) | step_error_db, loss_db, step1_db to step3_db, range_db, s11_db, drive_000_db, drive_111_db |
 | twotone | Recorded run outside CI: two tones at 2.39 and 2.41 GHz, 30 ns to settle and 100 ns measured (records/biapa_twotone.toml) | tone_in_dbm, tone_dbm, im3_dbc, oip3_dbm |
+| rugged | Recorded run outside CI: the input compression point found at 50 ohm, then transients at it and 4 dB above into 50 ohm and a 3:1 load at eight phases, the drive gated off after 60 cycles and 20 ns observed (records/biapa_rugged.toml, section 10) | icp_dbm, and at each drive pload_min_dbm, pload_spread_db, spur_rfout_dbc, spur_cm_dbc, vds_v, vdg_v, ringdown_ns, tail_dbc |
 
 In the section 2 run, which shared the machine's eight cores with a second run, the longest single runs took 179 s (model at tt), 137 s (pcomp at ss_cold), 129 s (ctrl), 128 s (ramp at tt), 100 s (enable at tt) and 100 s (flow), each under the 4-minute budget of one bench at one corner, from the times of their run folders. `.ci/run` on a clean clone of commit ddc6e37 with an empty HOME took 23 min 18 s.
 
@@ -162,10 +176,12 @@ The planted faults are patches in tests/faults/ that signoff applies to a copy o
 | uncrossed_neutralization | One drawn Cn of the power pair wired to its own side's gate (layout patch) | neut_pa | caught |
 | undamped_centre_tap | The power pair's centre tap decoupled by a bare MIM capacitor, its damping resistor left out | quiet | caught |
 | swapped_output_balun | T3's windings exchanged | model_ocp1db | not caught, listed in signoff/pending |
+| exchanged_return_resistor | T3's return resistor drawn with W and L exchanged, about 800 ohm in place of 2.9 ohm | model_ocp1db | caught |
 | swapped_output_balun_gain | The same patch | gain | caught |
 | ramp_skips_steps | The controller loads the requested code at once instead of one cell a clock | ctrl_bench | caught |
 | ramp_skips_steps_chain | The same patch, in the ramp bench with the transistor chain | ramp_step | caught |
 | slow_tap_feed | The power pair's tap feed resistor drawn 100 times too long | turn_on_settled | caught |
+| bias_missing_unit | One M5 unit of the bias generator left unconnected in the layout (signoff/biapa_bias.toml) | bias_side | caught |
 
 The exchanged windings load the power drains with about 15 ohm in place of about 170 ohm, so the chain loses gain but compresses later, and the model's OCP1dB rises to 13.05 dBm at tt instead of falling (doc/failures.rst, note 14). LVS of biapa_pa_pair also fails under the layout patch (section 3). Under slow_tap_feed the power pair has not turned on when the enable run ends, and on a patched copy of commit 266143f `signoff sim signoff/biapa.toml enable --corner tt` read turn_on_settled 52.8 dB and turn_on 319 ns.
 
@@ -202,15 +218,15 @@ The model's figures of the section 2 run are listed in the following table. OCP1
 
 | Corner | Transistor OCP1dB (dBm) | Model OCP1dB (dBm) | Error (dB) | OIP3 (dBm) | OIP3 less OCP1dB (dB) |
 |---|---|---|---|---|---|
-| tt | 11.13 | 11.07 | 0.061 | 24.38 | 13.32 |
-| ss_cold | 11.15 | 11.16 | 0.011 | 21.33 | 10.17 |
-| ss_hot | 10.46 | 10.47 | 0.013 | 24.51 | 14.04 |
-| ff_cold | 10.13 | 10.47 | 0.335 | 18.19 | 7.72 |
-| ff_hot | 10.95 | 10.84 | 0.116 | 20.34 | 9.50 |
+| tt | 10.92 | 10.85 | 0.068 | 22.47 | 11.62 |
+| ss_cold | 10.75 | 10.74 | 0.007 | 25.32 | 14.57 |
+| ss_hot | 10.08 | 10.08 | 0.001 | 27.79 | 17.71 |
+| ff_cold | 9.61 | 10.03 | 0.421 | 17.73 | 7.70 |
+| ff_hot | 10.61 | 10.46 | 0.146 | 19.46 | 8.99 |
 
-The model meets both model rows at every corner, and its error is within the 0.3 dB aim except at ff_cold. There the chain compresses softly from small signals, and its gain at the -25 dBm reference lies above that of the lowest fit level, which the model holds below -24 dBm. The model's compression at each ladder level therefore reads low, which moves its 1 dB point 0.34 dB up the gentle slope. The stretch row oip3 is missed at ff_cold, where OIP3 lies 7.72 dB above OCP1dB against the 9 dB asked.
+The model meets both model rows at every corner, and its error is within the 0.3 dB aim except at ff_cold. There the chain compresses softly from small signals, and its gain at the -25 dBm reference lies above that of the lowest fit level, which the model holds below -24 dBm. The model's compression at each ladder level therefore reads low, which moves its 1 dB point 0.42 dB up the gentle slope. The stretch row oip3 is missed at ff_cold and ff_hot, where OIP3 lies 7.70 and 8.99 dB above OCP1dB against the 9 dB asked.
 
-The model is memoryless. A transistor two-tone run at tt compares its OIP3 with the chain's own (section 10).
+The model is memoryless. A transistor two-tone run at tt compares its OIP3 with the chain's own (section 11).
 
 ## 9. Gain step, enable and controller
 
@@ -222,13 +238,13 @@ att[k] high switches cell k in. The codes and the gain of the chain at each code
 
 | Corner | 0 dB (000) | -3 dB (001) | -6 dB (011) | -9 dB (111) | Step 1 | Step 2 | Step 3 | Range | Worst S11 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19.19 | 16.11 | 13.18 | 10.29 | 3.09 | 2.92 | 2.90 | 8.91 | -9.47 |
-| ss_cold | 17.87 | 14.72 | 11.70 | 8.68 | 3.15 | 3.02 | 3.02 | 9.20 | -11.39 |
-| ss_hot | 15.11 | 11.74 | 8.84 | 5.95 | 3.37 | 2.90 | 2.89 | 9.16 | -11.70 |
-| ff_cold | 24.26 | 21.42 | 18.44 | 15.47 | 2.84 | 2.98 | 2.97 | 8.79 | -7.74 |
-| ff_hot | 19.35 | 16.37 | 13.60 | 10.85 | 2.98 | 2.78 | 2.75 | 8.50 | -7.92 |
+| tt | 19.57 | 16.57 | 13.56 | 10.54 | 3.00 | 3.01 | 3.02 | 9.02 | -9.17 |
+| ss_cold | 19.12 | 16.07 | 12.96 | 9.82 | 3.05 | 3.11 | 3.14 | 9.31 | -11.18 |
+| ss_hot | 16.06 | 12.78 | 9.82 | 6.84 | 3.28 | 2.95 | 2.98 | 9.22 | -11.39 |
+| ff_cold | 24.42 | 21.70 | 18.61 | 15.50 | 2.72 | 3.09 | 3.10 | 8.91 | -7.33 |
+| ff_hot | 19.58 | 16.71 | 13.86 | 11.01 | 2.88 | 2.85 | 2.85 | 8.58 | -7.49 |
 
-Gains, steps and S11 are in dB. Every step lies within 3 +- 0.75 dB and the range within 9 +- 1 dB. Step 1 spreads most over the corners (2.84 to 3.37 dB), because it trades the thru switch for two bypass switches, whose on-resistance follows the transistors and not the poly. The steps at the crossings of section 7 and the attenuator alone between 50 ohm ports (doc/atten_record.rst) are recorded outside CI. The attenuator's loss changes by at most 0.026 dB at +3 dBm available, at every corner and crossing.
+Gains, steps and S11 are in dB. Every step lies within 3 +- 0.75 dB and the range within 9 +- 1 dB. Step 1 spreads most over the corners (2.72 to 3.28 dB), because it trades the thru switch for two bypass switches, whose on-resistance follows the transistors and not the poly. The attenuator alone between 50 ohm ports is judged by its own configuration (section 3), and its steps at the crossings of section 7 (doc/atten_record.rst) are recorded outside CI. The attenuator's loss changes by at most 0.026 dB at +3 dBm available, at every corner and crossing.
 
 ### 9.2 Enable
 
@@ -236,13 +252,13 @@ pa_en low powers the chain down. In biapa_bias a pfet then holds the gate of the
 
 | Corner | Supply current with pa_en low, logic at vdd (nA) | Logic at 1.62 V (nA) | Logic at 1.98 V (nA) | Turn-on (ns) | Gain at -9 dB after turn-on (dB) | Small-signal gain at -9 dB (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.37 | 0.37 | 0.37 | 84.2 | 10.28 | 10.28 |
-| ss_cold | 0.18 | 0.18 | 0.18 | 105.0 | 8.64 | 8.68 |
-| ss_hot | 2.2 | 2.2 | 2.2 | 104.2 | 5.94 | 5.95 |
-| ff_cold | 0.24 | 0.23 | 0.24 | 70.0 | 15.44 | 15.47 |
-| ff_hot | 13.3 | 13.5 | 13.3 | 70.0 | 10.89 | 10.85 |
+| tt | 0.91 | 0.91 | 0.92 | 81.7 | 10.54 | 10.54 |
+| ss_cold | 0.20 | 0.20 | 0.21 | 99.2 | 9.78 | 9.82 |
+| ss_hot | 4.9 | 4.9 | 4.9 | 100.8 | 6.81 | 6.84 |
+| ff_cold | 0.27 | 0.27 | 0.27 | 67.5 | 15.47 | 15.50 |
+| ff_hot | 131 | 131 | 131 | 68.3 | 11.04 | 11.01 |
 
-The rows bound the power-down current to 1 uA at tt and 20 uA at every corner, and the turn-on to 200 ns at every corner. The turn-on begins with about 20 ns in which the reference and the mirrors start and no output appears, and then follows the centre taps, which settle through their 4.5 kohm feed resistors and 1.8 pF capacitors while the power pair's gain near threshold follows its gate bias closely. The project row turn_on_wait also bounds the turn-on to 125 ns, the controller's bias wait (doc/failures.rst, note 18).
+The rows bound the power-down current to 1 uA at tt and 20 uA at every corner, and the turn-on to 200 ns at every corner. The pfet mirror's units are pfet_01v8_lvt (section 3), and their leakage sets most of the 131 nA at ff_hot. The turn-on begins with about 20 ns in which the reference and the mirrors start and no output appears, and then follows the centre taps, which settle through their 4.5 kohm feed resistors and 1.8 pF capacitors while the power pair's gain near threshold follows its gate bias closely. The project row turn_on_wait also bounds the turn-on to 125 ns, the controller's bias wait (doc/failures.rst, note 18).
 
 ### 9.3 Controller
 
@@ -275,21 +291,21 @@ flow/flow.tcl takes biapa_ctrl through the kit's stock OpenROAD flow on sky130hd
 
 The flow took 98 s in that run. The hold slack at the fast corner is the smallest margin, and the delay buffers that the flow inserted are what hold it positive.
 
-The ramp bench (benches/ramp.sp) runs the whole circuit with its logic in ngspice at every corner. biapa_ctrl runs in Icarus through d_cosim (benches/ramp_cosim.sv gives it one input and one output vector), the 32 MHz clock passes through a sky130_fd_sc_hd__buf_2, and pa_en and att[2:0] reach the bias generator and the attenuator through four sky130_fd_sc_hd__buf_2 cells from the kit's SPICE library, on a logic supply at vdd. With -25 dBm available at rfin, en rises at 109 ns with -6 dB requested, so the chain turns on at -9 dB and the first cell goes out when the bias wait ends, four clocks after pa_en. -3 and 0 dB are requested at 328 and 422 ns, and -9 dB at 516 ns, which the controller reaches one cell a clock, and each setting is held at least two clocks after the ramp reaches it. The gain of each setting is taken over the 24 cycles before the next request or the end of the run, the turn-on from pa_en to the first cell out against the -9 dB gain at the end, and the clock-to-clock change over the 24 cycles before each rising clock edge from the end of the wait. The ramp rows bound the turn-on to 200 ns, the full-gain transient gain to 12 dB, the range to 9 +- 1 dB and each clock's change to 3.75 dB. The figures of the section 2 run are listed in the following table.
+The ramp bench (benches/ramp.sp) runs the whole circuit with its logic in ngspice at every corner. biapa_ctrl runs in Icarus through d_cosim (benches/ramp_cosim.sv gives it one input and one output vector), the 32 MHz clock passes through a sky130_fd_sc_hd__buf_2, and pa_en and att[2:0] reach the bias generator and the attenuator through four sky130_fd_sc_hd__buf_2 cells, simulated from the kit's layout as extracted, on a logic supply at vdd. With -25 dBm available at rfin, en rises at 109 ns with -6 dB requested, so the chain turns on at -9 dB and the first cell goes out when the bias wait ends, four clocks after pa_en. -3 and 0 dB are requested at 328 and 422 ns, and -9 dB at 516 ns, which the controller reaches one cell a clock, and each setting is held at least two clocks after the ramp reaches it. The gain of each setting is taken over the 24 cycles before the next request or the end of the run, the turn-on from pa_en to the first cell out against the -9 dB gain at the end, and the clock-to-clock change over the 24 cycles before each rising clock edge from the end of the wait. The ramp rows bound the turn-on to 200 ns, the full-gain transient gain to 12 dB, the range to 9 +- 1 dB and each clock's change to 3.75 dB. The figures of the section 2 run are listed in the following table.
 
 | Corner | Wait (ns) | Turn-on (ns) | -6 dB | -3 dB | 0 dB | -9 dB | Range (dB) | Largest step (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 125.0 | 84.2 | 13.18 | 16.10 | 19.18 | 10.28 | 8.90 | 3.08 |
-| ss_cold | 125.0 | 104.2 | 11.67 | 14.70 | 17.85 | 8.64 | 9.20 | 3.21 |
-| ss_hot | 125.0 | 103.3 | 8.83 | 11.73 | 15.10 | 5.94 | 9.16 | 3.37 |
-| ff_cold | 125.0 | 69.2 | 18.36 | 21.27 | 23.99 | 15.44 | 8.55 | 2.93 |
-| ff_hot | 125.0 | 70.8 | 13.64 | 16.41 | 19.40 | 10.89 | 8.50 | 2.99 |
+| tt | 125.0 | 81.7 | 13.55 | 16.55 | 19.52 | 10.54 | 8.98 | 3.04 |
+| ss_cold | 125.0 | 97.5 | 12.91 | 16.00 | 19.02 | 9.78 | 9.25 | 3.24 |
+| ss_hot | 125.0 | 99.2 | 9.79 | 12.74 | 16.01 | 6.81 | 9.20 | 3.27 |
+| ff_cold | 125.0 | 66.7 | 18.52 | 21.53 | 24.12 | 15.47 | 8.65 | 3.06 |
+| ff_hot | 125.0 | 68.3 | 13.88 | 16.73 | 19.61 | 11.04 | 8.57 | 2.88 |
 
 The gains are transient gains in dB, the wait is from pa_en to the first cell out at the buffers' outputs, and the largest step is the largest change of the gain from one clock to the next. Every step of the ramp down from 0 to -9 dB is one cell, so the planted fault ramp_skips_steps, which switches all three cells in on one edge, reads 8.89 dB there at tt (section 6). Its run at tt is plotted below (`make plots`): pa_en and the attenuator code from the controller, and the output power in windows of two cycles.
 
 ![Ramp bench at tt: pa_en, att[2:0] and the output power](doc/ramp.png)
 
-## 10. Recorded runs
+## 11. Recorded runs
 
 The runs below are made outside CI on request, each as a make target that runs signoff on a configuration that signoff judges. Their documents give the commands, corners and commits.
 
@@ -323,8 +339,8 @@ The attenuator alone between 50 ohm ports was run at the five corners and at the
 
 `make touchstone` writes build/touchstone/biapa_CORNER.s2p for tt, ss_cold, ss_hot, ff_cold and ff_hot. They are Touchstone version 1 files (`# GHZ S RI R 50`, 0.1 to 10 GHz at 40 points a decade) converted by tcl/touchstone.tcl from the sweep of `signoff sim signoff/biapa.toml sp --corner CORNER --samples 0`, and a comment line in each names the corner, the commit and the command. The files are not committed.
 
-## 11. Open items
+## 12. Open items
 
-The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss (section 6, doc/failures.rst, note 14). Four stretch rows are missed and stand there too. S11 is -9.47 dB at tt and -7.74 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match (doc/failures.rst, notes 8 and 16). The model's OIP3 lies 7.72 dB above its OCP1dB at ff_cold against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2). The attenuator, the bias generator, the transformers and the matching capacitors are not drawn, so the wiring between the pairs and the transformers is not in the simulations, the attenuator and the bias generator carry estimated wire loads, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 10). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
+The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss, and exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (section 6, doc/failures.rst, note 14). Four stretch rows of signoff/biapa.toml are missed and stand there too. S11 is -9.17 dB at tt and -7.34 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match, and the drawn attenuator adds 15 to 23 fF on each of its RF nets (doc/failures.rst, notes 8, 16 and 21). The model's OIP3 lies 7.70 dB above its OCP1dB at ff_cold and 8.99 dB at ff_hot against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2), and more under a load mismatch, where the stretch rows of the load mismatch record are missed as section 10 lists. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 11). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
