@@ -39,11 +39,20 @@ build/sim/ramp_cosim.vvp: benches/ramp_cosim.sv rtl/biapa_ctrl.sv
 test:
 	tclsh tests/all.tcl
 
+# The configurations run side by side, each with its log printed whole when
+# it ends, because the chain's faults leave cores free that the drawn cells'
+# runs can use. Every run is waited for, and any failure fails the target.
+SIGNOFF_RUNS := $(TOPS:signoff/%.toml=signoff-run-%)
+
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: netlists cosim
-	@status=0; for config in $(TOPS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
-	done; exit $$status
+	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-run-%:
+	@mkdir -p build
+	@status=0; signoff run signoff/$*.toml > build/signoff-$*.log 2>&1 || status=$$?; \
+	    echo "== signoff run signoff/$*.toml"; cat build/signoff-$*.log; exit $$status
 
 # The flow's figures are refused by signoff (signoff/pending), so the flow
 # script's own check runs here and prints them.

@@ -389,3 +389,65 @@ that the off thru switch carries at most 0.22 mA at +6 dBm at code 111. The
 reviewer did not see T1's real input impedance, the mirror sizes behind the
 turn-on, the measured run times, the flow or the layouts.
 
+
+8. Review of the drawn bias generator and attenuator
+----------------------------------------------------
+
+After the bias generator and the attenuator were drawn and the chain moved
+onto their extracted layouts, with the bias generator's pfet mirror on
+pfet_01v8_lvt, the kit's buffer extracted, the fault exchanged_return_resistor
+and the load mismatch record, the change was reviewed by one reviewer given
+the specification, the plan and a copy of the project. The reviewer ran the
+drawn cells' configurations, the enable, idle and faulted model benches on
+patched copies, and the bias bench at the crossings, and did not run sp,
+pcomp, neut, steps, ramp, the unpatched model or the load mismatch record.
+The findings are listed in the following table with their disposition.
+
++------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
+| Id   | Failing case                       | Severity      | Fix or disposition                  | Test or run                         |
++======+====================================+===============+=====================================+=====================================+
+| G1   | slow_tap_feed lengthens R2 in the  | fails a fault | Confirmed. The entry stays as a     | faults of signoff/biapa.toml and    |
+|      | bias generator's schematic, which  |               | listed miss in signoff/pending. The | signoff/biapa_bias.toml             |
+|      | the chain no longer simulates, so  |               | same patch fails LVS of biapa_bias  |                                     |
+|      | turn_on_settled is met under it    |               | (slow_tap_feed_lvs), and            |                                     |
+|      | (0.0048 to 0.040 dB over the       |               | oversized_tap_capacitor plants a    |                                     |
+|      | corners) and the fault is not      |               | slip of the same kind in a          |                                     |
+|      | caught                             |               | simulated level                     |                                     |
++------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
+| G2   | bias_side at 25% misses one M4     | weakens a row | Confirmed. With the lvt mirror the  | signoff/biapa_bias.toml             |
+|      | unit left out, the smallest step   |               | row reads at most 6.66%, and its    |                                     |
+|      | of the ratios (8.3%): the row read |               | limit is now 8%, which fails that   |                                     |
+|      | 9.78, 14.18 and 6.47% at tt,       |               | case at tt and ss_cold. LVS also    |                                     |
+|      | ss_cold and ff_hot under it        |               | refuses it                          |                                     |
++------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
+| G3   | The pull-downs M12 and M13 that    | leaves a      | Open. Listed in signoff/pending and | none yet                            |
+|      | hold both taps at vss with pa_en   | function      | README section 12                   |                                     |
+|      | low are judged by no row: with     | unjudged      |                                     |                                     |
+|      | both drains left open every enable |               |                                     |                                     |
+|      | row still passed at tt and ff_hot  |               |                                     |                                     |
++------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
+| G4   | README section 3 and the comment   | wrong         | Fixed: the figures of the lvt       | README section 3                    |
+|      | of signoff/biapa_bias.toml quoted  | document      | mirror are quoted                   |                                     |
+|      | the bias figures of the pfet_01v8  |               |                                     |                                     |
+|      | mirror                             |               |                                     |                                     |
++------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
+| G5   | The datasheet had no load mismatch | missing       | The section is written from the     | README section 10,                  |
+|      | section, and the record leaves out | document      | record at tt and ff_cold, the       | doc/rugged_record.rst               |
+|      | ff_hot, the corner of the largest  |               | corners of the highest gain and the |                                     |
+|      | stress into 50 ohm                 |               | lowest OCP1dB. ff_hot is not run,   |                                     |
+|      |                                    |               | and its stress into 50 ohm is the   |                                     |
+|      |                                    |               | stress_vds row (3.13 V)             |                                     |
++------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
+| G6   | README section 5 held unfilled     | wrong         | Fixed from an idle run at three     | README section 5                    |
+|      | quiescent-current figures          | document      | supplies                            |                                     |
++------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
+| G7   | README section 11 quoted the       | wrong         | Fixed: the record is named as a     | README section 11                   |
+|      | attenuator's full-gain S11 of its  | document      | schematic run, and the extracted    |                                     |
+|      | schematic without saying so        |               | cell's figures are added            |                                     |
++------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
+
+The reviewer also found sound: both drawn cells' configurations and their
+LVS, which refuses a dangling series unit of the attenuator; the bias row at
+the crossings (at most 5.0%); the fault exchanged_return_resistor, whose
+model OCP1dB read -12.51 dBm at tt; the extracted buffer; the removal of the
+wire loads; and the load and ring-down arithmetic of the record.

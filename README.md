@@ -111,18 +111,18 @@ The bias generator is drawn by layout/biapa_bias.tcl. Every ratio of the pfet mi
 
 The attenuator is drawn by layout/biapa_atten.tcl. Each pi cell is one row of identical res_generic_po units (2 by 3.8 um) in one guard ring, ordered dummy, input shunt arm, series arm, output shunt arm, dummy, so each step is a ratio of like resistors of one row and follows the resistance corners. The three cells lie in a row with each bypass switch under its series arm and the shunt switches under their arms, and the thru switch lies under the middle of the row. The end dummies are tied to the ring on vss.
 
-The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations (commit 6bb354a). Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds.
+The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations (commit 6bb354a for the pairs and the attenuator, commit 36623bd for the bias generator with its lvt mirror). Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds.
 
 | Cell | Script | Matching | Size (um) | Wiring (fF) | Own row | tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|---|
 | biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.69 / 18.6 / 20.3 % |
 | biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.73 / 18.5 / 17.9 % |
-| biapa_bias | biapa_bias.tcl | 21 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 57.73 x 23.98 | 141.9 | bias_side, at most 25% | 7.24 / 20.9 / 5.69 % |
+| biapa_bias | biapa_bias.tcl | 21 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 57.73 x 23.98 | 141.9 | bias_side, at most 8% | 1.71 / 6.66 / 2.03 % |
 | biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 40.32 | 477.3 | atten_step, at most 0.75 dB | 0.372 / 0.405 / 0.335 dB |
 
 Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.5 and 2.1 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
 
-The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit is one unit of the four in the diode, the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (37 to 45%). The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). Its four RF nets carry 15 to 23 fF each, and its first step reads about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
+The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit lies just under one M4 unit in twelve (8.3%), the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (32.7 to 34.1%, with the earlier limit of 25% that the row had before the lvt mirror). The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The pull-downs that hold both taps at vss with pa_en low are judged by no row yet (section 12). The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). Its four RF nets carry 15 to 23 fF each, and its first step reads about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
 
 The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of the power pair to its own side's gate. LVS of biapa_pa_pair fails under it, and in signoff/biapa.toml the same patch makes neut_pa read 95.8% at ff_cold.
 
@@ -141,7 +141,7 @@ The four cells are shown below, as drawn (`make layout-plot`, commit 2b992ac).
 
 ## 5. Operating point
 
-The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.5 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (2.1 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt is IQ162, IQ18 and IQ198 mA at 1.62, 1.8 and 1.98 V (`signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98` on commit b08a273, every transistor block extracted). The supply current at OCP1dB at 1.98 V is 30.4 mA at ff_cold and 31.7 mA at ff_hot, the supply power given by the pae, ocp1db and icp1db figures of the pcomp bench in the section 2 run, divided by 1.98 V. The attenuator draws no supply current but its inverters' leakage, so the supply current is that of full gain at every setting. The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so the slow corners, whose tanks sit lowest, keep 13.5 dB at 2.4835 GHz. A lower damping resistor or a tank tuned higher still costs band gain or OCP1dB at ff_cold (doc/failures.rst, note 15). S21 at 2.4 GHz lay within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the run on commit 55836cd, before the attenuator, whose peaks fall at 2.37 GHz at tt and the slow corners and at 2.51 GHz at the fast corners. The output balun presents about 170 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.08 V at tt).
+The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.5 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (2.1 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt is 12.6, 13.7 and 14.6 mA at 1.62, 1.8 and 1.98 V (`signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98` on commit b08a273, every transistor block extracted). The supply current at OCP1dB at 1.98 V is 30.4 mA at ff_cold and 31.7 mA at ff_hot, the supply power given by the pae, ocp1db and icp1db figures of the pcomp bench in the section 2 run, divided by 1.98 V. The attenuator draws no supply current but its inverters' leakage, so the supply current is that of full gain at every setting. The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so the slow corners, whose tanks sit lowest, keep 13.5 dB at 2.4835 GHz. A lower damping resistor or a tank tuned higher still costs band gain or OCP1dB at ff_cold (doc/failures.rst, note 15). S21 at 2.4 GHz lay within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the run on commit 55836cd, before the attenuator, whose peaks fall at 2.37 GHz at tt and the slow corners and at 2.51 GHz at the fast corners. The output balun presents about 170 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.08 V at tt).
 
 ## 6. Testbenches
 
@@ -180,10 +180,12 @@ The planted faults are patches in tests/faults/ that signoff applies to a copy o
 | swapped_output_balun_gain | The same patch | gain | caught |
 | ramp_skips_steps | The controller loads the requested code at once instead of one cell a clock | ctrl_bench | caught |
 | ramp_skips_steps_chain | The same patch, in the ramp bench with the transistor chain | ramp_step | caught |
-| slow_tap_feed | The power pair's tap feed resistor drawn 100 times too long | turn_on_settled | caught |
+| slow_tap_feed | The power pair's tap feed resistor drawn 100 times too long in the bias generator's schematic | turn_on_settled | not caught, listed in signoff/pending |
+| oversized_tap_capacitor | The power pair's tap decoupling capacitor drawn at 300 um a side in place of 30 um | turn_on_settled | caught |
 | bias_missing_unit | One M5 unit of the bias generator left unconnected in the layout (signoff/biapa_bias.toml) | bias_side | caught |
+| slow_tap_feed_lvs | The patch of slow_tap_feed (signoff/biapa_bias.toml) | lvs | caught |
 
-The exchanged windings load the power drains with about 15 ohm in place of about 170 ohm, so the chain loses gain but compresses later, and the model's OCP1dB rises to 13.05 dBm at tt instead of falling (doc/failures.rst, note 14). LVS of biapa_pa_pair also fails under the layout patch (section 3). Under slow_tap_feed the power pair has not turned on when the enable run ends, and on a patched copy of commit 266143f `signoff sim signoff/biapa.toml enable --corner tt` read turn_on_settled 52.8 dB and turn_on 319 ns.
+The exchanged windings load the power drains with about 15 ohm in place of about 170 ohm, so the chain loses gain but compresses later, and the model's OCP1dB rises to 13.05 dBm at tt instead of falling (doc/failures.rst, note 14). LVS of biapa_pa_pair also fails under the layout patch (section 3). slow_tap_feed was caught by turn_on_settled while the bias generator was simulated from its schematic (52.8 dB and a turn-on of 319 ns at tt on a patched copy of commit 266143f). The chain now simulates the drawn bias generator, which the patch leaves as it is, so the entry is a listed miss, and the same patch fails LVS of biapa_bias. Under oversized_tap_capacitor the power pair has not turned on when the enable run ends, and on a patched copy of commit b08a273 `signoff sim signoff/biapa.toml enable --corner tt` read turn_on_settled 55.2 dB and turn_on 319 ns. Under exchanged_return_resistor about 800 ohm lie in series with the output winding, and on a patched copy of commit bded466 the model bench read a model OCP1dB of -12.3 dBm at tt.
 
 ## 7. Mismatch and crossings
 
@@ -305,6 +307,37 @@ The gains are transient gains in dB, the wait is from pa_en to the first cell ou
 
 ![Ramp bench at tt: pa_en, att[2:0] and the output power](doc/ramp.png)
 
+## 10. Load mismatch
+
+An antenna seldom presents 50 ohm, so the chain was driven into a 3:1 VSWR load (a reflection of 0.5) at eight phases, 0 to 315 degrees in steps of 45, and into 50 ohm, at tt and at ff_cold, the corner of the highest gain and the lowest OCP1dB. benches/rugged.sp first finds that corner's input compression point into 50 ohm (ICP, the available input power at which the gain has fallen 1 dB below its value at -25 dBm), then drives the chain at ICP and at ICP + 4 dB. The load is a lossless 50 ohm line ahead of 150 ohm (or of 50 ohm), whose delay sets the phase at 2.4 GHz. Each run settles 30 cycles, is measured over 30 and gates the source off at a zero crossing, then follows the ring-down for 20 ns. tcl/post_rugged.tcl prints each load's figures and the worst over the loads. The ring-down is the time from drive-off until the one-cycle peak-to-peak swing of rfout and of both power drains stays below 1% of its driven swing, and the tail is the largest swing from 17.9 to 20 ns after drive-off against the driven swing, so an oscillation that outlives the drive reads the full span and a tail near 0 dBc.
+
+The figures below come from `make ruggedness-record` (`signoff sim records/biapa_rugged.toml rugged --corner tt,ff_cold`, commit 36623bd, with every transistor block extracted as in section 2), as signoff's spec/values.csv and table.md give them through tcl/quote_table.tcl. Every row is a stretch row of records/biapa_rugged.toml and gates nothing. ICP was -7.71 dBm at tt and -13.68 dBm at ff_cold.
+
+| Row | Limit | tt | ff_cold | Worst | Where | Status |
+|---|---|---|---|---|---|---|
+| rugged_icp_pload_min (dBm) | at least 5 | 8.158 | 6.191 | 6.1906 | ff_cold | met (stretch) |
+| rugged_icp_plus4_pload_min (dBm) | at least 5 | 9.428 | 9.587 | 9.4283 | tt | met (stretch) |
+| rugged_icp_pload_spread (dB) | at most 3 | 2.705 | 4.096 | 4.0959 | ff_cold | missed (stretch) |
+| rugged_icp_plus4_pload_spread (dB) | at most 3 | 3.404 | 3.016 | 3.4044 | tt | missed (stretch) |
+| rugged_icp_spur_rfout (dBc) | at most -30 | -61.87 | -60.52 | -60.519 | ff_cold | met (stretch) |
+| rugged_icp_plus4_spur_rfout (dBc) | at most -30 | -62.23 | -59.9 | -59.902 | ff_cold | met (stretch) |
+| rugged_icp_spur_cm (dBc) | at most -30 | -67.88 | -69.04 | -67.882 | tt | met (stretch) |
+| rugged_icp_plus4_spur_cm (dBc) | at most -30 | -62.95 | -63.96 | -62.952 | tt | met (stretch) |
+| rugged_icp_vds (V) | at most 1.95 | 3.627 | 3.709 | 3.7095 | ff_cold | missed (stretch) |
+| rugged_icp_plus4_vds (V) | at most 1.95 | 3.905 | 4.07 | 4.0703 | ff_cold | missed (stretch) |
+| rugged_icp_vdg (V) | at most 1.95 | 3.452 | 3.348 | 3.4518 | tt | missed (stretch) |
+| rugged_icp_plus4_vdg (V) | at most 1.95 | 4.089 | 3.926 | 4.0885 | tt | missed (stretch) |
+| rugged_icp_ringdown (ns) | at most 5 | 7.083 | 7.5 | 7.5 | ff_cold | missed (stretch) |
+| rugged_icp_plus4_ringdown (ns) | at most 5 | 7.5 | 7.5 | 7.5 | tt | missed (stretch) |
+| rugged_icp_tail (dBc) | at most -60 | -107.1 | -104.4 | -104.36 | ff_cold | met (stretch) |
+| rugged_icp_plus4_tail (dBc) | at most -60 | -105.5 | -103.1 | -103.07 | ff_cold | met (stretch) |
+
+The power into the load is the least over the eight phases and the spread is the most less the least. Every spur and tail figure is the worst over the eight phases and 50 ohm. The per-load figures are in doc/rugged_record.rst.
+
+The chain stays stable into every load. No non-harmonic component rose above -59.9 dBc at rfout or -62.9 dBc at the power pair's common-mode drains, and 18 to 20 ns after drive-off every swing lay below -103 dBc. The ring-down is longest at 0 degrees, where the chain sees 150 ohm, because the high load raises the output tank's loaded Q. It takes 7.1 to 7.5 ns against 3.8 to 4.6 ns into 50 ohm, and the 5 ns rows are missed there (doc/failures.rst, note 23). The power into the load is at least 6.19 dBm at ICP and 9.43 dBm at ICP + 4 dB at every phase, and it spreads by 2.7 to 4.1 dB over the phases, so the 3 dB spread rows are missed.
+
+The chain is specified for an available input of at most ICP + 4 dB at the full-gain setting, which is -9.7 dBm at ff_cold and -3.7 dBm at tt, and for a load mismatch of at most 3:1 VSWR at any phase. Within those bounds its figures are those of the table. The stress is what limits them. At ICP + 4 dB into the 3:1 load, the power pair's peak Vds reaches 4.07 V and its peak Vdg 4.09 V, and into 50 ohm at ICP they are already 3.05 and 2.90 V at tt, against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET). The kit's documentation does not cover the device's lifetime at that stress, so no lifetime is stated for these conditions.
+
 ## 11. Recorded runs
 
 The runs below are made outside CI on request, each as a make target that runs signoff on a configuration that signoff judges. Their documents give the commands, corners and commits.
@@ -335,7 +368,7 @@ Any coupling of 0.005 or more sets the isolation in place of the pairs, so only 
 
 The model's OIP3 was compared with a transistor two-tone transient at tt by `make twotone-record` (commit db2eb78, doc/twotone_record.rst). Tones at 2.39 and 2.41 GHz, each -17.57 dBm available and 10 dB below the model's input compression point, gave an OIP3 of 22.07 dBm and third-order products of -40.5 dBc at rfout, against 23.75 dBm and -43.8 dBc from the model at the same drive. The memoryless model is optimistic by about 1.7 dB of OIP3 at tt.
 
-The attenuator alone between 50 ohm ports was run at the five corners and at the crossings ss_lowcap and ff_highcap by `make atten-record` (records/biapa_atten.toml, circuits of commit 266143f, doc/atten_record.rst). Its loss at full gain is 0.71 to 1.18 dB, its worst S11 at full gain -9.2 to -11.0 dB, and its loss changes by at most 0.026 dB from -27 to +3 dBm available at every setting, so it adds no compression of its own ahead of the chain's.
+The attenuator alone between 50 ohm ports was run at the five corners and at the crossings ss_lowcap and ff_highcap by `make atten-record` (records/biapa_atten.toml, circuits of commit 266143f with the attenuator from its schematic and estimated wire loads, doc/atten_record.rst). Its loss at full gain is 0.71 to 1.18 dB, its worst S11 at full gain -9.2 to -11.0 dB, and its loss changes by at most 0.026 dB from -27 to +3 dBm available at every setting, so it adds no compression of its own ahead of the chain's. The drawn attenuator alone, as its own configuration runs it (`signoff run signoff/biapa_atten.toml`, commit 6bb354a, extracted), loses 1.03, 1.14 and 0.90 dB at full gain at tt, ss_cold and ff_hot, with a full-gain S11 of -8.31, -7.82 and -8.98 dB, and its loss changes by at most 0.022 dB at +3 dBm.
 
 `make touchstone` writes build/touchstone/biapa_CORNER.s2p for tt, ss_cold, ss_hot, ff_cold and ff_hot. They are Touchstone version 1 files (`# GHZ S RI R 50`, 0.1 to 10 GHz at 40 points a decade) converted by tcl/touchstone.tcl from the sweep of `signoff sim signoff/biapa.toml sp --corner CORNER --samples 0`, and a comment line in each names the corner, the commit and the command. The files are not committed.
 
