@@ -55,10 +55,17 @@ $(SIGNOFF_RUNS): signoff-run-%:
 	    echo "== signoff run signoff/$*.toml"; cat build/signoff-$*.log; exit $$status
 
 # The flow's figures are refused by signoff (signoff/pending), so the flow
-# script's own check runs here and prints them.
-check: test signoff
-	@echo "== make flow"; $(MAKE) --no-print-directory flow
+# script's own check runs beside the sign-off runs and prints them.
+check: test netlists cosim layout
+	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS) flow) $(SIGNOFF_RUNS) flow-run
 	@echo "== signoff/pending"; cat signoff/pending
+
+.PHONY: flow-run
+
+flow-run:
+	@mkdir -p build
+	@status=0; $(MAKE) --no-print-directory flow > build/flow.log 2>&1 || status=$$?; \
+	    echo "== make flow"; cat build/flow.log; exit $$status
 
 run: netlists layout
 	signoff sim signoff/biapa.toml pcomp --corner tt
