@@ -209,11 +209,11 @@ proc atten {} {
     load biapa_atten
 
     set gap 1.0
-    set y_switch -9.0
-    set y_track -13.6
+    set y_switch -16.5
+    set y_track -29.1
     set track_pitch 0.8
-    set y_bank -23.6
-    set y_thru -32.5
+    set y_bank -39.1
+    set y_thru -56.0
     set bank_x 54.6
     set thru_x 48.0
 
@@ -221,9 +221,9 @@ proc atten {} {
         guard 1 viagt 100 viagb 100]
     set cell12 [generate sky130_fd_pr__res_generic_po w 2 l 3.8 nx 11 \
         guard 1 viagt 100 viagb 100]
-    set bypass [generate sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 30 guard 1 viagr 100]
-    set shunt [generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 5 guard 1 viagr 100]
-    set thru [generate sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 70 guard 1 viagr 100]
+    set bypass [generate sky130_fd_pr__nfet_01v8 w 20 l 0.15 nf 6 guard 1 viagr 100]
+    set shunt [generate sky130_fd_pr__nfet_01v8 w 12.5 l 0.15 nf 2 guard 1 viagr 100]
+    set thru [generate sky130_fd_pr__nfet_01v8 w 20 l 0.15 nf 14 guard 1 viagr 100]
     set feeds [generate sky130_fd_pr__res_high_po_0p69 l 60 nx 7 guard 1]
     set pfet [generate sky130_fd_pr__pfet_01v8_hvt w 2 l 0.35 nf 1 guard 1 viagt 100]
     set nfet [generate sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1 viagb 100]
@@ -248,7 +248,7 @@ proc atten {} {
 
     # switches of each cell: shunt, bypass, shunt
     set gates {}
-    set bypass_info {}
+    set mids {}
     set shunt_rings {}
     foreach r [list $r0 $r1 $r2] x [list $x0 $x1 $x2] k {0 1 2} {
         set bypass_half [half_width $bypass]
@@ -260,9 +260,9 @@ proc atten {} {
         set left_x [expr {min($left_leg, $bypass_left - 0.5 - $shunt_half)}]
         set right_x [expr {max($right_leg, $p_mid + $bypass_half + 0.5 + 0.75 + $shunt_half)}]
 
-        set left [rf_switch MS${k}A $shunt 5 5 $left_x $y_switch below]
-        set mid [rf_switch MB$k $bypass 30 4 $p_mid $y_switch below]
-        set right [rf_switch MS${k}B $shunt 5 5 $right_x $y_switch below]
+        set left [rf_switch MS${k}A $shunt 2 12.5 $left_x $y_switch below]
+        set mid [rf_switch MB$k $bypass 6 20 $p_mid $y_switch below]
+        set right [rf_switch MS${k}B $shunt 2 12.5 $right_x $y_switch below]
         leg $x [dict get $r in_leg] $left
         leg $x [dict get $r out_leg] $right
         ground $left $y_switch
@@ -272,31 +272,30 @@ proc atten {} {
             [dict get $right column] [dict get $right tap]]
         lappend gates [list [dict get $mid column] [dict get $mid tap]]
         if {$k == 0} {lappend gates thru}
-        lappend bypass_info $mid
+        lappend mids $p_mid
 
-        # bottom bar down into the bypass upper band, top bar down to its
-        # lower band
-        foreach dx {-5 0 5} {
-            set sx [expr {$p_mid + $dx}]
-            rect metal3 [expr {$sx - 0.6}] [expr {$y_switch + 0.4}] [expr {$sx + 0.6}] -2.1
-            rect metal4 [expr {$sx - 0.5}] [expr {$y_switch - 1.6}] [expr {$sx + 0.5}] 3.8
-            via via3 [expr {$sx - 0.3}] [expr {$y_switch - 1.5}] [expr {$sx + 0.3}] [expr {$y_switch - 0.6}]
-            via via2 [expr {$sx - 0.3}] [expr {$y_switch - 1.5}] [expr {$sx + 0.3}] [expr {$y_switch - 0.6}]
-        }
+        # bottom bar down into the bypass upper band, top bar down the right
+        # half to its lower band, leaving the left half for the out strap
+        set sx [expr {$p_mid + 0.7}]
+        set low [expr {[dict get $mid bottom] + 0.6}]
+        rect metal3 [expr {$p_mid - 1.1}] [expr {$y_switch + 0.4}] [expr {$p_mid + 1.1}] -2.1
+        rect metal4 [expr {$sx - 0.5}] [expr {$low - 0.1}] [expr {$sx + 0.5}] 3.8
+        via via3 [expr {$sx - 0.3}] $low [expr {$sx + 0.3}] [expr {$y_switch - 0.6}]
+        via via2 [expr {$sx - 0.3}] $low [expr {$sx + 0.3}] [expr {$y_switch - 0.6}]
     }
 
     # thru switch, in along its lower band and out along its upper band
-    set thru_info [rf_switch MT $thru 70 4 $thru_x $y_thru above]
+    set thru_info [rf_switch MT $thru 14 20 $thru_x $y_thru above]
     set first [dict get $thru_info first]
     set last [dict get $thru_info last]
-    set in_x [expr {[dict get [lindex $bypass_info 0] last] - 2.5}]
-    set out_x [expr {[dict get [lindex $bypass_info 2] first] + 0.8}]
+    set in_x [expr {[lindex $mids 0] + 0.7}]
+    set out_x [expr {[lindex $mids 2] - 0.7}]
     rect metal4 [expr {$in_x - 0.5}] [expr {$y_thru - 1.6}] [expr {$in_x + 0.5}] [expr {$y_switch - 1.0}]
     rect metal4 [expr {$in_x - 0.5}] [expr {$y_thru - 1.6}] [expr {$last + 0.2}] [expr {$y_thru - 0.5}]
     via via3 [expr {$out_x - 0.3}] [expr {$y_switch + 0.6}] [expr {$out_x + 0.3}] [expr {$y_switch + 1.5}]
     rect metal4 [expr {$out_x - 0.5}] [expr {$y_thru + 0.5}] [expr {$out_x + 0.5}] [expr {$y_switch + 1.6}]
     rect metal4 [expr {$first - 0.2}] [expr {$y_thru + 0.5}] [expr {$out_x + 0.5}] [expr {$y_thru + 1.6}]
-    for {set x [expr {$first + 1.2}]} {$x < $last - 0.5} {set x [expr {$x + 3.84}]} {
+    for {set x [expr {$first + 1.2}]} {$x < $last - 0.5} {set x [expr {$x + 1.92}]} {
         via via3 [expr {$x - 0.3}] [expr {$y_thru + 0.6}] [expr {$x + 0.3}] [expr {$y_thru + 1.5}]
         set xl [expr {$x + 1.92}]
         if {$xl < $last - 0.5} {
@@ -369,7 +368,7 @@ proc atten {} {
 
     # vss bus on metal4 below the switches, stepping down to metal3 under
     # the in and out straps
-    set y_vss [expr {$y_switch - 3.9}]
+    set y_vss [expr {$y_switch - 11.9}]
     set jumps [list $in_x $out_x]
     set ends [list 0.5]
     foreach x $jumps {

@@ -73,19 +73,19 @@ C {devices/lab_pin.sym} 460 -90 0 0 {name=l143 sig_type=std_logic lab=leg0_out2}
 C {devices/lab_pin.sym} 460 -30 0 0 {name=l144 sig_type=std_logic lab=leg0_out}
 T {shunt switches, 25 um: Ron stays a small part
 of the 180 ohm arm, off capacitance is small} 0 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 20 160 0 0 {name=M1 L=0.15 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 20 160 0 0 {name=M1 L=0.15 W=25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 40 130 0 0 {name=l19 sig_type=std_logic lab=leg0_in}
 C {devices/lab_pin.sym} 40 190 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 160 0 0 {name=l21 sig_type=std_logic lab=gate_shunt0}
 C {devices/lab_pin.sym} 40 160 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 320 160 0 0 {name=M2 L=0.15 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 160 0 0 {name=M2 L=0.15 W=25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 130 0 0 {name=l23 sig_type=std_logic lab=leg0_out}
 C {devices/lab_pin.sym} 340 190 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 160 0 0 {name=l25 sig_type=std_logic lab=gate_shunt0}
 C {devices/lab_pin.sym} 340 160 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {bypass, 120 um: a wider switch loses less
 but its junctions cost S11 at every setting} 560 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 160 0 0 {name=M3 L=0.15 W=120 nf=30 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 160 0 0 {name=M3 L=0.15 W=120 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 130 0 0 {name=l27 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 640 190 0 0 {name=l28 sig_type=std_logic lab=node1}
 C {devices/lab_pin.sym} 600 160 0 0 {name=l29 sig_type=std_logic lab=gate_bypass0}
@@ -115,7 +115,7 @@ T {thru switch, on at 000 only} 800 -140 0 0 0.3 0.3 {}
 T {280 um: in parallel with the three bypass switches it takes the
 loss at 000 from about 2.1 to 1.2 dB at ss_hot, and a wider switch
 adds more junction capacitance at both ports than it saves} 800 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 160 0 0 {name=M16 L=0.15 W=280 nf=70 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 160 0 0 {name=M16 L=0.15 W=280 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 130 0 0 {name=l145 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 840 190 0 0 {name=l146 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 800 160 0 0 {name=l147 sig_type=std_logic lab=gate_thru}
@@ -156,19 +156,19 @@ C {devices/lab_pin.sym} 1480 -90 0 0 {name=l61 sig_type=std_logic lab=leg1_out1}
 C {devices/lab_pin.sym} 1480 -30 0 0 {name=l62 sig_type=std_logic lab=leg1_out}
 T {shunt switches, 25 um: Ron stays a small part
 of the 180 ohm arm, off capacitance is small} 1100 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 160 0 0 {name=M6 L=0.15 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 160 0 0 {name=M6 L=0.15 W=25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 130 0 0 {name=l63 sig_type=std_logic lab=leg1_in}
 C {devices/lab_pin.sym} 1140 190 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 160 0 0 {name=l65 sig_type=std_logic lab=gate_shunt1}
 C {devices/lab_pin.sym} 1140 160 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 160 0 0 {name=M7 L=0.15 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 160 0 0 {name=M7 L=0.15 W=25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 130 0 0 {name=l67 sig_type=std_logic lab=leg1_out}
 C {devices/lab_pin.sym} 1440 190 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1400 160 0 0 {name=l69 sig_type=std_logic lab=gate_shunt1}
 C {devices/lab_pin.sym} 1440 160 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {bypass, 120 um: a wider switch loses less
 but its junctions cost S11 at every setting} 1660 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 160 0 0 {name=M8 L=0.15 W=120 nf=30 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 160 0 0 {name=M8 L=0.15 W=120 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1740 130 0 0 {name=l71 sig_type=std_logic lab=node1}
 C {devices/lab_pin.sym} 1740 190 0 0 {name=l72 sig_type=std_logic lab=node2}
 C {devices/lab_pin.sym} 1700 160 0 0 {name=l73 sig_type=std_logic lab=gate_bypass1}
@@ -225,19 +225,19 @@ C {devices/lab_pin.sym} 2580 -90 0 0 {name=l105 sig_type=std_logic lab=leg2_out1
 C {devices/lab_pin.sym} 2580 -30 0 0 {name=l106 sig_type=std_logic lab=leg2_out}
 T {shunt switches, 25 um: Ron stays a small part
 of the 180 ohm arm, off capacitance is small} 2200 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 160 0 0 {name=M11 L=0.15 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 160 0 0 {name=M11 L=0.15 W=25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 130 0 0 {name=l107 sig_type=std_logic lab=leg2_in}
 C {devices/lab_pin.sym} 2240 190 0 0 {name=l108 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2200 160 0 0 {name=l109 sig_type=std_logic lab=gate_shunt2}
 C {devices/lab_pin.sym} 2240 160 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 160 0 0 {name=M12 L=0.15 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 160 0 0 {name=M12 L=0.15 W=25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 130 0 0 {name=l111 sig_type=std_logic lab=leg2_out}
 C {devices/lab_pin.sym} 2540 190 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 160 0 0 {name=l113 sig_type=std_logic lab=gate_shunt2}
 C {devices/lab_pin.sym} 2540 160 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {bypass, 120 um: a wider switch loses less
 but its junctions cost S11 at every setting} 2760 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2820 160 0 0 {name=M13 L=0.15 W=120 nf=30 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 160 0 0 {name=M13 L=0.15 W=120 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2840 130 0 0 {name=l115 sig_type=std_logic lab=node2}
 C {devices/lab_pin.sym} 2840 190 0 0 {name=l116 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2800 160 0 0 {name=l117 sig_type=std_logic lab=gate_bypass2}
