@@ -111,14 +111,14 @@ The bias generator is drawn by layout/biapa_bias.tcl. Every ratio of the pfet mi
 
 The attenuator is drawn by layout/biapa_atten.tcl. Each pi cell is one row of identical res_generic_po units (2 by 3.8 um) in one guard ring, ordered dummy, input shunt arm, series arm, output shunt arm, dummy, so each step is a ratio of like resistors of one row and follows the resistance corners. The three cells lie in a row with each bypass switch under its series arm and the shunt switches under their arms, and the thru switch lies under the middle of the row. The end dummies are tied to the ring on vss.
 
-The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations (commit 6bb354a for the pairs and the attenuator, commit 36623bd for the bias generator with its lvt mirror). Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds.
+The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations (commit 6bb354a for the pairs, commit 36623bd for the bias generator with its lvt mirror, commit 394c643 for the attenuator with its wider switch fingers). Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds.
 
 | Cell | Script | Matching | Size (um) | Wiring (fF) | Own row | tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|---|
 | biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.69 / 18.6 / 20.3 % |
 | biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.73 / 18.5 / 17.9 % |
 | biapa_bias | biapa_bias.tcl | 21 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 57.73 x 23.98 | 141.9 | bias_side, at most 8% | 1.71 / 6.66 / 2.03 % |
-| biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 40.32 | 477.3 | atten_step, at most 0.75 dB | 0.372 / 0.405 / 0.335 dB |
+| biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 71.82 | 455.1 | atten_step, at most 0.75 dB | 0.380 / 0.415 / 0.301 dB |
 
 Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.5 and 2.1 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
 
