@@ -91,6 +91,10 @@ proc flow::stock {work} {
     file delete -force $work
     file mkdir $work
     set log [file join $work flow.log]
+
+    # A parallel make of the project passes its job server and -k down, and
+    # the stock flow's own make then stops between stages.
+    unset -nocomplain env(MAKEFLAGS) env(MFLAGS) env(MAKELEVEL)
     if {[catch {exec make -C $env(FLOW_HOME) NUM_CORES=2 \
             DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work \
             > $log 2>@1}]} {
