@@ -354,3 +354,19 @@ the output tank's loaded Q, and the envelope halves about every 0.8 ns. The
 decay is smooth and the tail 18 to 20 ns after drive-off lies under -103 dBc,
 so no oscillation is left, but the stretch rows of the ring-down (at most
 5 ns) are missed at that phase.
+
+24. Simulation time of the extracted attenuator
+-----------------------------------------------
+
+Magic extracts every gate finger as a transistor of its own, and the first
+layout of the attenuator drew its switches in 190 fingers of 4 and 5 um.
+Every bench of the chain then ran about 65% longer than with the schematic
+(the idle bench at tt in 167 s against 100 s), and a clean-clone ``.ci/run``
+of commit f5d58aa took 55 min. The thru switch is now drawn as 14 fingers
+of 20 um, each bypass switch as 6 of 20 um and each shunt switch as 2 of
+12.5 um, with the same widths, so the cell extracts to 50 transistors and
+the idle bench at tt takes 103 s (commit 394c643). The cell grew from 92.70
+by 40.32 um to 92.70 by 71.82 um, and its wiring fell from 477 to 455 fF.
+Each source and drain stripe is lifted to metal2 over half its length, and
+the capacitance-only extraction does not see the resistance of the metal1
+along the rest of the 20 um fingers.

@@ -109,7 +109,7 @@ The pairs are drawn by layout/biapa_pairs.tcl. Each pair is one row of units wit
 
 The bias generator is drawn by layout/biapa_bias.tcl. Every ratio of the pfet mirror is built from one pfet_01v8_lvt unit of 4 um by 1 um in a single row of 21 units with abutted rings, ordered D B B A B B C B A B C B A B C B B A B B D (A the diode M3, B the driver's M4, C the power pair's M5, D a dummy on vdd). The row is symmetric about its middle unit, so the three devices share one centroid. The reference mirror is D M2 M1 M2 D of an nfet unit of the same size. The replicas keep the pairs' 4 um fingers at L = 0.15 and 0.18 um, each between two copies of itself tied to vss, and the feed resistors and the power-down switches sit beside them.
 
-The attenuator is drawn by layout/biapa_atten.tcl. Each pi cell is one row of identical res_generic_po units (2 by 3.8 um) in one guard ring, ordered dummy, input shunt arm, series arm, output shunt arm, dummy, so each step is a ratio of like resistors of one row and follows the resistance corners. The three cells lie in a row with each bypass switch under its series arm and the shunt switches under their arms, and the thru switch lies under the middle of the row. The end dummies are tied to the ring on vss.
+The attenuator is drawn by layout/biapa_atten.tcl. Each pi cell is one row of identical res_generic_po units (2 by 3.8 um) in one guard ring, ordered dummy, input shunt arm, series arm, output shunt arm, dummy, so each step is a ratio of like resistors of one row and follows the resistance corners. The three cells lie in a row with each bypass switch under its series arm and the shunt switches under their arms, and the thru switch lies under the middle of the row. The end dummies are tied to the ring on vss. The switches are drawn in wide fingers, the thru switch as 14 of 20 um, each bypass switch as 6 of 20 um and each shunt switch as 2 of 12.5 um, so that the extracted cell has 50 transistors and the chain's benches run in about the time that the schematic took (doc/failures.rst, note 24).
 
 The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations (commit 6bb354a for the pairs, commit 36623bd for the bias generator with its lvt mirror, commit 394c643 for the attenuator with its wider switch fingers). Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds.
 
@@ -122,7 +122,7 @@ The drawn cells are listed in the following table, with the figures of `signoff 
 
 Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.5 and 2.1 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
 
-The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit lies just under one M4 unit in twelve (8.3%), the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (32.7 to 34.1%, with the earlier limit of 25% that the row had before the lvt mirror). The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The pull-downs that hold both taps at vss with pa_en low are judged by no row yet (section 12). The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). Its four RF nets carry 15 to 23 fF each, and its first step reads about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
+The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit lies just under one M4 unit in twelve (8.3%), the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (32.7 to 34.1%, with the earlier limit of 25% that the row had before the lvt mirror). The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The pull-downs that hold both taps at vss with pa_en low are judged by no row yet (section 12). The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). With its first layout of 4 um fingers, its four RF nets carried 15 to 23 fF each and its first step read about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
 
 The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of the power pair to its own side's gate. LVS of biapa_pa_pair fails under it, and in signoff/biapa.toml the same patch makes neut_pa read 95.8% at ff_cold.
 
