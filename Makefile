@@ -11,7 +11,8 @@ RESULTS_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 # Printed with every quoted table
 NETLIST_NOTE    := Every transistor block (both pairs, the bias generator and \
-    the attenuator) was simulated as extracted from its layout (capacitance \
+    the attenuator) and the buffer cells of the kit in the enable and ramp \
+    benches were simulated as extracted from their layouts (capacitance \
     only), and the passives of the top level (transformers, matching, \
     centre-tap and supply decoupling) from SPICE.
 

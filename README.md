@@ -50,48 +50,48 @@ The pins of the IP are listed in the following table.
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/biapa.toml` on commit b08a273, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. Every transistor block (both pairs, the bias generator and the attenuator) was simulated as extracted from its layout (capacitance only), and so was the kit's sky130_fd_sc_hd__buf_2 that carries the logic to the chain in the enable and ramp benches. The passives of the top level (transformers, matching capacitors, centre-tap and supply decoupling) were simulated from SPICE. signoff marks no row "on the schematic". The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. Every row of the chain is at the full-gain setting unless it names another. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, followed by signoff's own worst figure, its place and its status.
+Every figure below comes from `signoff run signoff/biapa.toml` in the clean-clone `.ci/run` of commit 078467b, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. Every transistor block (both pairs, the bias generator and the attenuator) was simulated as extracted from its layout (capacitance only), and so was the kit's sky130_fd_sc_hd__buf_2 that carries the logic to the chain in the enable and ramp benches. The passives of the top level (transformers, matching capacitors, centre-tap and supply decoupling) were simulated from SPICE. signoff marks no row "on the schematic". The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. Every row of the chain is at the full-gain setting unless it names another. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, followed by signoff's own worst figure, its place and its status.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Where | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | at least 12 | 19.57 | 19.12 | 16.06 | 24.42 | 19.58 | 16.062 | ss_hot | met |
-| ocp1db (dBm) | at least 8 | 10.92 | 10.75 | 10.08 | 9.609 | 10.61 | 9.6086 | ff_cold | met |
-| pae (%) | at least 12 | 23.64 | 27.17 | 24.26 | 15.12 | 18.09 | 15.121 | ff_cold | met |
-| s12 (dB) | at most -25 | -120.7 to -118.1 (30 samples) |  |  |  |  | -118.05 | tt sample 23 | met |
+| gain (dB) | at least 12 | 19.56 | 19.12 | 16.06 | 24.44 | 19.55 | 16.059 | ss_hot | met |
+| ocp1db (dBm) | at least 8 | 10.92 | 10.75 | 10.08 | 9.615 | 10.62 | 9.6148 | ff_cold | met |
+| pae (%) | at least 12 | 23.65 | 27.17 | 24.26 | 15.14 | 18.12 | 15.137 | ff_cold | met |
+| s12 (dB) | at most -25 | -120 to -117.8 (30 samples) |  |  |  |  | -117.85 | tt sample 15 | met |
 | mu | at least 1 | 1.23 | 1.243 | 1.262 | 1.205 | 1.219 | 1.2051 | ff_cold | met |
 | iq (mA) | at most 30 | 13.66 |  |  |  |  | 13.659 | tt | met |
 | neut_drv (%) | at most 30 | 2.708 | 18.61 | 18.79 | 20.64 | 20.42 | 20.641 | ff_cold | met |
 | neut_pa (%) | at most 30 | 1.732 | 18.48 | 18.44 | 18.04 | 17.88 | 18.483 | ss_cold | met |
-| function_tt (dB) | at least 12 | 19.63 |  |  |  |  | 19.634 | tt | met |
-| function (dB) | at least 12 | 19.63 | 19.14 | 16.09 | 24.24 | 19.73 | 16.09 | ss_hot | met |
-| quiet (mV) | at most 10 | 2e-07 | 1.2e-06 | 2.8e-06 | 2.352e-10 | 1.408e-10 | 2.8e-06 | ss_hot | met |
-| model_ocp1db (dBm) | at least 8 | 10.85 | 10.74 | 10.08 | 10.03 | 10.46 | 10.029 | ff_cold | met |
-| model_error (dB) | at most 1 | 0.06819 | 0.007438 | 0.001479 | 0.4207 | 0.146 | 0.42072 | ff_cold | met |
-| s11 (dB) | at most -10 | -9.168 | -11.18 | -11.39 | -7.336 | -7.487 | -7.336 | ff_cold | missed (stretch) |
-| oip3 (dB) | at least 9 | 11.62 | 14.57 | 17.71 | 7.697 | 8.994 | 7.6973 | ff_cold | missed (stretch) |
+| function_tt (dB) | at least 12 | 19.62 |  |  |  |  | 19.622 | tt | met |
+| function (dB) | at least 12 | 19.62 | 19.13 | 16.08 | 24.26 | 19.69 | 16.082 | ss_hot | met |
+| quiet (mV) | at most 10 | 1e-07 | 1.2e-06 | 2.8e-06 | 1.187e-11 | 2.542e-11 | 2.8e-06 | ss_hot | met |
+| model_ocp1db (dBm) | at least 8 | 10.85 | 10.75 | 10.08 | 10.04 | 10.47 | 10.036 | ff_cold | met |
+| model_error (dB) | at most 1 | 0.06594 | 0.004215 | 0.005207 | 0.4214 | 0.1461 | 0.42135 | ff_cold | met |
+| s11 (dB) | at most -10 | -9.118 | -11.09 | -11.29 | -7.22 | -7.538 | -7.2203 | ff_cold | missed (stretch) |
+| oip3 (dB) | at least 9 | 11.79 | 14.54 | 17.6 | 7.69 | 8.945 | 7.6901 | ff_cold | missed (stretch) |
 | ctrl_bench | at most 0 | 0 |  |  |  |  | 0 | tt | met |
 | ctrl_reset | at most 0 | 0 |  |  |  |  | 0 | tt | met |
-| spur (dBc) | at most -30 | -52.55 | -54.21 | -58.45 | -54.93 | -51.46 | -51.463 | ff_hot | met |
-| s21_band (dB) | at least 12 | 18.98 | 17.27 | 14.06 | 24.42 | 19.58 | 14.057 | ss_hot | met |
-| step1 (dB) | at least 2.25, at most 3.75 | 2.997 | 3.053 | 3.284 | 2.716 | 2.878 | 3.2841 | ss_hot | met |
-| step2 (dB) | at least 2.25, at most 3.75 | 3.01 | 3.112 | 2.955 | 3.093 | 2.848 | 2.8479 | ff_hot | met |
-| step3 (dB) | at least 2.25, at most 3.75 | 3.018 | 3.14 | 2.981 | 3.105 | 2.85 | 2.8504 | ff_hot | met |
-| step_range (dB) | at least 8, at most 10 | 9.025 | 9.306 | 9.22 | 8.915 | 8.576 | 8.5763 | ff_hot | met |
+| spur (dBc) | at most -30 | -52.75 | -54.47 | -58.5 | -54.91 | -51.58 | -51.582 | ff_hot | met |
+| s21_band (dB) | at least 12 | 18.97 | 17.27 | 14.05 | 24.44 | 19.55 | 14.053 | ss_hot | met |
+| step1 (dB) | at least 2.25, at most 3.75 | 2.995 | 3.041 | 3.275 | 2.639 | 2.949 | 2.6388 | ff_cold | met |
+| step2 (dB) | at least 2.25, at most 3.75 | 3.017 | 3.133 | 2.975 | 3.175 | 2.839 | 3.1755 | ff_cold | met |
+| step3 (dB) | at least 2.25, at most 3.75 | 3.031 | 3.17 | 3.008 | 3.202 | 2.829 | 3.2018 | ff_cold | met |
+| step_range (dB) | at least 8, at most 10 | 9.043 | 9.344 | 9.258 | 9.016 | 8.617 | 8.6173 | ff_hot | met |
 | off_current_tt (uA) | at most 1 | 0.0009145 |  |  |  |  | 0.0009145 | tt | met |
 | off_current (uA) | at most 20 | 0.0009142 (vlogic=1.62), 0.0009151 (vlogic=1.98) | 0.0002046 (vlogic=1.62), 0.0002052 (vlogic=1.98) | 0.004916 (vlogic=1.62), 0.004917 (vlogic=1.98) | 0.0002734 (vlogic=1.62), 0.0002745 (vlogic=1.98) | 0.1314 (vlogic=1.62), 0.1313 (vlogic=1.98) | 0.13138 | ff_hot vlogic=1.62 | met |
-| turn_on_settled (dB) | at most 0.5 | 0.00482 | 0.03983 | 0.03486 | 0.03237 | 0.02975 | 0.03983 | ss_cold | met |
+| turn_on_settled (dB) | at most 0.5 | 0.004602 | 0.0397 | 0.03471 | 0.0313 | 0.02982 | 0.039703 | ss_cold | met |
 | turn_on (ns) | at most 200 | 81.67 | 99.17 | 100.8 | 67.5 | 68.33 | 100.83 | ss_hot | met |
 | turn_on_wait (ns) | at most 125 | 81.67 | 99.17 | 100.8 | 67.5 | 68.33 | 100.83 | ss_hot | met |
 | ramp_turn_on (ns) | at most 200 | 81.67 | 97.5 | 99.17 | 66.67 | 68.33 | 99.167 | ss_hot | met |
-| ramp_gain (dB) | at least 12 | 19.52 | 19.02 | 16.01 | 24.12 | 19.61 | 16.008 | ss_hot | met |
-| ramp_step (dB) | at most 3.75 | 3.037 | 3.236 | 3.271 | 3.055 | 2.879 | 3.2715 | ss_hot | met |
-| ramp_range (dB) | at least 8, at most 10 | 8.983 | 9.246 | 9.2 | 8.654 | 8.571 | 8.5708 | ff_hot | met |
-| stress_vds (V) | at most 1.95 | 3.044 | 2.887 | 2.807 | 2.97 | 3.129 | 3.1286 | ff_hot | missed (stretch) |
-| stress_vdg (V) | at most 1.95 | 2.894 | 2.645 | 2.699 | 2.626 | 3.026 | 3.0264 | ff_hot | missed (stretch) |
+| ramp_gain (dB) | at least 12 | 19.51 | 19.02 | 16 | 24.15 | 19.57 | 16.004 | ss_hot | met |
+| ramp_step (dB) | at most 3.75 | 3.053 | 3.271 | 3.264 | 3.151 | 2.939 | 3.2707 | ss_cold | met |
+| ramp_range (dB) | at least 8, at most 10 | 9.001 | 9.285 | 9.236 | 8.755 | 8.608 | 8.6078 | ff_hot | met |
+| stress_vds (V) | at most 1.95 | 3.044 | 2.887 | 2.807 | 2.971 | 3.13 | 3.1295 | ff_hot | missed (stretch) |
+| stress_vdg (V) | at most 1.95 | 2.896 | 2.645 | 2.699 | 2.627 | 3.028 | 3.0278 | ff_hot | missed (stretch) |
 
 signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -83.7 to -82.0 dB. The row off_current is judged with the logic that drives pa_en and att at 1.62 V and at 1.98 V, and its cells give both. The rows iq, function_tt, off_current_tt, ctrl_bench and ctrl_reset are bounded at tt only, and ctrl_bench and ctrl_reset come from one command bench that simulates no corner (section 9). model_ocp1db and model_error come from the model bench (section 8). The project's rows are s21_band, the least S21 across the 2.400 to 2.4835 GHz band, spur, the gain step rows step1 to step_range, the enable rows off_current_tt, off_current, turn_on, turn_on_settled and turn_on_wait, and the ramp rows with the controller in the loop (section 9). The stretch rows s11, oip3, stress_vds and stress_vdg are missed at one corner or more and gate nothing (section 12). The five rows of the controller's flow have no figure in this table, because signoff refuses the figures of a command bench that reads no netlist of the chain. They stand in signoff/pending with a reason starting 'tool:', and the flow script's own figures stand in for them (section 9).
 
-The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 16.06 dB and a least s21_band of 14.06 dB at ss_hot, an OCP1dB of 9.61 dBm, a PAE of 15.12% and a mu of 1.205 at ff_cold, and a worst S12 sample of -118.1 dB. The model error is 0.42 dB at ff_cold, above its aim (section 8). Against the run on commit 9c9f598, where the attenuator and the bias generator were schematics with estimated wire loads and the bias generator's pfet mirror was of pfet_01v8, the lvt mirror raises both pairs' currents, most at ss_cold, so the least gain rose by 0.95 dB at ss_hot, while OCP1dB fell by 0.52 dB and PAE by 1.5 points at ff_cold (doc/failures.rst, note 20).
+The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 16.06 dB and a least s21_band of 14.05 dB at ss_hot, an OCP1dB of 9.61 dBm, a PAE of 15.14% and a mu of 1.205 at ff_cold, and a worst S12 sample of -117.9 dB. The model error is 0.42 dB at ff_cold, above its aim (section 8). Against the run on commit 9c9f598, where the attenuator and the bias generator were schematics with estimated wire loads and the bias generator's pfet mirror was of pfet_01v8, the lvt mirror raises both pairs' currents, most at ss_cold, so the least gain rose by 0.95 dB at ss_hot, while OCP1dB fell by 0.52 dB and PAE by 1.5 points at ff_cold (doc/failures.rst, note 20). The attenuator's switches are drawn in wide fingers (section 3).
 
 The compression curves and the S-parameters of the same run are plotted below (`make plots`, which needs matplotlib from PyPI and reads the last sign-off run). The right-hand panel shows the model's curve over the transistor levels of the model bench at tt and at ff_cold, the corner with the largest model error.
 
@@ -99,7 +99,7 @@ The compression curves and the S-parameters of the same run are plotted below (`
 
 ![S21 and S11 from 0.1 to 10 GHz, five corners](doc/sparameters.png)
 
-The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.81 to 3.13 V and the peak drain-gate voltage 2.63 to 3.03 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.40 V and 3.44 V at ff_hot (pcomp.vds_top_v and vdg_top_v). The available input power at the full-gain setting should therefore stay at or below the top level of that run, which is -6 dBm at tt and -12 dBm at ff_cold. A 3:1 load mismatch raises both peaks further (section 10). The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
+The power pair is stressed past the nfet_01v8 operating voltage at large drive. At OCP1dB the peak drain voltage is 2.81 to 3.13 V and the peak drain-gate voltage 2.63 to 3.03 V over the five corners (pcomp.vds_peak_v and vdg_peak_v, same run), and at the top compression level, at most 4 dB past the input compression point, they reach 3.39 V and 3.44 V at ff_hot (pcomp.vds_top_v and vdg_top_v). The available input power at the full-gain setting should therefore stay at or below the top level of that run, which is -6 dBm at tt and -12 dBm at ff_cold. A 3:1 load mismatch raises both peaks further (section 10). The project's stretch rows stress_vds and stress_vdg print both peaks against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET), and both are missed at every corner.
 
 ## 3. Layout
 
@@ -111,18 +111,18 @@ The bias generator is drawn by layout/biapa_bias.tcl. Every ratio of the pfet mi
 
 The attenuator is drawn by layout/biapa_atten.tcl. Each pi cell is one row of identical res_generic_po units (2 by 3.8 um) in one guard ring, ordered dummy, input shunt arm, series arm, output shunt arm, dummy, so each step is a ratio of like resistors of one row and follows the resistance corners. The three cells lie in a row with each bypass switch under its series arm and the shunt switches under their arms, and the thru switch lies under the middle of the row. The end dummies are tied to the ring on vss. The switches are drawn in wide fingers, the thru switch as 14 of 20 um, each bypass switch as 6 of 20 um and each shunt switch as 2 of 12.5 um, so that the extracted cell has 50 transistors and the chain's benches run in about the time that the schematic took (doc/failures.rst, note 24).
 
-The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations (commit 6bb354a for the pairs, commit 36623bd for the bias generator with its lvt mirror, commit 394c643 for the attenuator with its wider switch fingers). Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds.
+The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations in the clean-clone `.ci/run` of commit 078467b. Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds.
 
 | Cell | Script | Matching | Size (um) | Wiring (fF) | Own row | tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|---|
-| biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.69 / 18.6 / 20.3 % |
+| biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.70 / 18.6 / 20.3 % |
 | biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.73 / 18.5 / 17.9 % |
 | biapa_bias | biapa_bias.tcl | 21 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 57.73 x 23.98 | 141.9 | bias_side, at most 8% | 1.71 / 6.66 / 2.03 % |
 | biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 71.82 | 455.1 | atten_step, at most 0.75 dB | 0.380 / 0.415 / 0.301 dB |
 
 Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.5 and 2.1 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
 
-The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit lies just under one M4 unit in twelve (8.3%), the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (32.7 to 34.1%, with the earlier limit of 25% that the row had before the lvt mirror). The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The pull-downs that hold both taps at vss with pa_en low are judged by no row yet (section 12). The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). With its first layout of 4 um fingers, its four RF nets carried 15 to 23 fF each and its first step read about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
+The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit lies just under one M4 unit in twelve (8.3%), the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (32.7 to 34.1%). The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The pull-downs that hold both taps at vss with pa_en low are judged by no row yet (section 12). The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). With its first layout of 4 um fingers, its four RF nets carried 15 to 23 fF each and its first step read about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
 
 The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of the power pair to its own side's gate. LVS of biapa_pa_pair fails under it, and in signoff/biapa.toml the same patch makes neut_pa read 95.8% at ff_cold.
 
@@ -135,7 +135,7 @@ The four cells are shown below, as drawn (`make layout-plot`, commit 2b992ac).
 `signoff` is a tool that the project needs: it supplies the kit models and corners to the testbenches and judges every figure against the limits in signoff/biapa.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists each unmet row and unbuilt part with its reason.
 
     make run      # compression table at tt
-    make check    # Tcl tests, signoff run on every configuration in signoff/, then the controller's flow
+    make check    # Tcl tests, then signoff run on every configuration in signoff/ and the controller's flow side by side
 
 `make` netlists the xschem leaves into build/xschem/ and compiles the controller for the ramp bench into build/sim/. `make test` runs the tcltest suite alone, `tclsh tcl/match.tcl` prints the matching networks and their impedances, and `make quiet-record` repeats the recorded oscillation run of doc/quiet_record.rst. `make results` prints the table of section 2 from the last sign-off run, `make crossings` runs the crossings of section 7, and `make band-record`, `make coupling-record`, `make twotone-record` and `make touchstone` repeat the recorded runs of section 11, as does `make atten-record`, and `make ruggedness-record` runs the load mismatch record of section 10. `make ctrl-sim` runs the controller's Icarus benches on hand-written model tables, `make ctrl-fault` runs them on a copy with the planted ramp fault, and `make flow` takes the controller through the stock OpenROAD flow (section 9). One testbench at one corner runs with `signoff sim signoff/biapa.toml BENCH --corner tt`. `make layout` draws the four cells into build/layout/, and `make layout-plot` redraws doc/biapa_layout.png through the klayout module of $PYTHON_EXE. The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts flow under FLOW_HOME, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Debian packages, installs Debian's Icarus where none is found, and stops if one of the others is missing. It runs `make check` and then `make run`.
 
@@ -165,7 +165,7 @@ The testbenches are plain ngspice decks in benches/, and their post scripts in t
 | twotone | Recorded run outside CI: two tones at 2.39 and 2.41 GHz, 30 ns to settle and 100 ns measured (records/biapa_twotone.toml) | tone_in_dbm, tone_dbm, im3_dbc, oip3_dbm |
 | rugged | Recorded run outside CI: the input compression point found at 50 ohm, then transients at it and 4 dB above into 50 ohm and a 3:1 load at eight phases, the drive gated off after 60 cycles and 20 ns observed (records/biapa_rugged.toml, section 10) | icp_dbm, and at each drive pload_min_dbm, pload_spread_db, spur_rfout_dbc, spur_cm_dbc, vds_v, vdg_v, ringdown_ns, tail_dbc |
 
-In the section 2 run, which shared the machine's eight cores with a second run, the longest single runs took 179 s (model at tt), 137 s (pcomp at ss_cold), 129 s (ctrl), 128 s (ramp at tt), 100 s (enable at tt) and 100 s (flow), each under the 4-minute budget of one bench at one corner, from the times of their run folders. `.ci/run` on a clean clone of commit ddc6e37 with an empty HOME took 23 min 18 s.
+In the section 2 run, where the four drawn cells' configurations and the flow ran beside it on the machine's eight cores, the longest single runs took 170 s (ramp at tt), 162 s (model at ff_hot), 142 s (pcomp at tt), 121 s (idle at ss_hot and enable at ff_cold), 118 s (ctrl) and 60 s (flow), each under the 4-minute budget of one bench at one corner, from the times of their run folders. That `.ci/run`, on a clean clone of commit 078467b with an empty HOME, took 29 min 34 s. The faults take about half of it, because each fault reruns its row at every corner on one core, and the two faults on the model row rerun the model bench five times.
 
 The crossings run every bench once more at four corners outside the specification's set (`make crossings`, section 7). `make results` prints the table of section 2 from the spec/values.csv and spec/table.md of the last `signoff run signoff/biapa.toml`. Both targets write through tcl/quote_table.tcl, which quotes signoff's figures and statuses and judges nothing itself. The measurement procs (Fourier over whole cycles, OCP1dB interpolation, PAE, Edwards-Sinsky mu, neutralization capacitances, ripple, least in-band gain, gain steps, envelopes, edges and settling time) are in tcl/rfmeas.tcl, the steps shared by the command benches in tcl/bench.tcl, the model's curve fit in tcl/amfit.tcl, the two-tone intercept in tcl/twotone.tcl, the Touchstone writer in tcl/touchstone.tcl, and the loaded-transformer equation with the netlist reader in tcl/xfmr.tcl. Each has tcltests in tests/, and tests/model.test runs the SystemVerilog model in Icarus against the Tcl curves.
 
@@ -191,7 +191,7 @@ The exchanged windings load the power drains with about 15 ohm in place of about
 
 The neut and idle benches were run once at tt with 30 mismatch samples on the extracted pairs (`signoff sim signoff/biapa.toml neut idle --corner tt --samples 30`, commit fb6d926). The worst residual was 3.06% for the driver pair and 1.89% for the power pair, the worst ripple after the kicks was 1.5e-7 mV, so no sample oscillated, and iq_ma ranged from 12.5 to 13.9 mA.
 
-Every bench was also run at four crossings by `make crossings` on commit 0bc778c. The crossings are ss_cold, ff at 1.62 V and 85 C with low resistance and capacitance (ff_hot_lowvdd), ss at 1.62 V and 85 C with low resistance and capacitance (ss_lowcap), and ff at 1.98 V and -40 C with high resistance and capacitance (ff_highcap). The last three are corners of crossings/biapa_crossings.toml, which includes signoff/biapa.toml and lies outside CI. Each crossing is one `signoff sim crossings/biapa_crossings.toml sp pcomp neut idle model enable steps ramp --corner NAME`, so signoff judges every row there, including iq, function_tt and the 30 mismatch samples of s12. signoff gave every binding row as met at every crossing. The least OCP1dB was 9.71 dBm and the least gain and in-band gain 15.46 dB (ss_lowcap), the least PAE 21.4% (ff_hot_lowvdd), the worst residual 20.4% (driver, ff_hot_lowvdd) and the largest model error 0.069 dB (ff_hot_lowvdd). The gain steps lay within 2.58 to 3.22 dB and the range within 8.30 dB (ss_lowcap) and 9.42 dB (ff_highcap), the turn-on within 72.5 to 105 ns, and the power-down current under 10 nA. The stretch row s11 was missed at ff_hot_lowvdd and ss_lowcap (-8.03 and -7.76 dB), and stress_vds and stress_vdg were missed at every crossing, with a peak Vds of 3.42 V at ff_highcap. doc/crossings.rst is generated by `make crossings` from signoff's own tables and holds every figure, status and command line. The first run of the crossings gave no compression figures at ff_highcap, and the pcomp ladder was mended (doc/failures.rst, note 11).
+Every bench was also run at four crossings by `make crossings` on commit 0bc778c. The crossings are ss_cold, ff at 1.62 V and 85 C with low resistance and capacitance (ff_hot_lowvdd), ss at 1.62 V and 85 C with low resistance and capacitance (ss_lowcap), and ff at 1.98 V and -40 C with high resistance and capacitance (ff_highcap). The last three are corners of crossings/biapa_crossings.toml, which includes signoff/biapa.toml and lies outside CI. Each crossing is one `signoff sim crossings/biapa_crossings.toml sp pcomp neut idle model enable steps ramp --corner NAME`, so signoff judges every row there, including iq, function_tt and the 30 mismatch samples of s12. signoff gave every binding row as met at every crossing. The least OCP1dB was 9.71 dBm and the least gain and in-band gain 15.46 dB (ss_lowcap), the least PAE 21.4% (ff_hot_lowvdd), the worst residual 20.4% (driver, ff_hot_lowvdd) and the largest model error 0.069 dB (ff_hot_lowvdd). The gain steps lay within 2.58 to 3.22 dB and the range within 8.30 dB (ss_lowcap) and 9.42 dB (ff_highcap), the turn-on within 72.5 to 105 ns, and the power-down current under 10 nA. The stretch row s11 was missed at ff_hot_lowvdd and ss_lowcap (-8.03 and -7.76 dB), and stress_vds and stress_vdg were missed at every crossing, with a peak Vds of 3.42 V at ff_highcap. doc/crossings.rst is generated by `make crossings` from signoff's own tables and holds every figure, status and command line. The first run of the crossings gave no compression figures at ff_highcap, and the pcomp ladder was mended (doc/failures.rst, note 11). These crossings ran before the bias generator and the attenuator were drawn, with both as schematics with estimated wire loads and the bias generator's mirror on pfet_01v8, and they have not been rerun on the drawn cells. Of the drawn cells, only the bias generator's own bench was run at three crossings, by the review of section 8 of doc/design_review.rst, and its row read at most 5.0% there.
 
 ## 8. Real-number model
 
@@ -220,13 +220,13 @@ The model's figures of the section 2 run are listed in the following table. OCP1
 
 | Corner | Transistor OCP1dB (dBm) | Model OCP1dB (dBm) | Error (dB) | OIP3 (dBm) | OIP3 less OCP1dB (dB) |
 |---|---|---|---|---|---|
-| tt | 10.92 | 10.85 | 0.068 | 22.47 | 11.62 |
-| ss_cold | 10.75 | 10.74 | 0.007 | 25.32 | 14.57 |
-| ss_hot | 10.08 | 10.08 | 0.001 | 27.79 | 17.71 |
-| ff_cold | 9.61 | 10.03 | 0.421 | 17.73 | 7.70 |
-| ff_hot | 10.61 | 10.46 | 0.146 | 19.46 | 8.99 |
+| tt | 10.92 | 10.85 | 0.066 | 22.64 | 11.79 |
+| ss_cold | 10.75 | 10.75 | 0.004 | 25.29 | 14.54 |
+| ss_hot | 10.08 | 10.08 | 0.005 | 27.69 | 17.60 |
+| ff_cold | 9.61 | 10.04 | 0.421 | 17.73 | 7.69 |
+| ff_hot | 10.62 | 10.47 | 0.146 | 19.42 | 8.95 |
 
-The model meets both model rows at every corner, and its error is within the 0.3 dB aim except at ff_cold. There the chain compresses softly from small signals, and its gain at the -25 dBm reference lies above that of the lowest fit level, which the model holds below -24 dBm. The model's compression at each ladder level therefore reads low, which moves its 1 dB point 0.42 dB up the gentle slope. The stretch row oip3 is missed at ff_cold and ff_hot, where OIP3 lies 7.70 and 8.99 dB above OCP1dB against the 9 dB asked.
+The model meets both model rows at every corner, and its error is within the 0.3 dB aim except at ff_cold. There the chain compresses softly from small signals, and its gain at the -25 dBm reference lies above that of the lowest fit level, which the model holds below -24 dBm. The model's compression at each ladder level therefore reads low, which moves its 1 dB point 0.42 dB up the gentle slope. The stretch row oip3 is missed at ff_cold and ff_hot, where OIP3 lies 7.69 and 8.95 dB above OCP1dB against the 9 dB asked.
 
 The model is memoryless. A transistor two-tone run at tt compares its OIP3 with the chain's own (section 11).
 
@@ -240,13 +240,13 @@ att[k] high switches cell k in. The codes and the gain of the chain at each code
 
 | Corner | 0 dB (000) | -3 dB (001) | -6 dB (011) | -9 dB (111) | Step 1 | Step 2 | Step 3 | Range | Worst S11 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19.57 | 16.57 | 13.56 | 10.54 | 3.00 | 3.01 | 3.02 | 9.02 | -9.17 |
-| ss_cold | 19.12 | 16.07 | 12.96 | 9.82 | 3.05 | 3.11 | 3.14 | 9.31 | -11.18 |
-| ss_hot | 16.06 | 12.78 | 9.82 | 6.84 | 3.28 | 2.95 | 2.98 | 9.22 | -11.39 |
-| ff_cold | 24.42 | 21.70 | 18.61 | 15.50 | 2.72 | 3.09 | 3.10 | 8.91 | -7.33 |
-| ff_hot | 19.58 | 16.71 | 13.86 | 11.01 | 2.88 | 2.85 | 2.85 | 8.58 | -7.49 |
+| tt | 19.56 | 16.56 | 13.55 | 10.51 | 3.00 | 3.02 | 3.03 | 9.04 | -9.12 |
+| ss_cold | 19.12 | 16.08 | 12.95 | 9.77 | 3.04 | 3.13 | 3.17 | 9.34 | -11.09 |
+| ss_hot | 16.06 | 12.78 | 9.81 | 6.80 | 3.28 | 2.98 | 3.01 | 9.26 | -11.29 |
+| ff_cold | 24.44 | 21.80 | 18.62 | 15.42 | 2.64 | 3.18 | 3.20 | 9.02 | -7.22 |
+| ff_hot | 19.55 | 16.61 | 13.77 | 10.94 | 2.95 | 2.84 | 2.83 | 8.62 | -7.54 |
 
-Gains, steps and S11 are in dB. Every step lies within 3 +- 0.75 dB and the range within 9 +- 1 dB. Step 1 spreads most over the corners (2.72 to 3.28 dB), because it trades the thru switch for two bypass switches, whose on-resistance follows the transistors and not the poly. The attenuator alone between 50 ohm ports is judged by its own configuration (section 3), and its steps at the crossings of section 7 (doc/atten_record.rst) are recorded outside CI. The attenuator's loss changes by at most 0.026 dB at +3 dBm available, at every corner and crossing.
+Gains, steps and S11 are in dB. Every step lies within 3 +- 0.75 dB and the range within 9 +- 1 dB. Step 1 spreads most over the corners (2.64 to 3.28 dB), because it trades the thru switch for two bypass switches, whose on-resistance follows the transistors and not the poly. The attenuator alone between 50 ohm ports is judged by its own configuration (section 3), and its steps at the crossings of section 7 (doc/atten_record.rst) are recorded outside CI. The attenuator's loss changes by at most 0.026 dB at +3 dBm available, at every corner and crossing.
 
 ### 9.2 Enable
 
@@ -254,11 +254,11 @@ pa_en low powers the chain down. In biapa_bias a pfet then holds the gate of the
 
 | Corner | Supply current with pa_en low, logic at vdd (nA) | Logic at 1.62 V (nA) | Logic at 1.98 V (nA) | Turn-on (ns) | Gain at -9 dB after turn-on (dB) | Small-signal gain at -9 dB (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.91 | 0.91 | 0.92 | 81.7 | 10.54 | 10.54 |
-| ss_cold | 0.20 | 0.20 | 0.21 | 99.2 | 9.78 | 9.82 |
-| ss_hot | 4.9 | 4.9 | 4.9 | 100.8 | 6.81 | 6.84 |
-| ff_cold | 0.27 | 0.27 | 0.27 | 67.5 | 15.47 | 15.50 |
-| ff_hot | 131 | 131 | 131 | 68.3 | 11.04 | 11.01 |
+| tt | 0.91 | 0.91 | 0.92 | 81.7 | 10.51 | 10.51 |
+| ss_cold | 0.205 | 0.205 | 0.205 | 99.2 | 9.73 | 9.77 |
+| ss_hot | 4.92 | 4.92 | 4.92 | 100.8 | 6.77 | 6.80 |
+| ff_cold | 0.275 | 0.273 | 0.275 | 67.5 | 15.39 | 15.42 |
+| ff_hot | 131 | 131 | 131 | 68.3 | 10.97 | 10.94 |
 
 The rows bound the power-down current to 1 uA at tt and 20 uA at every corner, and the turn-on to 200 ns at every corner. The pfet mirror's units are pfet_01v8_lvt (section 3), and their leakage sets most of the 131 nA at ff_hot. The turn-on begins with about 20 ns in which the reference and the mirrors start and no output appears, and then follows the centre taps, which settle through their 4.5 kohm feed resistors and 1.8 pF capacitors while the power pair's gain near threshold follows its gate bias closely. The project row turn_on_wait also bounds the turn-on to 125 ns, the controller's bias wait (doc/failures.rst, note 18).
 
@@ -297,11 +297,11 @@ The ramp bench (benches/ramp.sp) runs the whole circuit with its logic in ngspic
 
 | Corner | Wait (ns) | Turn-on (ns) | -6 dB | -3 dB | 0 dB | -9 dB | Range (dB) | Largest step (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 125.0 | 81.7 | 13.55 | 16.55 | 19.52 | 10.54 | 8.98 | 3.04 |
-| ss_cold | 125.0 | 97.5 | 12.91 | 16.00 | 19.02 | 9.78 | 9.25 | 3.24 |
-| ss_hot | 125.0 | 99.2 | 9.79 | 12.74 | 16.01 | 6.81 | 9.20 | 3.27 |
-| ff_cold | 125.0 | 66.7 | 18.52 | 21.53 | 24.12 | 15.47 | 8.65 | 3.06 |
-| ff_hot | 125.0 | 68.3 | 13.88 | 16.73 | 19.61 | 11.04 | 8.57 | 2.88 |
+| tt | 125.0 | 81.7 | 13.53 | 16.54 | 19.51 | 10.51 | 9.00 | 3.05 |
+| ss_cold | 125.0 | 97.5 | 12.89 | 16.01 | 19.02 | 9.74 | 9.28 | 3.27 |
+| ss_hot | 125.0 | 99.2 | 9.77 | 12.74 | 16.00 | 6.77 | 9.24 | 3.26 |
+| ff_cold | 125.0 | 66.7 | 18.54 | 21.62 | 24.15 | 15.39 | 8.75 | 3.15 |
+| ff_hot | 125.0 | 68.3 | 13.79 | 16.63 | 19.57 | 10.97 | 8.61 | 2.94 |
 
 The gains are transient gains in dB, the wait is from pa_en to the first cell out at the buffers' outputs, and the largest step is the largest change of the gain from one clock to the next. Every step of the ramp down from 0 to -9 dB is one cell, so the planted fault ramp_skips_steps, which switches all three cells in on one edge, reads 8.89 dB there at tt (section 6). Its run at tt is plotted below (`make plots`): pa_en and the attenuator code from the controller, and the output power in windows of two cycles.
 
@@ -374,6 +374,6 @@ The attenuator alone between 50 ohm ports was run at the five corners and at the
 
 ## 12. Open items
 
-The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss, and exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (section 6, doc/failures.rst, note 14). Four stretch rows of signoff/biapa.toml are missed and stand there too. S11 is -9.17 dB at tt and -7.34 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match, and the drawn attenuator adds 15 to 23 fF on each of its RF nets (doc/failures.rst, notes 8, 16 and 21). The model's OIP3 lies 7.70 dB above its OCP1dB at ff_cold and 8.99 dB at ff_hot against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2), and more under a load mismatch, where the stretch rows of the load mismatch record are missed as section 10 lists. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 11). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
+The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss, and exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (section 6, doc/failures.rst, note 14). Four stretch rows of signoff/biapa.toml are missed and stand there too. S11 is -9.12 dB at tt and -7.22 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match, and the drawn attenuator adds 15 to 23 fF on each of its RF nets (doc/failures.rst, notes 8, 16 and 21). The model's OIP3 lies 7.69 dB above its OCP1dB at ff_cold and 8.95 dB at ff_hot against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2), and more under a load mismatch, where the stretch rows of the load mismatch record are missed as section 10 lists. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 11). The crossings of section 7 have not been rerun since the bias generator and the attenuator were drawn. The pull-downs that hold both centre taps at vss with pa_en low are judged by no row (doc/design_review.rst, G3). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
