@@ -349,7 +349,7 @@ pfet failed the metal1 area rule (met1.6) until it was enlarged.
 Under the 3:1 load of the ruggedness record, the phase at which the chain
 sees 150 ohm (reflection +0.5) rings longest after the drive is gated off,
 7.1 to 7.5 ns to fall under 1% of the driven swing against 3.8 to 4.6 ns
-into 50 ohm (``make ruggedness-record`` on commit 36623bd). The high load raises
+into 50 ohm (``make ruggedness-record`` on commit 078467b). The high load raises
 the output tank's loaded Q, and the envelope halves about every 0.8 ns. The
 decay is smooth and the tail 18 to 20 ns after drive-off lies under -103 dBc,
 so no oscillation is left, but the stretch rows of the ring-down (at most

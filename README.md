@@ -311,30 +311,30 @@ The gains are transient gains in dB, the wait is from pa_en to the first cell ou
 
 An antenna seldom presents 50 ohm, so the chain was driven into a 3:1 VSWR load (a reflection of 0.5) at eight phases, 0 to 315 degrees in steps of 45, and into 50 ohm, at tt and at ff_cold, the corner of the highest gain and the lowest OCP1dB. benches/rugged.sp first finds that corner's input compression point into 50 ohm (ICP, the available input power at which the gain has fallen 1 dB below its value at -25 dBm), then drives the chain at ICP and at ICP + 4 dB. The load is a lossless 50 ohm line ahead of 150 ohm (or of 50 ohm), whose delay sets the phase at 2.4 GHz. Each run settles 30 cycles, is measured over 30 and gates the source off at a zero crossing, then follows the ring-down for 20 ns. tcl/post_rugged.tcl prints each load's figures and the worst over the loads. The ring-down is the time from drive-off until the one-cycle peak-to-peak swing of rfout and of both power drains stays below 1% of its driven swing, and the tail is the largest swing from 17.9 to 20 ns after drive-off against the driven swing, so an oscillation that outlives the drive reads the full span and a tail near 0 dBc.
 
-The figures below come from `make ruggedness-record` (`signoff sim records/biapa_rugged.toml rugged --corner tt,ff_cold`, commit 36623bd, with every transistor block extracted as in section 2), as signoff's spec/values.csv and table.md give them through tcl/quote_table.tcl. Every row is a stretch row of records/biapa_rugged.toml and gates nothing. ICP was -7.71 dBm at tt and -13.68 dBm at ff_cold.
+The figures below come from `make ruggedness-record` (`signoff sim records/biapa_rugged.toml rugged --corner tt,ff_cold`, commit 078467b, with every transistor block extracted as in section 2), as signoff's spec/values.csv and table.md give them through tcl/quote_table.tcl. Every row is a stretch row of records/biapa_rugged.toml and gates nothing. ICP was -7.69 dBm at tt and -13.68 dBm at ff_cold.
 
 | Row | Limit | tt | ff_cold | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| rugged_icp_pload_min (dBm) | at least 5 | 8.158 | 6.191 | 6.1906 | ff_cold | met (stretch) |
-| rugged_icp_plus4_pload_min (dBm) | at least 5 | 9.428 | 9.587 | 9.4283 | tt | met (stretch) |
-| rugged_icp_pload_spread (dB) | at most 3 | 2.705 | 4.096 | 4.0959 | ff_cold | missed (stretch) |
-| rugged_icp_plus4_pload_spread (dB) | at most 3 | 3.404 | 3.016 | 3.4044 | tt | missed (stretch) |
-| rugged_icp_spur_rfout (dBc) | at most -30 | -61.87 | -60.52 | -60.519 | ff_cold | met (stretch) |
-| rugged_icp_plus4_spur_rfout (dBc) | at most -30 | -62.23 | -59.9 | -59.902 | ff_cold | met (stretch) |
-| rugged_icp_spur_cm (dBc) | at most -30 | -67.88 | -69.04 | -67.882 | tt | met (stretch) |
-| rugged_icp_plus4_spur_cm (dBc) | at most -30 | -62.95 | -63.96 | -62.952 | tt | met (stretch) |
-| rugged_icp_vds (V) | at most 1.95 | 3.627 | 3.709 | 3.7095 | ff_cold | missed (stretch) |
-| rugged_icp_plus4_vds (V) | at most 1.95 | 3.905 | 4.07 | 4.0703 | ff_cold | missed (stretch) |
-| rugged_icp_vdg (V) | at most 1.95 | 3.452 | 3.348 | 3.4518 | tt | missed (stretch) |
-| rugged_icp_plus4_vdg (V) | at most 1.95 | 4.089 | 3.926 | 4.0885 | tt | missed (stretch) |
+| rugged_icp_pload_min (dBm) | at least 5 | 8.163 | 6.202 | 6.2021 | ff_cold | met (stretch) |
+| rugged_icp_plus4_pload_min (dBm) | at least 5 | 9.429 | 9.591 | 9.4292 | tt | met (stretch) |
+| rugged_icp_pload_spread (dB) | at most 3 | 2.703 | 4.089 | 4.0885 | ff_cold | missed (stretch) |
+| rugged_icp_plus4_pload_spread (dB) | at most 3 | 3.406 | 3.017 | 3.4062 | tt | missed (stretch) |
+| rugged_icp_spur_rfout (dBc) | at most -30 | -61.82 | -60.41 | -60.407 | ff_cold | met (stretch) |
+| rugged_icp_plus4_spur_rfout (dBc) | at most -30 | -62.18 | -59.87 | -59.871 | ff_cold | met (stretch) |
+| rugged_icp_spur_cm (dBc) | at most -30 | -67.89 | -68.93 | -67.887 | tt | met (stretch) |
+| rugged_icp_plus4_spur_cm (dBc) | at most -30 | -62.9 | -64.04 | -62.901 | tt | met (stretch) |
+| rugged_icp_vds (V) | at most 1.95 | 3.627 | 3.711 | 3.711 | ff_cold | missed (stretch) |
+| rugged_icp_plus4_vds (V) | at most 1.95 | 3.906 | 4.072 | 4.0718 | ff_cold | missed (stretch) |
+| rugged_icp_vdg (V) | at most 1.95 | 3.452 | 3.35 | 3.4524 | tt | missed (stretch) |
+| rugged_icp_plus4_vdg (V) | at most 1.95 | 4.089 | 3.928 | 4.0894 | tt | missed (stretch) |
 | rugged_icp_ringdown (ns) | at most 5 | 7.083 | 7.5 | 7.5 | ff_cold | missed (stretch) |
 | rugged_icp_plus4_ringdown (ns) | at most 5 | 7.5 | 7.5 | 7.5 | tt | missed (stretch) |
-| rugged_icp_tail (dBc) | at most -60 | -107.1 | -104.4 | -104.36 | ff_cold | met (stretch) |
-| rugged_icp_plus4_tail (dBc) | at most -60 | -105.5 | -103.1 | -103.07 | ff_cold | met (stretch) |
+| rugged_icp_tail (dBc) | at most -60 | -107.1 | -104.5 | -104.55 | ff_cold | met (stretch) |
+| rugged_icp_plus4_tail (dBc) | at most -60 | -105.5 | -103 | -103.03 | ff_cold | met (stretch) |
 
 The power into the load is the least over the eight phases and the spread is the most less the least. Every spur and tail figure is the worst over the eight phases and 50 ohm. The per-load figures are in doc/rugged_record.rst.
 
-The chain stays stable into every load. No non-harmonic component rose above -59.9 dBc at rfout or -62.9 dBc at the power pair's common-mode drains, and 18 to 20 ns after drive-off every swing lay below -103 dBc. The ring-down is longest at 0 degrees, where the chain sees 150 ohm, because the high load raises the output tank's loaded Q. It takes 7.1 to 7.5 ns against 3.8 to 4.6 ns into 50 ohm, and the 5 ns rows are missed there (doc/failures.rst, note 23). The power into the load is at least 6.19 dBm at ICP and 9.43 dBm at ICP + 4 dB at every phase, and it spreads by 2.7 to 4.1 dB over the phases, so the 3 dB spread rows are missed.
+The chain stays stable into every load. No non-harmonic component rose above -59.8 dBc at rfout or -62.9 dBc at the power pair's common-mode drains, and 18 to 20 ns after drive-off every swing lay below -103 dBc. The ring-down is longest at 0 degrees, where the chain sees 150 ohm, because the high load raises the output tank's loaded Q. It takes 7.1 to 7.5 ns against 3.8 to 4.6 ns into 50 ohm, and the 5 ns rows are missed there (doc/failures.rst, note 23). The power into the load is at least 6.20 dBm at ICP and 9.43 dBm at ICP + 4 dB at every phase, and it spreads by 2.7 to 4.1 dB over the phases, so the 3 dB spread rows are missed.
 
 The chain is specified for an available input of at most ICP + 4 dB at the full-gain setting, which is -9.7 dBm at ff_cold and -3.7 dBm at tt, and for a load mismatch of at most 3:1 VSWR at any phase. Within those bounds its figures are those of the table. The stress is what limits them. At ICP + 4 dB into the 3:1 load, the power pair's peak Vds reaches 4.07 V and its peak Vdg 4.09 V, and into 50 ohm at ICP they are already 3.05 and 2.90 V at tt, against the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET). The kit's documentation does not cover the device's lifetime at that stress, so no lifetime is stated for these conditions.
 
