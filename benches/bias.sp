@@ -1,13 +1,14 @@
 biapa_bias side currents set at the centre taps
 * ==============================================================================
-* bias.sp: side currents of both pairs after pa_en rises
+* bias.sp: side currents of both pairs after pa_en rises, and after it falls
 * ==============================================================================
 
 .include benches/chip_iref.spice
 
-* supply and the chip's gated reference, pa_en rising at 100 ns
+* supply and the chip's gated reference, pa_en rising at 100 ns and
+* falling at 1.2 us
 Vdd   vdd   0     {vdd}
-Ven   pa_en 0     dc 0 pwl(0 0 100n 0 101n {vdd})
+Ven   pa_en 0     dc 0 pwl(0 0 100n 0 101n {vdd} 1.2u {vdd} 1.201u 0)
 Xref  pa_en iref  vdd 0 chip_iref
 
 Xdut  iref  pa_en ctd ctp vdd 0 biapa_bias
@@ -52,18 +53,21 @@ let iref = 50u
 let drv_target = iref*2/4*12*12
 let pa_target = iref*2/4*3*20
 
-tran 1n 1.2u
+tran 1n 1.8u
 
-* The currents are averaged over the last 200 ns, long after the taps'
-* few-ns settling, and a run that stopped early prints no figures.
+* The on currents are averaged over the 200 ns before pa_en falls, long
+* after the taps' few-ns settling, and a run that stopped early prints no
+* figures.
 let tend = time[length(time) - 1]
-if tend < 1.199u
+if tend < 1.799u
     echo "bias: the transient stopped at $&tend s"
     quit 1
 end
 linearize i(vdrv) i(vpa) i(vdrvv) i(vpav) v(ctd) v(ctp)
 let first = floor(1.0u/1n + 0.5)
-let last = length(time) - 1
+let last = floor(1.2u/1n + 0.5) - 1
+let off_first = floor(1.7u/1n + 0.5)
+let off_last = length(time) - 1
 
 let drv_side = mean(i(vdrv)[first,last])
 let pa_side = mean(i(vpa)[first,last])
@@ -81,6 +85,17 @@ let pa_vdd_ma = mean(i(vpav)[first,last])*1e3
 let ctd_v = mean(v(ctd)[first,last])
 let ctp_v = mean(v(ctp)[first,last])
 
+* 500 to 600 ns after pa_en falls: both pairs' current, twice one side of
+* each with its drain at vdd, and the higher tap voltage
+let off_pairs = 2*(mean(i(vdrvv)[off_first,off_last]) + mean(i(vpav)[off_first,off_last]))
+let off_pairs_ua = off_pairs*1e6
+let off_ctd = mean(v(ctd)[off_first,off_last])
+let off_ctp = mean(v(ctp)[off_first,off_last])
+let off_tap_mv = 1e3*off_ctd
+if off_ctp > off_ctd
+    let off_tap_mv = 1e3*off_ctp
+end
+
 echo "drv_ma = $&drv_ma"
 echo "pa_ma = $&pa_ma"
 echo "drv_error_pct = $&drv_error"
@@ -90,5 +105,7 @@ echo "drv_vdd_ma = $&drv_vdd_ma"
 echo "pa_vdd_ma = $&pa_vdd_ma"
 echo "ctd_v = $&ctd_v"
 echo "ctp_v = $&ctp_v"
+echo "off_pairs_ua = $&off_pairs_ua"
+echo "off_tap_mv = $&off_tap_mv"
 .endc
 .end
