@@ -420,11 +420,12 @@ The findings are listed in the following table with their disposition.
 |      | 9.78, 14.18 and 6.47% at tt,       |               | case at tt and ss_cold. LVS also    |                                     |
 |      | ss_cold and ff_hot under it        |               | refuses it                          |                                     |
 +------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
-| G3   | The pull-downs M12 and M13 that    | leaves a      | Open. Listed in signoff/pending and | none yet                            |
-|      | hold both taps at vss with pa_en   | function      | README section 12                   |                                     |
-|      | low are judged by no row: with     | unjudged      |                                     |                                     |
-|      | both drains left open every enable |               |                                     |                                     |
-|      | row still passed at tt and ff_hot  |               |                                     |                                     |
+| G3   | The pull-downs M12 and M13 that    | leaves a      | Fixed later: row bias_off bounds    | signoff/biapa_bias.toml,            |
+|      | hold both taps at vss with pa_en   | function      | both pairs' current 500 ns after    | tests/faults/                       |
+|      | low are judged by no row: with     | unjudged      | pa_en falls at 1 uA, and the        | open_tap_pulldowns.patch            |
+|      | both drains left open every enable |               | planted open_tap_pulldowns (both    |                                     |
+|      | row still passed at tt and ff_hot  |               | drains open in the layout) reads    |                                     |
+|      |                                    |               | 28.3 to 41.9 uA under it, caught    |                                     |
 +------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
 | G4   | README section 3 and the comment   | wrong         | Fixed: the figures of the lvt       | README section 3                    |
 |      | of signoff/biapa_bias.toml quoted  | document      | mirror are quoted                   |                                     |

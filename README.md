@@ -117,12 +117,12 @@ The drawn cells are listed in the following table, with the figures of `signoff 
 |---|---|---|---|---|---|---|
 | biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.70 / 18.6 / 20.3 % |
 | biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.73 / 18.5 / 17.9 % |
-| biapa_bias | biapa_bias.tcl | 21 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 57.73 x 23.98 | 141.9 | bias_side, at most 8% | 1.71 / 6.66 / 2.03 % |
+| biapa_bias | biapa_bias.tcl | 21 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 57.73 x 23.98 | 141.9 | bias_side, at most 8%; bias_off, at most 1 uA (run of commit a9d802c) | 1.71 / 6.66 / 2.03 %; 0.0077 / 0.028 / 0.0051 uA |
 | biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 71.82 | 455.1 | atten_step, at most 0.75 dB | 0.380 / 0.415 / 0.301 dB |
 
 Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.5 and 2.1 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
 
-The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit lies just under one M4 unit in twelve (8.3%), the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (32.7 to 34.1%). The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The pull-downs that hold both taps at vss with pa_en low are judged by no row yet (section 12). The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). With its first layout of 4 um fingers, its four RF nets carried 15 to 23 fF each and its first step read about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
+The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit lies just under one M4 unit in twelve (8.3%), the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (32.7 to 34.1%). The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The second row, bias_off, comes from the same run of the bench, in which pa_en falls again at 1.2 us. It prints the current of both pairs, twice one side of each with its drain at vdd, from 500 to 600 ns after pa_en falls, against the chain's 1 uA power-down current at tt, so it judges the pull-downs M12 and M13 that discharge both taps. It was added after the drawn cells' review found no row on them (doc/design_review.rst, G3), and its figures are from `signoff run signoff/biapa_bias.toml` on commit a9d802c, whose other figures are those of the table. The planted fault open_tap_pulldowns leaves the drains of both pull-downs open in the layout, so the taps stay charged on their decoupling, and the pairs then draw 28.3 to 41.9 uA at the three corners, which fails the row. The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). With its first layout of 4 um fingers, its four RF nets carried 15 to 23 fF each and its first step read about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
 
 The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of the power pair to its own side's gate. LVS of biapa_pa_pair fails under it, and in signoff/biapa.toml the same patch makes neut_pa read 95.8% at ff_cold.
 
@@ -183,6 +183,7 @@ The planted faults are patches in tests/faults/ that signoff applies to a copy o
 | slow_tap_feed | The power pair's tap feed resistor drawn 100 times too long in the bias generator's schematic | turn_on_settled | not caught, listed in signoff/pending |
 | oversized_tap_capacitor | The power pair's tap decoupling capacitor drawn at 300 um a side in place of 30 um | turn_on_settled | caught |
 | bias_missing_unit | One M5 unit of the bias generator left unconnected in the layout (signoff/biapa_bias.toml) | bias_side | caught |
+| open_tap_pulldowns | The drains of both tap pull-downs M12 and M13 left open in the bias generator's layout (signoff/biapa_bias.toml) | bias_off | caught |
 | slow_tap_feed_lvs | The patch of slow_tap_feed (signoff/biapa_bias.toml) | lvs | caught |
 
 The exchanged windings load the power drains with about 15 ohm in place of about 170 ohm, so the chain loses gain but compresses later, and the model's OCP1dB rises to 13.05 dBm at tt instead of falling (doc/failures.rst, note 14). LVS of biapa_pa_pair also fails under the layout patch (section 3). slow_tap_feed was caught by turn_on_settled while the bias generator was simulated from its schematic (52.8 dB and a turn-on of 319 ns at tt on a patched copy of commit 266143f). The chain now simulates the drawn bias generator, which the patch leaves as it is, so the entry is a listed miss, and the same patch fails LVS of biapa_bias. Under oversized_tap_capacitor the power pair has not turned on when the enable run ends, and on a patched copy of commit b08a273 `signoff sim signoff/biapa.toml enable --corner tt` read turn_on_settled 55.2 dB and turn_on 319 ns. Under exchanged_return_resistor about 800 ohm lie in series with the output winding, and on a patched copy of commit bded466 the model bench read a model OCP1dB of -12.3 dBm at tt.
@@ -374,6 +375,6 @@ The attenuator alone between 50 ohm ports was run at the five corners and at the
 
 ## 12. Open items
 
-The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss, and exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (section 6, doc/failures.rst, note 14). Four stretch rows of signoff/biapa.toml are missed and stand there too. S11 is -9.12 dB at tt and -7.22 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match, and the drawn attenuator adds 15 to 23 fF on each of its RF nets (doc/failures.rst, notes 8, 16 and 21). The model's OIP3 lies 7.69 dB above its OCP1dB at ff_cold and 8.95 dB at ff_hot against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2), and more under a load mismatch, where the stretch rows of the load mismatch record are missed as section 10 lists. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 11). The crossings of section 7 have not been rerun since the bias generator and the attenuator were drawn. The pull-downs that hold both centre taps at vss with pa_en low are judged by no row (doc/design_review.rst, G3). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
+The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss, and exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (section 6, doc/failures.rst, note 14). Four stretch rows of signoff/biapa.toml are missed and stand there too. S11 is -9.12 dB at tt and -7.22 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match, and the drawn attenuator adds 15 to 23 fF on each of its RF nets (doc/failures.rst, notes 8, 16 and 21). The model's OIP3 lies 7.69 dB above its OCP1dB at ff_cold and 8.95 dB at ff_hot against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2), and more under a load mismatch, where the stretch rows of the load mismatch record are missed as section 10 lists. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 11). The crossings of section 7 have not been rerun since the bias generator and the attenuator were drawn. The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
