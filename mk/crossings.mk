@@ -15,7 +15,7 @@ CROSSINGS_BENCHES := sp pcomp neut idle model enable steps ramp
 # Outside CI, several minutes. Each corner is one run, so signoff gives a
 # status for each row at each crossing. The document is written from
 # whatever ran, and the target then fails if a run did.
-crossings: netlists layout
+crossings: netlists cosim layout
 	@mkdir -p $(CROSSINGS_DIR)
 	@set --; status=0; commit=$$(git describe --always --dirty) || exit 1; \
 	for corner in $(CROSSINGS); do \
