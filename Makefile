@@ -45,15 +45,20 @@ test:
 # runs can use. Every run is waited for, and any failure fails the target.
 SIGNOFF_RUNS := $(TOPS:signoff/%.toml=signoff-run-%)
 
+# $(call logged,COMMAND,LOG): runs COMMAND with its output in LOG, then
+# prints LOG whole under the command line and fails as COMMAND did
+define logged
+mkdir -p $(dir $(2)); status=0; $(1) > $(2) 2>&1 || status=$$?; \
+    echo "== $(1)"; cat $(2); exit $$status
+endef
+
 .PHONY: $(SIGNOFF_RUNS)
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-run-%:
-	@mkdir -p build
-	@status=0; signoff run signoff/$*.toml > build/signoff-$*.log 2>&1 || status=$$?; \
-	    echo "== signoff run signoff/$*.toml"; cat build/signoff-$*.log; exit $$status
+	@$(call logged,signoff run signoff/$*.toml,build/signoff-$*.log)
 
 # The flow's figures are refused by signoff (signoff/pending), so the flow
 # script's own check runs beside the sign-off runs and prints them.
@@ -64,9 +69,7 @@ check: test netlists cosim layout
 .PHONY: flow-run
 
 flow-run:
-	@mkdir -p build
-	@status=0; $(MAKE) --no-print-directory flow > build/flow.log 2>&1 || status=$$?; \
-	    echo "== make flow"; cat build/flow.log; exit $$status
+	@$(call logged,$(MAKE) --no-print-directory flow,build/flow.log)
 
 run: netlists layout
 	signoff sim signoff/biapa.toml pcomp --corner tt
