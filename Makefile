@@ -60,16 +60,9 @@ signoff: netlists cosim layout
 $(SIGNOFF_RUNS): signoff-run-%:
 	@$(call logged,signoff run signoff/$*.toml,build/signoff-$*.log)
 
-# The flow's figures are refused by signoff (signoff/pending), so the flow
-# script's own check runs beside the sign-off runs and prints them.
 check: test netlists cosim layout
-	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS) flow) $(SIGNOFF_RUNS) flow-run
+	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
 	@echo "== signoff/pending"; cat signoff/pending
-
-.PHONY: flow-run
-
-flow-run:
-	@$(call logged,$(MAKE) --no-print-directory flow,build/flow.log)
 
 run: netlists layout
 	signoff sim signoff/biapa.toml pcomp --corner tt

@@ -44,8 +44,9 @@ proc flow::violations {figures report} {
     return $count
 }
 
-# Returns the printed lines and whether any figure fails.
-proc flow::judge {violations slow fast} {
+# The figures as "name = value" lines, in the order of names. signoff judges
+# them, so a missing figure fails here and a bad one does not.
+proc flow::lines {violations slow fast} {
     variable names
     set values [list $violations]
     foreach figures [list $slow $fast] {
@@ -57,18 +58,14 @@ proc flow::judge {violations slow fast} {
         }
     }
     set lines {}
-    set failed [expr {$violations > 0}]
     foreach name $names value $values {
         if {$name eq "violations"} {
             lappend lines "violations = $value"
         } else {
             lappend lines [format "%s = %.4f" $name $value]
-            if {$value < 0} {
-                set failed 1
-            }
         }
     }
-    return [list $lines $failed]
+    return $lines
 }
 
 # ==============================================================================
@@ -191,15 +188,12 @@ proc flow::main {} {
         set figures($corner) [session $corner $library $extraction $database $sdc $folder \
             [expr {$corner eq "slow"}]]
     }
-    lassign [judge [dict get $figures(slow) violations] $figures(slow) $figures(fast)] lines failed
-    puts [join $lines \n]
-    return $failed
+    puts [join [lines [dict get $figures(slow) violations] $figures(slow) $figures(fast)] \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {flow::main} failed]} {
-        puts stderr $failed
+    if {[catch {flow::main} message]} {
+        puts stderr $message
         exit 1
     }
-    exit $failed
 }

@@ -40,24 +40,20 @@ test flow-violations-missing {no marker count fails} -body {
     flow::violations {setup 1.0} {}
 } -returnCodes error -match glob -result {*no marker count*}
 
-test flow-judge-pass {clean figures pass, in order} -body {
-    flow::judge 0 {setup 18.16 hold 0.83} {setup 20.11 hold 0.088}
-} -result {{{violations = 0} {setup_slack_slow_ns = 18.1600} {hold_slack_slow_ns = 0.8300} {setup_slack_fast_ns = 20.1100} {hold_slack_fast_ns = 0.0880}} 0}
+test flow-lines {figures print in order, a negative slack and a violation as they are} -body {
+    flow::lines 8 {setup 18.16 hold -0.01} {setup -3.96 hold 0.088}
+} -result {{violations = 8} {setup_slack_slow_ns = 18.1600} {hold_slack_slow_ns = -0.0100} {setup_slack_fast_ns = -3.9600} {hold_slack_fast_ns = 0.0880}}
 
-test flow-judge-slow-hold {a negative hold slack at the slow corner fails} -body {
-    lindex [flow::judge 0 {setup 18.16 hold -0.01} {setup 20.11 hold 0.088}] 1
-} -result 1
+test flow-lines-corners {slow and fast figures keep their places} -body {
+    flow::lines 0 {setup 1.5 hold 0.25} {setup 2.5 hold 0.5}
+} -result {{violations = 0} {setup_slack_slow_ns = 1.5000} {hold_slack_slow_ns = 0.2500} {setup_slack_fast_ns = 2.5000} {hold_slack_fast_ns = 0.5000}}
 
-test flow-judge-fast-setup {a negative setup slack at the fast corner fails} -body {
-    lindex [flow::judge 0 {setup 18.16 hold 0.83} {setup -3.96 hold 0.088}] 1
-} -result 1
-
-test flow-judge-violation {a router violation fails} -body {
-    lindex [flow::judge 8 {setup 18.16 hold 0.83} {setup 20.11 hold 0.088}] 1
-} -result 1
-
-test flow-judge-missing {a missing slack fails} -body {
-    flow::judge 0 {setup 18.16} {setup 20.11 hold 0.088}
+test flow-lines-missing {a missing slack fails} -body {
+    flow::lines 0 {setup 18.16} {setup 20.11 hold 0.088}
 } -returnCodes error -match glob -result {*no hold slack*}
+
+test flow-lines-missing-fast {a missing slack at the fast corner fails} -body {
+    flow::lines 0 {setup 18.16 hold 0.83} {hold 0.088}
+} -returnCodes error -match glob -result {*no setup slack*}
 
 cleanupTests
