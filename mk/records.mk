@@ -146,3 +146,23 @@ ruggedness-record: netlists layout
 	done
 	cat $(RUGGED_DIR)/spec/table.md
 	! grep -E 'not measured|^SIGNOFF ERROR' $(RUGGED_DIR).log
+
+# ------------------------------------------------------------------------------
+# Harmonics over mismatch
+# ------------------------------------------------------------------------------
+
+HARMONICS_DIR     := build/harmonics_record
+HARMONICS_SAMPLES := 10
+
+.PHONY: harmonics-record
+
+# pcomp at tt over fixed-seed mismatch samples, for the spread of the second
+# harmonic. A missed stretch row is part of the record, so only a run without
+# figures fails the target.
+harmonics-record: netlists layout
+	rm -rf $(HARMONICS_DIR)
+	{ signoff sim -j 2 --out $(HARMONICS_DIR) signoff/biapa.toml pcomp \
+	    --corner tt --samples $(HARMONICS_SAMPLES); true; } | tee $(HARMONICS_DIR).log
+	cat $(HARMONICS_DIR)/spec/table.md
+	grep -E '^(hd2|hd3|ocp1db),' $(HARMONICS_DIR)/spec/values.csv
+	! grep -E 'not measured|^SIGNOFF ERROR' $(HARMONICS_DIR).log

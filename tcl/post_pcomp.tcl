@@ -77,8 +77,15 @@ for {set index 0} {$index < 8} {incr index} {
         }
     }
 
+    # second and third harmonics at rfout
+    set hd {}
+    foreach harmonic {2 3} {
+        lappend hd [rfmeas::harmonic_dbc $times [dict get $table v(rfout)] \
+            $freq $start $cycles $harmonic]
+    }
+
     lappend rows [list $index $pin $pout [expr {$pout - $pin}] \
-        [expr {1e3*$pdc}] $driver_drain $pa_gate $vds $vdg $driver_vds]
+        [expr {1e3*$pdc}] $driver_drain $pa_gate $vds $vdg $driver_vds {*}$hd]
 }
 
 # ------------------------------------------------------------------------------
@@ -86,10 +93,10 @@ for {set index 0} {$index < 8} {incr index} {
 # ------------------------------------------------------------------------------
 
 puts [format "pcomp: fundamental at %.6g GHz" [expr {$freq/1e9}]]
-puts [format "%-6s %9s %9s %8s %9s %10s %10s %8s %8s %9s" level pin_dbm \
-    pout_dbm gain_db pdc_mw drv_drain_v pa_gate_v vds_v vdg_v drv_vds_v]
+puts [format "%-6s %9s %9s %8s %9s %10s %10s %8s %8s %9s %8s %8s" level pin_dbm \
+    pout_dbm gain_db pdc_mw drv_drain_v pa_gate_v vds_v vdg_v drv_vds_v hd2_dbc hd3_dbc]
 foreach row $rows {
-    puts [format "%-6d %9.2f %9.2f %8.2f %9.2f %10.3f %10.3f %8.3f %8.3f %9.3f" \
+    puts [format "%-6d %9.2f %9.2f %8.2f %9.2f %10.3f %10.3f %8.3f %8.3f %9.3f %8.1f %8.1f" \
         {*}$row]
 }
 
@@ -98,7 +105,7 @@ foreach row $rows {
 # ------------------------------------------------------------------------------
 
 foreach row $rows {
-    lassign $row index pin pout gain pdc driver_drain pa_gate vds vdg driver_vds
+    lassign $row index pin pout gain pdc driver_drain pa_gate vds vdg driver_vds hd2 hd3
     rfmeas::print_figure level${index}_pin_dbm $pin
     rfmeas::print_figure level${index}_pout_dbm $pout
     rfmeas::print_figure level${index}_drv_drain_v $driver_drain
@@ -125,12 +132,12 @@ rfmeas::print_figure ocp1db_dbm [dict get $result ocp1db_dbm]
 rfmeas::print_figure icp1db_dbm $icp
 rfmeas::print_figure pae_pct [dict get $result pae_pct]
 
-# stress and driver compression at OCP1dB, linear in pin between the levels
-# around it
+# stress, harmonics and driver compression at OCP1dB, linear in pin between
+# the levels around it
 set below [lindex $rows $upper-1]
 set above [lindex $rows $upper]
 set share [expr {($icp - [lindex $below 1])/([lindex $above 1] - [lindex $below 1])}]
-foreach {name column} {vds_peak_v 7 vdg_peak_v 8 drv_vds_peak_v 9} {
+foreach {name column} {vds_peak_v 7 vdg_peak_v 8 drv_vds_peak_v 9 hd2_dbc 10 hd3_dbc 11} {
     set low [lindex $below $column]
     set high [lindex $above $column]
     rfmeas::print_figure $name [expr {$low + $share*($high - $low)}]

@@ -305,6 +305,20 @@ proc rfmeas::window_phasor {times values freq start span} {
     return [phasor $window_times $window_values [expr {2.0*$pi*$freq}] $span]
 }
 
+# Harmonic h against the fundamental, in dBc, over whole cycles
+proc rfmeas::harmonic_dbc {times values freq start cycles harmonic} {
+    set harmonic [count $harmonic harmonic]
+    if {$harmonic < 2} {
+        error "rfmeas: harmonic $harmonic is no harmonic of the fundamental"
+    }
+    set fundamental [cabs [fourier $times $values $freq $start $cycles]]
+    if {$fundamental <= 0.0} {
+        error "rfmeas: no fundamental to refer harmonic $harmonic to"
+    }
+    set amplitude [cabs [fourier $times $values $freq $start $cycles $harmonic]]
+    return [expr {[db20 [expr {max($amplitude, 1e-15)}]] - [db20 $fundamental]}]
+}
+
 # Largest DFT bin at m freq/cycles that is not a harmonic or DC
 proc rfmeas::nonharmonic {times values freq start cycles maxharmonic} {
     variable pi

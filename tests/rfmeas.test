@@ -242,6 +242,38 @@ test fourier-garbled {bad arguments fail} -body {
 } -result {1 1 1 1 1 1 1}
 
 # ==============================================================================
+# harmonic_dbc
+# ==============================================================================
+
+# 0.1 of the fundamental is -20 dBc and 0.05 is -26.02 dBc, so a factor of
+# 2 or harmonics read in each other's place moves the answer by 6 dB
+test harmonic-dbc {second and third harmonics against the fundamental} -body {
+    set values [tones $fine {{0.8 2.4e9 0.3} {0.08 4.8e9 1.1} {0.04 7.2e9 -0.7} {0.2 0 0}}]
+    list [rfmeas::harmonic_dbc $fine $values $f0 0.3e-9 5 2] \
+         [rfmeas::harmonic_dbc $fine $values $f0 0.3e-9 5 3]
+} -match each1e-3 -result {-20.0 -26.0206}
+
+test harmonic-dbc-order {swapped harmonic amplitudes swap the answers} -body {
+    set values [tones $fine {{0.8 2.4e9 0.3} {0.04 4.8e9 1.1} {0.08 7.2e9 -0.7}}]
+    list [rfmeas::harmonic_dbc $fine $values $f0 0.3e-9 5 2] \
+         [rfmeas::harmonic_dbc $fine $values $f0 0.3e-9 5 3]
+} -match each1e-3 -result {-26.0206 -20.0}
+
+test harmonic-dbc-larger {a harmonic above the fundamental reads positive} -body {
+    rfmeas::harmonic_dbc $fine [tones $fine {{0.1 2.4e9 0} {0.2 4.8e9 0}}] $f0 0.3e-9 5 2
+} -match each1e-3 -result 6.0206
+
+test harmonic-dbc-garbled {a fundamental, bad harmonic or missing data fails} -body {
+    set values [tones $fine {{1 2.4e9 0} {0.1 4.8e9 0}}]
+    list [catch {rfmeas::harmonic_dbc $fine $values $f0 0.3e-9 5 1}] \
+         [catch {rfmeas::harmonic_dbc $fine $values $f0 0.3e-9 5 2.5}] \
+         [catch {rfmeas::harmonic_dbc $fine [lrange $values 1 end] $f0 0.3e-9 5 2}] \
+         [catch {rfmeas::harmonic_dbc $fine [lreplace $values 9 9 nan] $f0 0.3e-9 5 2}] \
+         [catch {rfmeas::harmonic_dbc {} {} $f0 0.3e-9 5 2}] \
+         [catch {rfmeas::harmonic_dbc $fine [tones $fine {{0 2.4e9 0}}] $f0 0.3e-9 5 2}]
+} -result {1 1 1 1 1 1}
+
+# ==============================================================================
 # nonharmonic
 # ==============================================================================
 
