@@ -1,6 +1,6 @@
-biapa power-down current and turn-on at the -9 dB setting
+biapa turn-on at the -9 dB setting
 * ==============================================================================
-* enable.sp: supply current with pa_en low, then gain settling after pa_en
+* enable.sp: gain settling after pa_en rises
 * ==============================================================================
 
 .include spice/biapa.spice
@@ -8,9 +8,9 @@ biapa power-down current and turn-on at the -9 dB setting
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply feed and the chip's gated reference
-* The supply ramps from 0 V in 100 ns with pa_en low. Every vdd current,
-* the reference's included, flows through Vsup.
-Vsup  vsup  0     dc {vdd} pwl(0 0 100n {vdd})
+* The supply is up from the start and the run begins at the powered-down
+* operating point, which off.sp reaches by ramping the supply.
+Vsup  vsup  0     dc {vdd}
 Lfeed vsup  vfeed 1n
 Rfeed vfeed vdd   0.3
 Xref  pa_en iref  vdd 0 chip_iref
@@ -19,20 +19,20 @@ Xref  pa_en iref  vdd 0 chip_iref
 * a run sets vlogic
 .param vlogic = {vdd}
 Vdig  vdig  0     {vlogic}
-Ven   en    0     dc 0 pwl(0 0 350n 0 350.1n {vdd})
+Ven   en    0     dc 0 pwl(0 0 60n 0 60.1n {vdd})
 Xbuf  en    0     0 vdig vdig pa_en sky130_fd_sc_hd__buf_2
 
 * all three cells in, -9 dB
 Vatt  att   0     {vlogic}
 
-* -25 dBm available from 300 ns, 50 ohm source and load
-Vsrc  src   0     dc 0 ac 1 sin(0 35.57m 2.4g 300n)
+* -25 dBm available from 10 ns, 50 ohm source and load
+Vsrc  src   0     dc 0 ac 1 sin(0 35.57m 2.4g 10n)
 Rsrc  src   rfin  50
 Rload rfout 0     50
 
 Xdut rfin rfout iref pa_en att att att vdd 0 biapa
 
-.save v(src) v(rfout) i(vsup) v(pa_en)
+.save v(src) v(rfout) v(pa_en)
 
 .csparam supply = {vdd}
 
@@ -53,8 +53,8 @@ let gain_ac = 2*v(rfout)/v(src)
 wrdata enable_ac.txt gain_ac
 alter ven dc = 0
 
-* 64 points a cycle at 2.4 GHz
-tran 6.5p 670n 200n 6.5p
-wrdata enable.txt v(src) v(rfout) i(vsup) v(pa_en)
+* 32 points a cycle at 2.4 GHz, 320 ns after pa_en
+tran 13p 380n 30n 13p
+wrdata enable.txt v(src) v(rfout) v(pa_en)
 .endc
 .end

@@ -32,8 +32,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* 4 ps steps give 25 points a period at 10 GHz
-tran 4p 400n 140n 4p
+* 5 ps steps give 20 points a period at 10 GHz
+tran 5p 400n 140n 5p
 wrdata idle.txt i(vsup) v(rfout) v(xdut.ddp) v(xdut.ddn) v(xdut.dpp) v(xdut.dpn)
 .endc
 .end

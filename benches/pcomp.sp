@@ -32,7 +32,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* 20 cycles settle, 30 are measured
+* 20 cycles settle, 30 are measured, at 96 points a cycle, so that the
+* fifth harmonic still has 16 points a period
 * The post script takes its frequency from freq.txt, so that it measures at
 * the frequency that this run was given.
 let fc     = freq
@@ -41,7 +42,12 @@ let tfrom  = 20/fc
 let tto    = 50/fc
 let tstop  = 50.5/fc
 let tsave  = 19/fc
-let tstep  = 1/(128*fc)
+let tstep  = 1/(96*fc)
+
+* A probe above the reference only places the ladder, so it measures 10
+* cycles after the same 20 of settling.
+let probe_to   = 30/fc
+let probe_stop = 30.5/fc
 
 * probe ladder
 * Loop vectors are made here in the const plot, because a vector first made
@@ -59,16 +65,23 @@ let pin_dbm   = 0
 let top_dbm   = 0
 let bottom_dbm = 0
 let spacing   = 0
+let mto       = 0
 while tries < 12
   let amp = sqrt(8*50*1e-3*10^(probe_dbm/10))
   alterparam amp = $&amp
   reset
-  tran $&tstep $&tstop $&tsave $&tstep
+  if tries = 0
+    let mto = tto
+    tran $&tstep $&tstop $&tsave $&tstep
+  else
+    let mto = probe_to
+    tran $&tstep $&probe_stop $&tsave $&tstep
+  end
   let cosine = v(rfout)*cos(2*pi*fc*time)
   let sine   = v(rfout)*sin(2*pi*fc*time)
-  meas tran out_re integ cosine from=$&tfrom to=$&tto
-  meas tran out_im integ sine from=$&tfrom to=$&tto
-  let out_amp = 2*sqrt(out_re^2 + out_im^2)/(tto - tfrom)
+  meas tran out_re integ cosine from=$&tfrom to=$&mto
+  meas tran out_im integ sine from=$&tfrom to=$&mto
+  let out_amp = 2*sqrt(out_re^2 + out_im^2)/(mto - tfrom)
   let gain = 10*log10(out_amp^2/100/1e-3) - probe_dbm
   if tries = 0
     let gain_ref = gain

@@ -57,8 +57,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* 64 points a cycle at 2.4 GHz
-tran 6.5p 671.875n 80n 6.5p
+* 32 points a cycle at 2.4 GHz
+tran 13p 671.875n 80n 13p
 wrdata ramp.txt v(src) v(rfout) v(pa_en) v(att0) v(att1) v(att2)
 .endc
 .end

@@ -8,7 +8,7 @@ CROSSINGS_DIR     := build/crossings
 
 # signoff sim takes its benches by name, so every bench of the configuration
 # is listed here
-CROSSINGS_BENCHES := sp pcomp neut idle model enable steps ramp
+CROSSINGS_BENCHES := sp pcomp neut idle model off enable steps ramp
 
 .PHONY: crossings
 

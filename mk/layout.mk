@@ -12,8 +12,13 @@ PYTHON_EXE   ?= python3
 
 # Each script loads its top cells before drawing them, and Magic would read an
 # old .mag of that name, so the folder is emptied first. The generator writes
-# its device cells into the working folder.
-layout:
+# its device cells into the working folder. The stamp is written last, so a
+# drawing that stopped half way is drawn again.
+LAYOUT_STAMP := $(LAYOUT_DIR)/drawn.stamp
+
+layout: $(LAYOUT_STAMP)
+
+$(LAYOUT_STAMP): $(LAYOUT_TCL) layout/draw.tcl
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
 	@for script in $(LAYOUT_TCL); do \
@@ -25,6 +30,7 @@ layout:
 	@for cell in $(LAYOUT_CELLS); do \
 	    test -s $(LAYOUT_DIR)/$$cell.mag || { echo "layout: no $(LAYOUT_DIR)/$$cell.mag"; exit 1; }; \
 	done
+	touch $@
 
 layout-plot: layout netlists
 	for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done

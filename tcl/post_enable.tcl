@@ -1,5 +1,5 @@
 # ==============================================================================
-# post_enable.tcl: power-down current and turn-on time of enable
+# post_enable.tcl: turn-on time of enable
 # ==============================================================================
 
 source [file join [file dirname [info script]] rfmeas.tcl]
@@ -7,24 +7,14 @@ source [file join [file dirname [info script]] rfmeas.tcl]
 set run        $env(SIGNOFF_DIR)
 set vdd        [rfmeas::positive $env(SIGNOFF_VDD) vdd]
 set freq       2.4e9
-set off_start  250e-9
-set off_stop   300e-9
-set enable_at  340e-9
-set stop       670e-9
+set enable_at  50e-9
+set stop       380e-9
 set cycles     2
 set final_span 24
 set band_db    0.5
 
 set table [rfmeas::read_table [file join $run enable.txt]]
 set times [dict get $table time]
-
-# ------------------------------------------------------------------------------
-# Power-down current
-# ------------------------------------------------------------------------------
-
-# i(vsup) is negative while the source delivers current
-rfmeas::print_figure off_ua [expr {-1e6*[rfmeas::mean $times \
-    [dict get $table i(vsup)] $off_start $off_stop]}]
 
 # ------------------------------------------------------------------------------
 # Turn-on
