@@ -136,9 +136,9 @@ table.
 |    | it printed for the driver        |             | pcomp now prints the driver's     |                                   |
 |    |                                  |             | peak drain voltage at OCP1dB      |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| C5 | The output budget left out T3's  | minor       | The README gives the operating    | README section 4                  |
-|    | 1.7 dB loss, so 10 mA a side     |             | point without that sentence       |                                   |
-|    | gives 8.3 dBm, not 10 dBm        |             |                                   |                                   |
+| C5 | The output budget left out T3's  | minor       | The design report gives the       | biapa design report, section 2    |
+|    | 1.7 dB loss, so 10 mA a side     |             | operating point without that      |                                   |
+|    | gives 8.3 dBm, not 10 dBm        |             | sentence                          |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 
 The reviewer's cases that held were the quiescent current, the 200 ohm load,
@@ -199,11 +199,12 @@ following table, with the runs that now cover them.
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 
 
-M1 to M5 are covered. The runs of M2 to M5 are those of the README's section 2 run. M1's fix leaves the model's gain below the lowest fit level,
-1 dB above the reference, held at that level's gain. At ff_cold the chain
-compresses softly from small signals, and its gain at the reference lies
-0.08 dB above the held gain, so the model error there (0.39 dB) is above the
-0.3 dB aim and within the 1 dB limit.
+M1 to M5 are covered. The runs of M2 to M5 are those of ``signoff run
+signoff/biapa.toml`` on commit 266143f. M1's fix leaves the model's gain below
+the lowest fit level, 1 dB above the reference, held at that level's gain. At
+ff_cold the chain compresses softly from small signals, and its gain at the
+reference lies 0.08 dB above the held gain, so the model error there (0.39 dB)
+is above the 0.3 dB aim and within the 1 dB limit.
 
 5. Cases from the corners and layout landing
 --------------------------------------------
@@ -217,7 +218,7 @@ one more that the model step showed (L6), are listed in the following table.
 +====+==================================+=============+===================================+===================================+
 | L1 | tcl/crossings.tcl and            | breaks the  | Fixed. Both scripts and their     | tests/quote_table.test; make      |
 |    | tcl/results.tcl read signoff's   | sign-off    | tests were removed. The crossings | crossings (doc/crossings.rst);    |
-|    | configuration with their own     |             | ss_lowcap, ff_highcap and         | make results (README section 2)   |
+|    | configuration with their own     |             | ss_lowcap, ff_highcap and         | make results (README section 3)   |
 |    | TOML reader, parsed the row      |             | ff_hot_lowvdd are corners of      |                                   |
 |    | lines that signoff sim prints    |             | crossings/biapa_crossings.toml    |                                   |
 |    | and compared figures with        |             | and signoff sim judges every row  |                                   |
@@ -226,7 +227,7 @@ one more that the model step showed (L6), are listed in the following table.
 |    |                                  |             | spec/values.csv and judges        |                                   |
 |    |                                  |             | nothing                           |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| L2 | signoff labels every row of      | misleads    | Fixed. Every quoted table and the | README section 2,                 |
+| L2 | signoff labels every row of      | misleads    | Fixed. Every quoted table and the | README section 3,                 |
 |    | biapa.toml as met on the         | the reader  | datasheet say that both pairs are | doc/crossings.rst                 |
 |    | schematic, because biapa_bias    |             | extracted with capacitance only   |                                   |
 |    | has no layout, while the         |             | and that the bias generator and   |                                   |
@@ -348,18 +349,18 @@ The findings are listed in the following table with their disposition.
 |    |                                  |             | en falling and rising within the  |                                   |
 |    |                                  |             | wait                              |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| F3 | When en falls, the last cell     | minor       | The turn-off is abrupt by design, | README section 9.3                |
+| F3 | When en falls, the last cell     | minor       | The turn-off is abrupt by design, | biapa design report, section 4.3  |
 |    | goes in and pa_en falls one      |             | after the ramp down has taken 9   |                                   |
-|    | clock later, and the output      |             | dB off in 3 dB steps. The         |                                   |
-|    | drops from the -9 dB gain to the |             | datasheet states it, and the      |                                   |
-|    | off gain within about a          |             | bench's step check runs while     |                                   |
-|    | nanosecond, a step that no row   |             | pa_en is high                     |                                   |
+|    | clock later, and the output      |             | dB off in 3 dB steps. The design  |                                   |
+|    | drops from the -9 dB gain to the |             | report states it, and the bench's |                                   |
+|    | off gain within about a          |             | step check runs while pa_en is    |                                   |
+|    | nanosecond, a step that no row   |             | high                              |                                   |
 |    | bounds                           |             |                                   |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | F4 | The model bench at every corner  | blocks a    | Does not hold: an empty SETTINGS  | model bench at all five corners   |
-|    | has no settings table, so the    | row         | gives full gain at every code and | in the README's section 2 run;    |
-|    | model could not start            |             | no turn-on, and the model bench   | tests/model.test                  |
-|    |                                  |             | runs without it                   |                                   |
+|    | has no settings table, so the    | row         | gives full gain at every code and | in signoff run signoff/biapa.toml |
+|    | model could not start            |             | no turn-on, and the model bench   | on commit 9c9f598;                |
+|    |                                  |             | runs without it                   | tests/model.test                  |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
 | F5 | The ramp run requested one       | minor       | Fixed. en rises with -6 dB        | ramp at every corner; the fault   |
 |    | setting at a time, each one cell |             | requested, so the first cell goes | ramp_skips_steps_chain (8.89 dB   |
@@ -370,12 +371,12 @@ The findings are listed in the following table with their disposition.
 |    | that loads the code at once      |             | clock to the next to 3.75 dB      |                                   |
 |    | passed                           |             |                                   |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| F6 | The enable and ctrl benches were | costs       | Measured against the budget of 4  | run times of the README's section |
-|    | not in the CPU budget, and the   | margin      | minutes at one corner             | 2 run, listed in README section 6 |
-|    | ctrl bench runs the enable deck  |             |                                   |                                   |
+| F6 | The enable and ctrl benches were | costs       | Measured against the budget of 4  | run times of each sign-off run,   |
+|    | not in the CPU budget, and the   | margin      | minutes at one corner             | for commit 078467b in biapa       |
+|    | ctrl bench runs the enable deck  |             |                                   | design report, section 7          |
 |    | and five sp runs                 |             |                                   |                                   |
 +----+----------------------------------+-------------+-----------------------------------+-----------------------------------+
-| F7 | The measured turn-on assumes     | minor       | The datasheet asks the chip for   | README section 9.2                |
+| F7 | The measured turn-on assumes     | minor       | The datasheet asks the chip for   | README section 2                  |
 |    | that the chip's reference starts |             | its reference within 10 ns of     |                                   |
 |    | within a few nanoseconds of      |             | pa_en rising. Not simulated with  |                                   |
 |    | pa_en. A reference that takes 25 |             | a slower reference                |                                   |
@@ -427,24 +428,25 @@ The findings are listed in the following table with their disposition.
 |      | row still passed at tt and ff_hot  |               | drains open in the layout) reads    |                                     |
 |      |                                    |               | 28.3 to 41.9 uA under it, caught    |                                     |
 +------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
-| G4   | README section 3 and the comment   | wrong         | Fixed: the figures of the lvt       | README section 3                    |
-|      | of signoff/biapa_bias.toml quoted  | document      | mirror are quoted                   |                                     |
-|      | the bias figures of the pfet_01v8  |               |                                     |                                     |
+| G4   | The README's layout section and    | wrong         | Fixed: the figures of the lvt       | README section 6, biapa design      |
+|      | the comment of                     | document      | mirror are quoted                   | report, section 6                   |
+|      | signoff/biapa_bias.toml quoted the |               |                                     |                                     |
+|      | bias figures of the pfet_01v8      |               |                                     |                                     |
 |      | mirror                             |               |                                     |                                     |
 +------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
-| G5   | The datasheet had no load mismatch | missing       | The section is written from the     | README section 10,                  |
+| G5   | The datasheet had no load mismatch | missing       | The section is written from the     | biapa design report, section 8,     |
 |      | section, and the record leaves out | document      | record at tt and ff_cold, the       | doc/rugged_record.rst               |
 |      | ff_hot, the corner of the largest  |               | corners of the highest gain and the |                                     |
 |      | stress into 50 ohm                 |               | lowest OCP1dB. ff_hot is not run,   |                                     |
 |      |                                    |               | and its stress into 50 ohm is the   |                                     |
 |      |                                    |               | stress_vds row (3.13 V)             |                                     |
 +------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
-| G6   | README section 5 held unfilled     | wrong         | Fixed from an idle run at three     | README section 5                    |
-|      | quiescent-current figures          | document      | supplies                            |                                     |
+| G6   | The README's operating point held  | wrong         | Fixed from an idle run at three     | biapa design report, section 2      |
+|      | unfilled quiescent-current figures | document      | supplies                            |                                     |
 +------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
-| G7   | README section 11 quoted the       | wrong         | Fixed: the record is named as a     | README section 11                   |
-|      | attenuator's full-gain S11 of its  | document      | schematic run, and the extracted    |                                     |
-|      | schematic without saying so        |               | cell's figures are added            |                                     |
+| G7   | The README's recorded runs quoted  | wrong         | Fixed: the record is named as a     | biapa design report, section 10     |
+|      | the attenuator's full-gain S11 of  | document      | schematic run, and the extracted    |                                     |
+|      | its schematic without saying so    |               | cell's figures are added            |                                     |
 +------+------------------------------------+---------------+-------------------------------------+-------------------------------------+
 
 The reviewer also found sound: both drawn cells' configurations and their

@@ -255,15 +255,15 @@ steps from the steps bench at ss_hot and ff_cold.
 17. Reference gain of the enable bench read 10 dB low
 -----------------------------------------------------
 
-The enable bench first took its reference gain from an ac run placed after
-the transient in the same control block, with pa_en set high by ``alter``.
-With the supply source given only as a ramp from 0 V, the operating point of
-that ac run had no supply and the gain read -99 dB. With a dc value added,
-it read -5.70 dB at ss_hot, where the steps bench gave 4.73 dB at the same
-code (``signoff sim signoff/biapa.toml enable --corner ss_hot`` on the
-working tree of commit 3bef899). The same ac run with an ``op`` in place of
-the transient gave 4.73 dB, and the cause inside ngspice was not found. The
-ac run now comes first, and at every corner of the section 2 run its gain
+The enable bench first took its reference gain from an ac run placed after the
+transient in the same control block, with pa_en set high by ``alter``. With
+the supply source given only as a ramp from 0 V, the operating point of that
+ac run had no supply and the gain read -99 dB. With a dc value added, it read
+-5.70 dB at ss_hot, where the steps bench gave 4.73 dB at the same code
+(``signoff sim signoff/biapa.toml enable --corner ss_hot`` on the working tree
+of commit 3bef899). The same ac run with an ``op`` in place of the transient
+gave 4.73 dB, and the cause inside ngspice was not found. The ac run now comes
+first, and at every corner of the sign-off run on commit 266143f its gain
 equals the steps bench's within 0.001 dB. Runs of a deck by hand also read
 about 1 dB more gain than signoff's, because signoff sets ``ngbehavior=hsa``
 for the kit, so a deck is only compared with signoff under that setting.

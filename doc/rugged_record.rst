@@ -16,7 +16,7 @@ delay puts the reflection 0.5 at rfout at 0 to 315 degrees at 2.4 GHz. The
 source is gated off after 60 cycles and the chain is followed for 20 ns.
 The tables below are the per-load lines that tcl/post_rugged.tcl printed in
 the run's post.log. The stretch rows of records/biapa_rugged.toml and their
-figures are quoted in README section 10.
+figures are quoted in the biapa design report, section 8.
 
 The columns are the available input power, the fundamental power into the
 load, the transducer gain to the load, the largest non-harmonic component at

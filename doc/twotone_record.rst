@@ -60,12 +60,12 @@ Transistors    1.84           -40.46         22.07
 ============== ============== ============== ==============
 
 The model's OIP3 lies 1.68 dB above the transistors', and its third-order
-products 3.4 dB below. The transistors' OIP3 lies 10.96 dB above their
-OCP1dB of 11.11 dBm (section 2 run), and the model's 12.70 dB above its own,
-so both stay above the 9 dB of the stretch row oip3 at tt. The model's OIP3
-is therefore optimistic by about 1.7 dB at tt. The model is fitted on single
-tones and holds no memory, while the chain's bias and centre-tap networks
-can follow a 20 MHz envelope. Which of these sets the difference was not
-investigated.
+products 3.4 dB below. The transistors' OIP3 lies 10.96 dB above their OCP1dB
+of 11.11 dBm (pcomp at tt and 2.400 GHz on the same commit,
+doc/band_record.rst), and the model's 12.70 dB above its own, so both stay
+above the 9 dB of the stretch row oip3 at tt. The model's OIP3 is therefore
+optimistic by about 1.7 dB at tt. The model is fitted on single tones and
+holds no memory, while the chain's bias and centre-tap networks can follow a
+20 MHz envelope. Which of these sets the difference was not investigated.
 
 Other corners and other tone spacings were not run.
