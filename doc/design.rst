@@ -181,10 +181,11 @@ reference current comes from the chip, which must meet the timing of the iref
 pin (README section 2). Every bench models that source as chip_iref (section
 7), which starts within about 7 ns.
 
-The enable bench counts every vdd current with pa_en low, then times the
-turn-on after pa_en rises at the -9 dB setting against the small-signal gain
-of the same deck with pa_en high, so that a chain that never turns on cannot
-pass. Its figures in the 078467b sign-off run are listed in the following
+The off bench ramps vdd from 0 V with pa_en low and counts every vdd current
+once the supply is up. The enable bench starts from that powered-down
+operating point and times the turn-on after pa_en rises at the -9 dB setting
+against the small-signal gain of the same deck with pa_en high, so that a
+chain that never turns on cannot pass. Its figures in the 078467b sign-off run are listed in the following
 table. The supply currents with pa_en low are given with the logic at vdd, at
 1.62 V and at 1.98 V.
 
@@ -257,8 +258,8 @@ flow/flow.tcl takes biapa_ctrl through the kit's stock OpenROAD flow on
 sky130hd (flow/config.mk, a 50 um by 50 um die, flow/biapa_ctrl.sdc at 32
 MHz). It reads the routed database once for each library corner, with
 parasitics from the kit's OpenRCX rules and a 5% derate (early 0.95, late
-1.05), and exits non-zero when the flow fails, a figure cannot be read, a
-violation is found or a slack is negative. signoff judges its figures as the
+1.05), prints the router violations and the four slacks, and exits non-zero
+when the flow fails or a figure cannot be read. signoff judges its figures as the
 five flow rows (flow_violations, flow_setup_slow, flow_hold_slow,
 flow_setup_fast and flow_hold_fast), which bound the router violations to 0
 and every slack to at least 0 ns. ``make flow`` runs the script alone.
@@ -542,13 +543,14 @@ neut                        .ac at 2.4 GHz of each pair alone at its drv_residua
                             in common mode                           pa_cgd_ff, drv_cn_ff, pa_cn_ff
 pcomp                       Transients at -25 dBm and seven levels   gain_db, ocp1db_dbm,
                             at most 2 dB apart across the knee, 20   icp1db_dbm, pae_pct,
-                            cycles to settle and 30 measured         pout_max_dbm, vds_peak_v,
-                                                                     vdg_peak_v, drv_vds_peak_v,
-                                                                     drv_compression_db, spur_dbc,
-                                                                     per-level fundamentals
-idle                        400 ns transient, vdd ramped from 0 V,   iq_ma, ripple_mv and its five
-                            differential and common-mode kicks at    parts
-                            150 ns
+                            cycles to settle and 30 measured at 96   pout_max_dbm, vds_peak_v,
+                            points a cycle, placed by probes of 10   vdg_peak_v, drv_vds_peak_v,
+                            measured cycles                          drv_compression_db, spur_dbc,
+                                                                     hd2_dbc, hd3_dbc, per-level
+                                                                     fundamentals
+idle                        400 ns transient at a 5 ps step, vdd     iq_ma, ripple_mv and its five
+                            ramped from 0 V, differential and        parts
+                            common-mode kicks at 150 ns
 model                       Command bench: pcomp's ladder and eight  ocp1db_dbm, error_db,
                             fit levels on the transistors, then the  oip3_margin_db,
                             fitted model in Icarus over the ladder   transistor_ocp1db_dbm,
@@ -561,14 +563,19 @@ neut_pair_drv, neut_pair_pa neut of one pair alone, gates servoed to drv_residua
 steps                       .sp at 2.4 GHz at the codes 000, 001,    gain and s11 at each code,
                             011 and 111                              step1_db, step2_db, step3_db,
                                                                      range_db, s11_worst_db
-enable                      .ac at 2.4 GHz with pa_en high, then a   off_ua, ton_ns, gain_db,
-                            670 ns transient with vdd ramped from 0  gain_ac_db, settled_db
-                            V with pa_en low, -25 dBm from 300 ns,
-                            pa_en through a standard-cell buffer at
-                            350 ns, all cells in
-ramp                        641 ns transient with biapa_ctrl in      gain at each setting, step1_db
-                            ngspice through d_cosim and Icarus, its  to step3_db, range_db, ton_ns
-                            outputs through sky130_fd_sc_hd__buf_2
+off                         300 ns transient, vdd ramped from 0 V in off_ua
+                            100 ns with pa_en low, logic at vdd,
+                            1.62 V or 1.98 V, all cells in
+enable                      .ac at 2.4 GHz with pa_en high, then a   ton_ns, gain_db, gain_ac_db,
+                            380 ns transient at 32 points a cycle    settled_db
+                            from the powered-down operating point,
+                            -25 dBm from 10 ns, pa_en through a
+                            standard-cell buffer at 60 ns, all cells
+                            in
+ramp                        672 ns transient at 32 points a cycle    gain at each setting, step1_db
+                            with biapa_ctrl in ngspice through       to step3_db, range_db, ton_ns
+                            d_cosim and Icarus, its outputs through
+                            sky130_fd_sc_hd__buf_2
                             cells, a 32 MHz clock through a buffer,
                             -25 dBm on, each setting requested in
                             turn (section 4.3)
