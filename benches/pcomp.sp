@@ -32,8 +32,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* 20 cycles settle, 30 are measured, at 96 points a cycle, so that the
-* fifth harmonic still has 16 points a period
+* 20 cycles settle, 30 are measured, at 128 points a cycle. At 96 points
+* the soft knee at ff_cold read 0.46 dB higher.
 * The post script takes its frequency from freq.txt, so that it measures at
 * the frequency that this run was given.
 let fc     = freq
@@ -42,7 +42,7 @@ let tfrom  = 20/fc
 let tto    = 50/fc
 let tstop  = 50.5/fc
 let tsave  = 19/fc
-let tstep  = 1/(96*fc)
+let tstep  = 1/(128*fc)
 
 * A probe above the reference only places the ladder, so it measures 10
 * cycles after the same 20 of settling.

@@ -543,7 +543,7 @@ neut                        .ac at 2.4 GHz of each pair alone at its drv_residua
                             in common mode                           pa_cgd_ff, drv_cn_ff, pa_cn_ff
 pcomp                       Transients at -25 dBm and seven levels   gain_db, ocp1db_dbm,
                             at most 2 dB apart across the knee, 20   icp1db_dbm, pae_pct,
-                            cycles to settle and 30 measured at 96   pout_max_dbm, vds_peak_v,
+                            cycles to settle and 30 measured at 128  pout_max_dbm, vds_peak_v,
                             points a cycle, placed by probes of 10   vdg_peak_v, drv_vds_peak_v,
                             measured cycles                          drv_compression_db, spur_dbc,
                                                                      hd2_dbc, hd3_dbc, per-level

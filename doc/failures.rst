@@ -370,3 +370,26 @@ by 40.32 um to 92.70 by 71.82 um, and its wiring fell from 477 to 455 fF.
 Each source and drain stripe is lifted to metal2 over half its length, and
 the capacitance-only extraction does not see the resistance of the metal1
 along the rest of the 20 um fingers.
+
+25. Bench time step and the soft knee at ff_cold
+------------------------------------------------
+
+To bring CI inside its time budget, the pcomp deck was run at 96 points a
+cycle in place of 128, which still gives the fifth harmonic 16 points a
+period. In ``signoff run signoff/biapa.toml -j 4`` on commit 7962479 the
+transistor OCP1dB at ff_cold then read 10.08 dBm against 9.61 dBm at 128
+points (model bench at ff_cold on the same commit), while tt moved by
+0.03 dB. At ff_cold the chain compresses softly from small signals, so a gain
+error of a few hundredths of a dB moves the 1 dB point by tenths. The deck is
+back at 128 points. The enable and ramp decks, which measure gains and
+envelopes at the fundamental to 0.5 dB and 3 dB steps, run at 32 points a
+cycle, and their figures at tt moved by at most 0.01 dB (ramp gain 19.519
+against 19.512 dB, turn-on unchanged at 81.7 ns).
+
+The enable deck no longer ramps the supply and waits 250 ns with pa_en low,
+because the powered-down current now has its own short off bench. It starts
+from the powered-down operating point instead, which is the state after a
+long off time. In the same run the turn-on read 103.3 and 105.8 ns at ss_cold
+and ss_hot against 99.2 and 100.8 ns from the ramped supply, and
+turn_on_settled 0.14 dB against 0.04 dB, so the slow corners keep about 19 ns
+of the controller's 125 ns bias wait.
