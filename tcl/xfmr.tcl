@@ -96,6 +96,16 @@ namespace eval xfmr {
     variable mim_area  2e-15
     variable mim_grow  0.15
 
+    # parameters_cap_low.spice and parameters_cap_high.spice move the area
+    # term by -0.22e-15 and +0.23e-15 F/um^2 and the growth by -0.095 and
+    # +0.095 um, about -12% and +13% for a 20 um square.
+    #   corner    area F/um^2   growth um
+    variable mim_corners {
+        typical   2e-15         0.15
+        low       1.78e-15      0.055
+        high      2.23e-15      0.245
+    }
+
     # Poly resistors at tt and 27 C in libs.tech/combined. The fixed widths of
     # rescap/sky130_fd_pr__model__res.model.spice call res_high_po of
     # continuous/models_resistors.spice, which gives
@@ -506,9 +516,18 @@ proc xfmr::windings {transformer model_path} {
 }
 
 # Typical capacitance in farads of m parallel MIM capacitors, sides in um
-proc xfmr::mim_capacitance {w l {m 1}} {
-    variable mim_area
-    variable mim_grow
+proc xfmr::mim_capacitance {w l {m 1} {corner typical}} {
+    variable mim_corners
+    set found 0
+    foreach {name mim_area mim_grow} $mim_corners {
+        if {$name eq $corner} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        error "xfmr: unknown MIM corner \"$corner\", known are typical, low and high"
+    }
     foreach side [list $w $l] what {W L} {
         set side [number $side $what]
         if {$side < 1 || $side > 1000} {

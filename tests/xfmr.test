@@ -428,6 +428,18 @@ test mim-capacitance-values {typical MIM values, both orders of W and L} -body {
         [xfmr::mim_capacitance 20 10] [xfmr::mim_capacitance 10 20 2]
 } -match each1e-12 -result {812.045e-15 409.045e-15 409.045e-15 818.09e-15}
 
+# The kit's low and high capacitance corners on a 20 um square:
+#   low  = 1.78e-15 * 20.055^2 = 715.9213845 fF
+#   high = 2.23e-15 * 20.245^2 = 913.98785575 fF
+test mim-capacitance-corners {MIM values at the capacitance corners} -body {
+    list [xfmr::mim_capacitance 20 20 1 low] [xfmr::mim_capacitance 20 20 1 high] \
+        [xfmr::mim_capacitance 20 20 1 typical]
+} -match each1e-12 -result {715.9213845e-15 913.98785575e-15 812.045e-15}
+
+test mim-capacitance-corner-unknown {an unknown capacitance corner fails} -body {
+    xfmr::mim_capacitance 20 20 1 slow
+} -returnCodes error -match glob -result {*unknown MIM corner "slow"*}
+
 test mim-capacitance-metres {a side given in metres fails} -body {
     xfmr::mim_capacitance 20e-6 20
 } -returnCodes error -match glob -result {*is not a side in um}

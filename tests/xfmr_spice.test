@@ -331,6 +331,7 @@ test match-known-loads {T1 impedance with capacitors and gate loads} -body {
     list $status [string match "* $expected" $line]
 } -result {0 1}
 
+
 # Printed impedance as {re im}
 proc printed_impedance {output label} {
     set line [lindex [printed $output $label] 0]
@@ -339,6 +340,74 @@ proc printed_impedance {output label} {
     }
     return [list $re [expr {$sign eq "-" ? -$im : $im}]]
 }
+
+# Printed s11 in dB
+proc printed_db {output label} {
+    set line [lindex [printed $output $label] 0]
+    if {![regexp {(-?[0-9.]+) dB$} $line -> value]} {
+        error "no dB figure on \"$label\" in: $output"
+    }
+    return $value
+}
+
+# T1 fixture as in match-known-loads, at the given MIM corner, then the
+# attenuator's pi: out capacitance across T1, series resistance, in
+# capacitance at rfin
+proc t1_fixture {corner atten_in atten_r atten_out} {
+    global pi
+    set omega [expr {2*$pi*2.4e9}]
+    set shunt [xfmr::mim_capacitance 20 20 1 $corner]
+    set across [expr {[xfmr::mim_capacitance 27 27 1 $corner] + 100e-15}]
+    set load [rfmeas::cdiv {1 0} [list 5e-6 [expr {$omega*$across}]]]
+    set primary [xfmr::zin $omega 5e-9 [expr {$omega*5e-10}] 8e-9 \
+        [expr {$omega*8e-10}] 0.75 $load]
+    set z [rfmeas::cdiv {1 0} [rfmeas::cadd [rfmeas::cdiv {1 0} $primary] \
+        [list 0 [expr {$omega*($shunt + $atten_out)}]]]]
+    set z [rfmeas::cadd $z [list $atten_r 0]]
+    return [rfmeas::cdiv {1 0} [rfmeas::cadd [rfmeas::cdiv {1 0} $z] \
+        [list 0 [expr {$omega*$atten_in}]]]]
+}
+
+proc s11_db {z} {
+    set gamma [rfmeas::cdiv [rfmeas::csub $z {50 0}] [rfmeas::cadd $z {50 0}]]
+    return [rfmeas::db20 [rfmeas::cabs $gamma]]
+}
+
+set t1_loads {drv_gate_c 200e-15 drv_gate_r 100e3 atten_in_c 400e-15 atten_r 20 atten_out_c 900e-15}
+
+# Unequal shunt capacitances and a large series resistance, so that an
+# exchanged pair of shunts or a dropped resistor moves the impedance by ohms
+test match-attenuator {T1 impedance through the attenuator's pi} -body {
+    lassign [run_match_on none {} {*}$t1_loads] status output
+    set expected [t1_fixture typical 400e-15 20 900e-15]
+    set swapped [t1_fixture typical 900e-15 20 400e-15]
+    set measured [printed_impedance $output "at rfin through the attenuator at full gain"]
+    list $status [printed $output atten_r] \
+        [expr {[rfmeas::cabs [rfmeas::csub $measured $expected]] < 0.01}] \
+        [expr {[rfmeas::cabs [rfmeas::csub $swapped $expected]] > 1}] \
+        [expr {abs([printed_db $output "s11 into 50 ohm, attenuator at full gain"] \
+            - [s11_db $expected]) < 0.006}]
+} -match glob -result {0 {{  atten_r * 20.00 ohm * given *}} 1 1 1}
+
+# The low corner tunes T1 up and the high corner down, so their s11 differ
+# and each must be its own corner's
+test match-mim-corners {s11 at the low and high MIM corners} -body {
+    lassign [run_match_on none {} {*}$t1_loads] status output
+    set low [s11_db [t1_fixture low 400e-15 20 900e-15]]
+    set high [s11_db [t1_fixture high 400e-15 20 900e-15]]
+    set printed_low [printed_db $output "the same at the low MIM corner"]
+    set printed_high [printed_db $output "the same at the high MIM corner"]
+    list $status [expr {abs($printed_low - $low) < 0.006}] \
+        [expr {abs($printed_high - $high) < 0.006}] [expr {abs($low - $high) > 0.5}]
+} -result {0 1 1 1}
+
+test match-attenuator-garbled {a garbled attenuator load fails} -body {
+    run_match atten_r 2x
+} -match glob -result {1 {match.tcl: atten_r must be a positive number: "2x"}}
+
+test match-attenuator-negative {a negative attenuator load fails} -body {
+    run_match atten_in_c -1e-15
+} -match glob -result {1 {match.tcl: atten_in_c must be a positive number*}}
 
 # T2 fixture with res_high_po_0p69 at L = 1.5 across the driver drains, taken
 # as ngspice's 1232.16 ohm, in parallel with the primary and its capacitor.
