@@ -370,3 +370,77 @@ by 40.32 um to 92.70 by 71.82 um, and its wiring fell from 477 to 455 fF.
 Each source and drain stripe is lifted to metal2 over half its length, and
 the capacitance-only extraction does not see the resistance of the metal1
 along the rest of the 20 um fingers.
+
+25. S11 missed at the fast and low-capacitance corners
+------------------------------------------------------
+
+The stretch row s11 read -9.12 dB at tt, -7.22 dB at ff_cold and -7.54 dB at
+ff_hot, and -7.61 dB at ff_hot_lowvdd and -7.23 dB at ss_lowcap, while the
+high-capacitance corners read -11.06 to -11.29 dB (``signoff sim
+signoff/biapa.toml steps`` at each corner and ``signoff sim
+crossings/biapa_crossings.toml steps`` at each crossing, commit d3b6b23). At
+tt the chain's S11 fell steadily from -5.1 dB at 2.0 GHz to -18.5 dB at
+2.8 GHz, so the input tank sat about 15% above the band and only the high
+MIM corner pulled it down far enough. The bias current does not move it.
+The cause was in the matching arithmetic. T1 had been sized with match.tcl,
+which left out the attenuator ahead of T1. At full gain the extracted
+attenuator is close to a pi of 610 fF at rfin, 2.24 ohm in series and 553 fF
+at T1 (one .sp of biapa_atten alone at tt, its Y parameters fitted), mostly
+the junctions of the thru and bypass switches. match.tcl now takes that pi
+and the kit's low and high MIM corners, and for the old T1 it prints -9.11,
+-7.18 and -11.43 dB at the typical, low and high corner, against -9.12,
+-7.22 and -11.09 dB from the chain.
+
+lp, ls and both capacitors were swept in ngspice on the steps bench's own
+deck as signoff wrote it for each corner and crossing (commit d3b6b23 with
+T1 changed, alterparam and reset, S11 and S21 at all four settings and S21
+at 2.4835 GHz). With lp of 3 to 5 nH, no secondary of 8 nH or less gave
+better than -8.0 dB at ff_cold while ss_hot kept 13.3 dB of band gain,
+because the gates then need a large capacitor across them, which narrows
+the tank. A 14 to 16 nH secondary with a smaller gate capacitor held -17 dB
+or lower at full gain everywhere, with more gain. Two attempts are recorded
+below.
+
+- lp 7 nH, ls 16 nH, Xcsh1 12 by 12 um and Xcg1 21 by 21 um gave a full-gain
+  S11 of -17.8 dB or lower at every corner and crossing, and 17.04 dB of
+  gain and 14.84 dB of band gain at ss_hot. The attenuator now sees a
+  matched T1 at full gain but a reactive one with cells in, so the gain
+  range grew to 9.78 dB at ff_cold (``signoff sim signoff/biapa.toml steps
+  --corner ff_cold`` on the working tree of commit d3b6b23) and to 10.03 dB
+  at ff_highcap in the sweep, past its 10 dB bound. A smaller shunt
+  capacitor widens the range at the fast cold corners, a larger one loses
+  match at ss_hot.
+- The same windings with Xcsh1 at 18 by 18 um keep the range under 9.75 dB
+  at every corner and crossing and S11 under -13 dB at every setting. This
+  is the design now (commit 4016472). match.tcl prints -17.52 dB at the
+  typical MIM corner, -15.28 dB at the low and -15.48 dB at the high.
+
+The runs on commit 4016472 (``signoff sim signoff/biapa.toml sp steps`` and
+``idle`` at the five corners, ``pcomp`` at the five corners, ``signoff sim
+crossings/biapa_crossings.toml sp steps`` at the four crossings) gave the
+figures below. S11 is at full gain, and its worst over the four settings is
+steps.s11_worst_db, now the stretch row s11_steps.
+
+=============  ======  ==========  =====  ======  ====================  =======  =====
+Corner         S11     S11 worst   Gain   Band    Steps, range          OCP1dB   PAE
+=============  ======  ==========  =====  ======  ====================  =======  =====
+tt             -17.66  -15.76      20.68  19.89   2.91 3.16 3.21, 9.29  10.85    23.49
+ss_cold        -14.45  -14.45      19.97  17.87   2.81 3.20 3.29, 9.29  10.71    27.06
+ss_hot         -13.65  -13.65      16.92  14.65   2.93 3.00 3.12, 9.05  10.08    24.44
+ff_cold        -17.28  -13.32      25.76  25.76   2.82 3.42 3.41, 9.65  10.52    17.56
+ff_hot         -17.10  -15.14      20.91  20.91   2.99 3.05 3.06, 9.10  10.48    17.80
+ff_hot_lowvdd  -17.16  -15.25      19.16  19.16   3.02 2.98 2.98, 8.98
+ss_lowcap      -14.16  -14.16      17.78  17.78   3.01 2.88 2.91, 8.80
+ff_highcap     -19.17  -17.27      23.87  22.27   2.71 3.48 3.54, 9.73
+=============  ======  ==========  =====  ======  ====================  =======  =====
+
+S11, gain and band gain are in dB, OCP1dB in dBm and PAE in percent. The
+crossing ss_cold is the corner of the same name. quiet was met at every
+corner (at most 2.8e-6 mV, ss_hot) and the least mu is unchanged at 1.205
+(ff_cold). Against the clean-clone sign-off run of commit 078467b, OCP1dB
+and PAE rose
+at ff_cold from 9.61 dBm and 15.14%, and fell at ff_hot from 10.62 dBm and
+18.12%, which was not investigated further. The range is now closest to its
+bound at the fast cold corners, where the extracted attenuator alone between
+50 ohm ports already loses 9.26 dB from 000 to 111 against 8.67 dB at tt
+(one .sp at each of the two corners' headers as signoff wrote them).

@@ -26,7 +26,7 @@ The blocks are listed in the following table.
 |---|---|---|
 | biapa | spice/biapa.spice | Top level, damped centre-tap and supply decoupling |
 | biapa_atten | xschem/biapa_atten.sch, layout/biapa_atten.tcl | Three switched 3 dB pi cells of res_generic_po units, nfet_01v8 bypass, shunt and thru switches |
-| biapa_balun_in | spice/biapa_balun_in.spice | T1, lp 5 nH, ls 8 nH, MIM matching capacitors |
+| biapa_balun_in | spice/biapa_balun_in.spice | T1, lp 7 nH, ls 16 nH, MIM matching capacitors |
 | biapa_drv_pair | xschem/biapa_drv_pair.sch, layout/biapa_pairs.tcl | 2 x nfet_01v8 48 um / 0.15 um, Cn 11.6 fF crossed |
 | biapa_interstage | spice/biapa_interstage.spice | T2, lp 5.7 nH, ls 12 nH, MIM tuning, poly damping resistor across the driver drains |
 | biapa_pa_pair | xschem/biapa_pa_pair.sch, layout/biapa_pairs.tcl | 2 x nfet_01v8 160 um / 0.18 um, Cn 40.5 fF crossed |
@@ -237,7 +237,7 @@ The model is memoryless. A transistor two-tone run at tt compares its OIP3 with 
 
 biapa_atten sets the gain in three steps of 3 dB ahead of T1, so that each step is a ratio of like resistors and does not depend on the tanks. Each of its three cells is a pi of res_generic_po units (2 um by 3.8 um, about 92 ohm at tt), built as separate instances in series and parallel. Cells 1 and 2 have series arms of five units in parallel and shunt arms of two units in series, and each shunt arm is switched to vss by a 25 um nfet_01v8. A 120 um nfet_01v8 bypasses each series arm while its cell is out. A 280 um nfet_01v8 from the attenuator's input to its output is on only at full gain, so the three bypass switches are not the only path there. Cell 0 is built from nine units in parallel and three in series to keep its step at 3 dB against that thru path. Every switch gate is fed from its cell's own inverter through about 28 kohm of res_high_po, so the gates follow the signal and the off switches stay off at large drive. rfin sits at 0 V through T1, so the switches are fully on at vdd and off at 0 V.
 
-att[k] high switches cell k in. The codes and the gain of the chain at each code from the steps bench of the section 2 run (.sp at 2.4 GHz) are listed in the following table. The chain's input match is the stretch row s11 at full gain and reads better at the lower settings.
+att[k] high switches cell k in. The codes and the gain of the chain at each code from the steps bench of the section 2 run (.sp at 2.4 GHz) are listed in the following table. The chain's input match is judged at full gain by the stretch row s11 and at every setting by the stretch row s11_steps.
 
 | Corner | 0 dB (000) | -3 dB (001) | -6 dB (011) | -9 dB (111) | Step 1 | Step 2 | Step 3 | Range | Worst S11 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -375,6 +375,6 @@ The attenuator alone between 50 ohm ports was run at the five corners and at the
 
 ## 12. Open items
 
-The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss, and exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (section 6, doc/failures.rst, note 14). Four stretch rows of signoff/biapa.toml are missed and stand there too. S11 is -9.12 dB at tt and -7.22 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match, and the drawn attenuator adds 15 to 23 fF on each of its RF nets (doc/failures.rst, notes 8, 16 and 21). The model's OIP3 lies 7.69 dB above its OCP1dB at ff_cold and 8.95 dB at ff_hot against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2), and more under a load mismatch, where the stretch rows of the load mismatch record are missed as section 10 lists. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 11). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
+The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss, and exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (section 6, doc/failures.rst, note 14). Three stretch rows of signoff/biapa.toml are missed and stand there too. The section 2 run missed S11 at tt and at the fast corners (-7.22 dB at ff_cold), because T1 had been tuned without the attenuator's switch capacitance. T1 is now 7 nH to 16 nH with 0.66 pF at its primary and 0.89 pF across the gates, centred between the MIM corners, and S11 reads -13.65 dB or lower at full gain and -13.32 dB or lower over the four settings at every corner and crossing (`signoff sim` of sp and steps on commit 4016472, doc/failures.rst, note 25). The model's OIP3 lies 7.69 dB above its OCP1dB at ff_cold and 8.95 dB at ff_hot against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2), and more under a load mismatch, where the stretch rows of the load mismatch record are missed as section 10 lists. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 11). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
