@@ -445,8 +445,8 @@ bound at the fast cold corners, where the extracted attenuator alone between
 50 ohm ports already loses 9.26 dB from 000 to 111 against 8.67 dB at tt
 (one .sp at each of the two corners' headers as signoff wrote them).
 
-On the same commit, ``signoff sim signoff/biapa.toml`` of model at tt and
-ff_cold, ramp at tt and ff_cold, enable at ss_hot and neut at tt met every
-locked row. The model error at ff_cold fell from 0.42 to 0.29 dB, the
+On the same commit, ``signoff sim signoff/biapa.toml`` of model at tt,
+ss_hot and ff_cold, ramp at tt and ff_cold, enable at tt, ss_hot and
+ff_cold and neut at tt met every locked row. The model error at ff_cold fell from 0.42 to 0.29 dB, the
 stretch row oip3 read 8.06 dB at ff_cold, still under its 9 dB, and the
 ramp's range read 9.23 dB at tt and 9.32 dB at ff_cold.
