@@ -26,7 +26,7 @@ biapa            spice/biapa.spice            Top level, damped centre-tap and s
 biapa_atten      xschem/biapa_atten.sch,      Three switched 3 dB pi cells of
                  layout/biapa_atten.tcl       res_generic_po units, nfet_01v8 bypass,
                                               shunt and thru switches
-biapa_balun_in   spice/biapa_balun_in.spice   T1, lp 5 nH, ls 8 nH, MIM matching
+biapa_balun_in   spice/biapa_balun_in.spice   T1, lp 7 nH, ls 16 nH, MIM matching
                                               capacitors
 biapa_drv_pair   xschem/biapa_drv_pair.sch,   2 x nfet_01v8 48 um / 0.15 um, Cn 11.6 fF
                  layout/biapa_pairs.tcl       crossed
@@ -161,8 +161,8 @@ ff_hot  19.55      16.61       13.77       10.94       2.95   2.84   2.83   8.62
 Every step lies within 3 +- 0.75 dB and the range within 9 +- 1 dB. Step 1
 spreads most over the corners (2.64 to 3.28 dB), because it trades the thru
 switch for two bypass switches, whose on-resistance follows the transistors
-and not the poly. The chain's input match is the stretch row s11 at full gain
-and reads better at the lower settings. The attenuator alone between 50 ohm
+and not the poly. The chain's input match is judged at full gain by the
+stretch row s11 and at every setting by the stretch row s11_steps. The attenuator alone between 50 ohm
 ports is judged by its own configuration (section 6), and its steps at the
 crossings of section 9 are recorded outside CI (doc/atten_record.rst). Its
 loss changes by at most 0.026 dB at +3 dBm available, at every corner and
