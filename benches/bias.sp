@@ -48,10 +48,10 @@ Xpav  dpav  ctp   0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=160 nf=40
 .control
 set num_threads=1
 
-* iref times the mirror ratios, 3.6 mA and 1.5 mA
+* iref times the mirror ratios, 4.11 mA and 1.14 mA
 let iref = 50u
-let drv_target = iref*2/4*12*12
-let pa_target = iref*2/4*3*20
+let drv_target = iref*2/7*24*12
+let pa_target = iref*2/7*4*20
 
 tran 1n 1.8u
 

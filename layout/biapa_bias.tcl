@@ -191,8 +191,8 @@ proc bias {} {
     set top 9.0
 
     # pfet mirror, A = M3 (diode), B = M4, C = M5, symmetric about the
-    # middle C unit so that every ratio shares one centroid
-    set order {D B B A B B C B A B C B A B C B B A B B D}
+    # middle A unit so that every ratio shares one centroid
+    set order {D B B A B B C B B A B B C B B A B B A B B A B B C B B A B B C B B A B B D}
     set pmos_order [string map {A G B rep_drv C rep_pa} $order]
     set pcentres [mirror_row $punit 0 2.025 $pmos_order {rep_drv 1.1 rep_pa -1.5}]
     set pright [expr {[lindex $pcentres end] + 1.215}]

@@ -6,7 +6,7 @@ S {}
 E {}
 T {biapa_bias.sch: replica-mirror bias of both pairs} 0 -400 0 0 0.4 0.4 {}
 T {iref 50 uA sunk, L = 1 um mirrors} 0 -360 0 0 0.25 0.25 {}
-T {lvt pfet unit 4 um at 25 uA, which leaves M2 its headroom at ss_cold} 0 -335 0 0 0.25 0.25 {}
+T {lvt pfet unit 4 um at 14.3 uA, which leaves M2 its headroom at ss_cold} 0 -335 0 0 0.25 0.25 {}
 T {replicas keep the stages' fingers, 4 um wide} 0 -310 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -180 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} -300 -165 0 0 {name=p6 lab=pa_en}
@@ -26,31 +26,33 @@ C {devices/lab_pin.sym} 170 -30 0 0 {name=l5 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 130 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 170 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {pfet diode, four units} 260 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M3 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {pfet diode, seven units} 260 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M3 L=1 W=28 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l10 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l11 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {twelve units, 300 uA into the driver replica} 410 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -200 0 0 {name=M4 L=1 W=48 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {24 units, 343 uA into the driver replica} 410 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -200 0 0 {name=M4 L=1 W=96 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 430 -200 0 0 {name=l14 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 470 -170 0 0 {name=l15 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 470 -200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {three units, 75 uA into the power replica} 610 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -200 0 0 {name=M5 L=1 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {four units, 57 uA into the power replica.
+A lower power pair current keeps it near
+threshold at ff, where it compressed softly} 610 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -200 0 0 {name=M5 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 670 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 630 -200 0 0 {name=l18 sig_type=std_logic lab=pmir}
 C {devices/lab_pin.sym} 670 -170 0 0 {name=l19 sig_type=std_logic lab=rep_pa}
 C {devices/lab_pin.sym} 670 -200 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {one driver finger, 1:12 per side, 3.6 mA} 410 60 0 0 0.2 0.2 {}
+T {one driver finger, 1:12 per side, 4.11 mA} 410 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -30 0 0 {name=l21 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l22 sig_type=std_logic lab=rep_drv}
 C {devices/lab_pin.sym} 470 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {two power fingers, 1:20 per side, 1.5 mA, class AB} 610 60 0 0 0.2 0.2 {}
+T {two power fingers, 1:20 per side, 1.14 mA, class AB} 610 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=M7 L=0.18 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -30 0 0 {name=l25 sig_type=std_logic lab=rep_pa}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l26 sig_type=std_logic lab=rep_pa}

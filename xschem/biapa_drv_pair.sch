@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {biapa_drv_pair.sch: neutralized driver pair} 0 -300 0 0 0.4 0.4 {}
-T {48 um a side at 3.6 mA, 75 uA/um, class A} 0 -260 0 0 0.25 0.25 {}
+T {48 um a side at 4.11 mA, 86 uA/um, class A} 0 -260 0 0 0.25 0.25 {}
 T {twelve 4 um fingers, so the bias replica is one finger} 0 -235 0 0 0.25 0.25 {}
 T {Cn crossed drain to opposite gate, about 2% under the
 Cgd that the neut bench measures at tt on the extracted pair,

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {biapa_pa_pair.sch: neutralized power pair} 0 -300 0 0 0.4 0.4 {}
-T {160 um a side at 1.5 mA idle, class AB near threshold} 0 -260 0 0 0.25 0.25 {}
+T {160 um a side at 1.14 mA idle, class AB near threshold} 0 -260 0 0 0.25 0.25 {}
 T {forty 4 um fingers, so the bias replica is two fingers.
 L = 0.18 um, because at 0.15 um DIBL raised the idle current
 at 1.98 V and cold and the pair compressed early} 0 -235 0 0 0.25 0.25 {}
