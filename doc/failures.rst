@@ -370,3 +370,83 @@ by 40.32 um to 92.70 by 71.82 um, and its wiring fell from 477 to 455 fF.
 Each source and drain stripe is lifted to metal2 over half its length, and
 the capacitance-only extraction does not see the resistance of the metal1
 along the rest of the 20 um fingers.
+
+30. Soft compression at the fast corners sets the two-tone margin
+-----------------------------------------------------------------
+
+The stretch row oip3 read 7.69 dB at ff_cold and 8.95 dB at ff_hot against
+9 dB (``signoff sim signoff/biapa.toml model --corner ff_cold`` on commit
+d3b6b23, every transistor block extracted). The pcomp bench at ff_cold on
+the same commit showed the gain falling from the lowest level on, 0.17 dB
+from -25 to -23 dBm and then about 0.09 dB for every dB up to the knee,
+rather than as the square of the drive. Split by stage, the gain from the
+source to the driver drains fell from 12.62 to 12.13 dB and the gain from
+the power gates to rfout from 7.75 to 7.07 dB between -25 and -12 dBm. The
+model's two tones sit 10 dB under its input compression point, where this
+slope alone sets the third-order products (-34.3 dBc at ff_cold).
+
+Two causes were found, both in the power pair.
+
+- The power pair's own transconductance compresses from small signals at
+  the fast corners. At 1.98 V its idle current lies well above the mirror
+  ratio, because the replica sits at Vds = Vgs and the pair at vdd, and
+  there the pair is too far above threshold for the rise of its
+  transconductance with drive to offset its compression. Over the mirror
+  current of the power side (M5 resized in a schematic bias generator, pcomp
+  at ff_cold), the stage from the power gates to rfout went from compressing
+  by 0.27 dB between -25 and -19 dBm at 1.5 mA to 0.15 dB at 1.2 mA, and it
+  expanded by 0.28 dB between -23 and -14 dBm at 1.0 mA.
+- The soft compression at the driver drains is not the driver's. Decks of
+  the same netlists run by hand in ngspice (ngbehavior=hsa, ff_cold, power
+  side at 1.2 mA) gave a driver gain from gate to drain falling by 0.57 dB
+  from 12 to 78 mV of gate swing, but only by 0.07 dB with the power pair
+  replaced by 150 fF from each gate to vss. The power gates' capacitance
+  changes with drive, and the interstage, which is tuned above 2.4 GHz and
+  sits highest at the low-capacitance corners, turns that change into gain.
+  Xcg of T2 at 9.0 um cut that fall to 0.34 dB and at 8.0 um raised it to
+  0.71 dB, while a 4.55 um Cn of the power pair gave 0.49 dB. With the
+  power side at 1.5 mA (pcomp at ff_cold, layout of the bias generator
+  redrawn), driver currents of 4.2 and 3.0 mA a side gave a fall from the
+  source to the driver drains of 0.50 and 0.66 dB between -25 and -12 dBm,
+  against 0.49 dB at 3.6 mA.
+
+The attempts were run on copies of commit d3b6b23 with the bias generator
+from its schematic, as ``signoff sim signoff/biapa.toml model --corner
+ff_cold`` (and ff_hot), ``sp --corner ss_hot`` and ``pcomp --corner
+ff_cold``. The schematic bias generator at the old ratios gave the same
+gain and band gain at ss_hot as the extracted one (16.06 and 14.06 dB).
+The results are listed in the following table. Currents are the mirror
+ratios a side.
+
+======================================== ========== ========== ===========
+Change                                   Margin at  Margin at  Gain / band
+                                         ff_cold    ff_hot     at ss_hot
+                                         (dB)       (dB)       (dB)
+======================================== ========== ========== ===========
+None (1.5 mA power, 3.6 mA driver)       7.69       8.95       16.06 / 14.05
+Power 1.33 mA                            8.01       9.83       15.49 / 13.48
+Power 1.2 mA                             9.09       11.10      14.96 / 12.94
+Power 1.0 mA                             not run    not run    13.86 / 11.82
+Power 1.33 mA, Xcg 9.0 um                9.17       not run    13.87 / 11.64
+Power 1.33 mA, Xcg 9.5 um                10.88      not run    not run
+Power 1.2 mA, Xcd of T3 16.0 um          9.51       not run    14.45 / 12.82
+Power 1.2 mA, driver 4.2 mA              9.27       not run    15.05 / 13.07
+Power 1.14 mA, driver 3.77 mA            9.79       not run    not run
+Power 1.14 mA, driver 4.11 mA            10.26      not run    14.80 / 12.82
+Power 1.14 mA, driver 4.11 mA, Xcg 8.4   9.91       not run    15.06 / 13.18
+======================================== ========== ========== ===========
+
+A lower power current and a lower interstage tuning both cost gain at the
+top of the band at ss_hot, the corner whose tanks sit lowest, and a higher
+output tank did as well. A higher driver current raises the gain there and
+lowers the load that the power gates present. Power currents of 1.0 and
+1.8 mA gave an OCP1dB of 12.40 and 7.46 dBm at ff_cold, and 1.2 mA gave
+11.42 dBm and a PAE of 20.1%.
+
+The last row is the design now. The pfet mirror holds seven M3 units, 24 M4
+units and four M5 units (4.11 and 1.14 mA a side), a row of 37 units that
+is symmetric about its middle M3 unit, and Xcg of T2 is 8.4 um. A first try
+that replaced one M5 unit in the middle of the row by a dummy left the
+chain off at ff_cold (0.4 mW from the supply), because a dummy unit joins
+its gate to the ring under the gate bus, which then shorted the mirror's
+gates to vdd. Dummies stand at the row's ends only.

@@ -93,24 +93,32 @@ touchstone: netlists layout
 # Two tones
 # ------------------------------------------------------------------------------
 
-TWOTONE_DIR := build/twotone_record
+TWOTONE_DIR     := build/twotone_record
+TWOTONE_CORNERS := tt ff_cold
 
 .PHONY: twotone-record
 
 # The model bench gives the model's OIP3 and its tone level, 10 dB below the
 # model's input compression point, and the transistors are then driven with
-# two tones at that same level.
+# two tones at that same level, one corner after the other.
 twotone-record: netlists layout
 	rm -rf $(TWOTONE_DIR)
-	signoff sim -j 1 --out $(TWOTONE_DIR)/model signoff/biapa.toml model --corner tt
-	tone=$$(sed -n 's/^tone_dbm = //p' $(TWOTONE_DIR)/model/spec/model/tt/command.log); \
-	test -n "$$tone" || { echo "twotone-record: the model run gave no tone level"; exit 1; }; \
-	amplitude=$$(echo "puts [expr {sqrt(8*50*1e-3*10**($$tone/10.0))}]" | tclsh); \
-	signoff sim -j 1 --out $(TWOTONE_DIR)/transistor records/biapa_twotone.toml twotone \
-	    --corner tt --at tone_amp=$$amplitude
-	grep -E '^(tone_dbm|oip3_dbm|im3_dbc|icp1db_dbm|transistor_icp1db_dbm) ' \
-	    $(TWOTONE_DIR)/model/spec/model/tt/command.log
-	cat $(TWOTONE_DIR)/transistor/spec/twotone/*/post.log
+	for corner in $(TWOTONE_CORNERS); do \
+	    signoff sim -j 1 --out $(TWOTONE_DIR)/model_$$corner signoff/biapa.toml model \
+	        --corner $$corner || exit 1; \
+	    log=$(TWOTONE_DIR)/model_$$corner/spec/model/$$corner/command.log; \
+	    tone=$$(sed -n 's/^tone_dbm = //p' $$log); \
+	    test -n "$$tone" || { echo "twotone-record: the model run at $$corner gave no tone level"; exit 1; }; \
+	    amplitude=$$(echo "puts [expr {sqrt(8*50*1e-3*10**($$tone/10.0))}]" | tclsh); \
+	    signoff sim -j 1 --out $(TWOTONE_DIR)/transistor_$$corner records/biapa_twotone.toml \
+	        twotone --corner $$corner --at tone_amp=$$amplitude || exit 1; \
+	done
+	for corner in $(TWOTONE_CORNERS); do \
+	    echo "== $$corner"; \
+	    grep -E '^(tone_dbm|oip3_dbm|oip3_margin_db|im3_dbc|ocp1db_dbm|icp1db_dbm|transistor_ocp1db_dbm|transistor_icp1db_dbm) ' \
+	        $(TWOTONE_DIR)/model_$$corner/spec/model/$$corner/command.log; \
+	    cat $(TWOTONE_DIR)/transistor_$$corner/spec/twotone/*/post.log; \
+	done
 
 # ------------------------------------------------------------------------------
 # Attenuator alone
