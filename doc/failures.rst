@@ -450,3 +450,22 @@ that replaced one M5 unit in the middle of the row by a dummy left the
 chain off at ff_cold (0.4 mW from the supply), because a dummy unit joins
 its gate to the ring under the gate bus, which then shorted the mirror's
 gates to vdd. Dummies stand at the row's ends only.
+
+On commit 69f9beb, with every transistor block extracted, ``signoff sim
+signoff/biapa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` gave
+an OIP3 of 17.07, 10.01, 12.43, 9.93 and 11.82 dB above the model's OCP1dB,
+and ``signoff sim crossings/biapa_crossings.toml model --corner
+ff_hot_lowvdd,ff_highcap`` gave 11.75 and 16.09 dB. The sp, pcomp and idle
+benches of the same commit at the five corners met every binding row, with
+a least gain of 15.10 dB and a least band gain of 13.21 dB at ss_hot, a
+least OCP1dB of 10.71 dBm (ss_hot), a least PAE of 21.14% (ff_cold), a
+least mu of 1.205 (ff_cold) and a quiescent current of 14.06 mA at tt. The
+pcomp run at ff_cold shows what remains. The stage from the power gates to
+rfout stays within 0.05 dB from -25 to -12 dBm, while the gain from the
+source to the driver drains still falls by 0.50 dB, so the interstage's
+conversion of the power gates' capacitance sets the intercept at the fast
+corners now. ``make twotone-record`` on commit d79ddc9 drove the transistor
+chain itself with two tones at ff_cold and gave an OIP3 9.47 dB above its
+OCP1dB (doc/twotone_record.rst). ``signoff run signoff/biapa_bias.toml``
+on that commit passed, with side errors of 1.65, 5.96 and 4.00% at tt,
+ss_cold and ff_hot.

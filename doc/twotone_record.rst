@@ -8,8 +8,9 @@ biapa two-tone record: the model's OIP3 against the transistors
 The model of biapa (model/biapa_model.sv) is memoryless: its AM-AM and AM-PM
 are fitted from single-tone transients at eight levels, and its OIP3 comes
 from a two-tone run of the model alone. This record drives the transistor
-chain itself with two tones at tt and compares its third-order intercept with
-the model's.
+chain itself with two tones at tt and at ff_cold, the corner of the smallest
+margin of the model's OIP3 over its OCP1dB, and compares its third-order
+intercept with the model's.
 
 2. Testbench
 ------------
@@ -30,42 +31,53 @@ The record is made with the following command from the project's root.
 
    make twotone-record
 
-The target first runs the model bench at tt
-(``signoff sim signoff/biapa.toml model --corner tt``), which prints the
-model's OIP3 and its tone level, 10 dB below the model's input compression
-point. It then runs the transistor two-tone bench at the same tone level
-(``signoff sim records/biapa_twotone.toml twotone --corner tt --at
-tone_amp=...``, the tone's open-circuit amplitude), so that both runs see the
-same drive.
+The target runs each corner in turn, tt and then ff_cold. It first runs the
+model bench (``signoff sim signoff/biapa.toml model --corner CORNER``),
+which prints the model's OIP3 and its tone level, 10 dB below the model's
+input compression point. It then runs the transistor two-tone bench at the
+same tone level (``signoff sim records/biapa_twotone.toml twotone --corner
+CORNER --at tone_amp=...``, the tone's open-circuit amplitude), so that both
+runs see the same drive.
 
 3. Results
 ----------
 
-Every figure below comes from ``make twotone-record`` on commit db2eb78 at tt
-(1.80 V, 27 C), with both pairs extracted from their layouts (capacitance
-only) and the other cells simulated from their schematics. The model's
-figures are quoted from the model bench's command.log and the transistors'
-from the twotone bench's post.log.
+Every figure below comes from ``make twotone-record`` on commit d79ddc9 at
+tt (1.80 V, 27 C) and ff_cold (1.98 V, -40 C), with every transistor block
+extracted from its layout (capacitance only) and the passives of the top
+level simulated from SPICE. The model's figures are quoted from the model
+bench's command.log and the transistors' from the twotone bench's post.log.
+OCP1dB is that of the model and of the transistor ladder of the same model
+bench run.
 
 The figures of both runs are listed in the following table. Each tone was
--17.57 dBm available, 10 dB below the model's input compression point of
--7.57 dBm (the transistors' is -7.49 dBm).
+-15.90 dBm available at tt and -19.93 dBm at ff_cold, 10 dB below the
+model's input compression point (-5.90 and -9.93 dBm, the transistors'
+-5.82 and -9.98 dBm).
 
-============== ============== ============== ==============
-Run            Tone out       IM3            OIP3
-               (dBm)          (dBc)          (dBm)
-============== ============== ============== ==============
-Model          not printed    -43.81         23.75
-Transistors    1.84           -40.46         22.07
-============== ============== ============== ==============
+=========== ============ ========= ========= ========= ========= ===========
+Corner      Run          Tone out  IM3       OIP3      OCP1dB    OIP3 less
+                         (dBm)     (dBc)     (dBm)     (dBm)     OCP1dB (dB)
+=========== ============ ========= ========= ========= ========= ===========
+tt          Model        not       -51.76    28.72     11.65     17.07
+                         printed
+tt          Transistors  2.79      -47.72    26.65     11.68     14.98
+ff_cold     Model        not       -38.46    21.87     11.94     9.93
+                         printed
+ff_cold     Transistors  2.53      -37.73    21.39     11.93     9.47
+=========== ============ ========= ========= ========= ========= ===========
 
-The model's OIP3 lies 1.68 dB above the transistors', and its third-order
-products 3.4 dB below. The transistors' OIP3 lies 10.96 dB above their
-OCP1dB of 11.11 dBm (section 2 run), and the model's 12.70 dB above its own,
-so both stay above the 9 dB of the stretch row oip3 at tt. The model's OIP3
-is therefore optimistic by about 1.7 dB at tt. The model is fitted on single
-tones and holds no memory, while the chain's bias and centre-tap networks
-can follow a 20 MHz envelope. Which of these sets the difference was not
-investigated.
+The model's OIP3 lies 2.07 dB above the transistors' at tt and 0.47 dB above
+at ff_cold, so the memoryless model is optimistic at both corners. At
+ff_cold, where the soft compression of the power stage sets the intercept
+(doc/failures.rst, note 30), the chain's own OIP3 lies 9.47 dB above its
+OCP1dB, above the 9 dB of the stretch row oip3. The model is fitted on
+single tones and holds no memory, while the chain's bias and centre-tap
+networks can follow a 20 MHz envelope. Which of these sets the difference
+was not investigated.
+
+The record on commit db2eb78, before the bias change of doc/failures.rst
+note 30, gave at tt an OIP3 of 22.07 dBm from the transistors and 23.75 dBm
+from the model, with tones of -17.57 dBm available.
 
 Other corners and other tone spacings were not run.

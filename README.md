@@ -93,6 +93,26 @@ signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row h
 
 The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 16.06 dB and a least s21_band of 14.05 dB at ss_hot, an OCP1dB of 9.61 dBm, a PAE of 15.14% and a mu of 1.205 at ff_cold, and a worst S12 sample of -117.9 dB. The model error is 0.42 dB at ff_cold, above its aim (section 8). Against the run on commit 9c9f598, where the attenuator and the bias generator were schematics with estimated wire loads and the bias generator's pfet mirror was of pfet_01v8, the lvt mirror raises both pairs' currents, most at ss_cold, so the least gain rose by 0.95 dB at ss_hot, while OCP1dB fell by 0.52 dB and PAE by 1.5 points at ff_cold (doc/failures.rst, note 20). The attenuator's switches are drawn in wide fingers (section 3).
 
+After that run the bias generator's mirror was changed to 4.11 mA a side for the driver and 1.14 mA for the power pair, and T2's Xcg from 8.5 to 8.4 um, so that the model's OIP3 lies at least 9.9 dB above its OCP1dB at every corner (sections 5 and 8, doc/failures.rst, note 30). No full sign-off run has been made of that design yet. The rows that the change moves were run with `signoff sim signoff/biapa.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 69f9beb, every transistor block extracted, for the benches sp (with `--samples 0`, so the s12 row's mismatch samples were not run), pcomp, idle and model. The figures are listed in the following table.
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst |
+|---|---|---|---|---|---|---|
+| gain (dB) | 18.28 | 18.28 | 15.10 | 22.79 | 17.80 | 15.10 |
+| s21_band (dB) | 17.97 | 16.53 | 13.21 | 22.79 | 17.80 | 13.21 |
+| ocp1db (dBm) | 11.68 | 11.22 | 10.71 | 11.93 | 12.05 | 10.71 |
+| pae (%) | 25.25 | 27.75 | 25.22 | 21.14 | 21.62 | 21.14 |
+| mu | 1.230 | 1.243 | 1.262 | 1.205 | 1.219 | 1.205 |
+| s12, nominal (dB) | -119.3 | -83.5 | -82.9 | -82.6 | -82.4 | -82.4 |
+| iq (mA) | 14.06 | | | | | 14.06 |
+| model_ocp1db (dBm) | 11.65 | 11.23 | 10.72 | 11.94 | 12.00 | 10.72 |
+| model_error (dB) | 0.030 | 0.010 | 0.008 | 0.009 | 0.049 | 0.049 |
+| oip3 (dB) | 17.07 | 10.01 | 12.43 | 9.93 | 11.82 | 9.93 |
+| s11 (dB) | -9.12 | -11.09 | -11.29 | -7.21 | -7.53 | -7.21 |
+| stress_vds (V) | 3.22 | 3.00 | 2.94 | 3.32 | 3.43 | 3.43 |
+| stress_vdg (V) | 3.23 | 2.88 | 3.00 | 3.17 | 3.55 | 3.55 |
+
+Every binding row of these benches was met, and every design aim of gain, band gain, OCP1dB, PAE and mu was held, with OCP1dB and PAE least at ss_hot (10.71 dBm) and ff_cold (21.14%). The quiescent current at tt rose from 13.66 to 14.06 mA. Because OCP1dB rose by up to 2.3 dB at ff_cold, the power pair's peak Vds and Vdg at OCP1dB rose too, to 3.43 and 3.55 V at ff_hot, so the stress rows are missed by more than in the section 2 run. The neutralization, enable, steps and ramp benches were not run again after the change.
+
 The compression curves and the S-parameters of the same run are plotted below (`make plots`, which needs matplotlib from PyPI and reads the last sign-off run). The right-hand panel shows the model's curve over the transistor levels of the model bench at tt and at ff_cold, the corner with the largest model error.
 
 ![Output power and gain against input power at 2.4 GHz, five corners, and the model against the transistors](doc/compression.png)
@@ -107,7 +127,7 @@ Every transistor block is drawn in Magic by one Tcl script of its own in layout/
 
 The pairs are drawn by layout/biapa_pairs.tcl. Each pair is one row of units with their own tap rings, which overlap exactly so that together they form one p+ tap ring to vss around every unit. The units of the two sides alternate (A B A B), and a two-finger dummy unit with gate, source and drain on vss closes each end of the row. Every shape of the gp and dp side is painted again turned by 180 degrees about the centre, where it becomes the gn and dn side, so both Cn sit mirror-symmetric outside the row ends and both cross-coupling wires have the same length.
 
-The bias generator is drawn by layout/biapa_bias.tcl. Every ratio of the pfet mirror is built from one pfet_01v8_lvt unit of 4 um by 1 um in a single row of 21 units with abutted rings, ordered D B B A B B C B A B C B A B C B B A B B D (A the diode M3, B the driver's M4, C the power pair's M5, D a dummy on vdd). The row is symmetric about its middle unit, so the three devices share one centroid. The reference mirror is D M2 M1 M2 D of an nfet unit of the same size. The replicas keep the pairs' 4 um fingers at L = 0.15 and 0.18 um, each between two copies of itself tied to vss, and the feed resistors and the power-down switches sit beside them.
+The bias generator is drawn by layout/biapa_bias.tcl. Every ratio of the pfet mirror is built from one pfet_01v8_lvt unit of 4 um by 1 um in a single row of 37 units with abutted rings, ordered D B B A B B C B B A B B C B B A B B A B B A B B C B B A B B C B B A B B D (A the diode M3 of seven units, B the driver's M4 of 24 units, C the power pair's M5 of four units, D a dummy on vdd). The row is symmetric about its middle unit, so the three devices share one centroid. Dummies stand only at the ends of the row, because a dummy ties its gate to the ring under the gate bus. The reference mirror is D M2 M1 M2 D of an nfet unit of the same size. The replicas keep the pairs' 4 um fingers at L = 0.15 and 0.18 um, each between two copies of itself tied to vss, and the feed resistors and the power-down switches sit beside them.
 
 The attenuator is drawn by layout/biapa_atten.tcl. Each pi cell is one row of identical res_generic_po units (2 by 3.8 um) in one guard ring, ordered dummy, input shunt arm, series arm, output shunt arm, dummy, so each step is a ratio of like resistors of one row and follows the resistance corners. The three cells lie in a row with each bypass switch under its series arm and the shunt switches under their arms, and the thru switch lies under the middle of the row. The end dummies are tied to the ring on vss. The switches are drawn in wide fingers, the thru switch as 14 of 20 um, each bypass switch as 6 of 20 um and each shunt switch as 2 of 12.5 um, so that the extracted cell has 50 transistors and the chain's benches run in about the time that the schematic took (doc/failures.rst, note 24).
 
@@ -117,12 +137,12 @@ The drawn cells are listed in the following table, with the figures of `signoff 
 |---|---|---|---|---|---|---|
 | biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.70 / 18.6 / 20.3 % |
 | biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.73 / 18.5 / 17.9 % |
-| biapa_bias | biapa_bias.tcl | 21 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 57.73 x 23.98 | 141.9 | bias_side, at most 8%; bias_off, at most 1 uA (run of commit a9d802c) | 1.71 / 6.66 / 2.03 %; 0.0077 / 0.028 / 0.0051 uA |
+| biapa_bias | biapa_bias.tcl | 37 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 96.61 x 24.03 | 230.3 | bias_side, at most 8%; bias_off, at most 1 uA (run of commit a9d802c) | 1.65 / 5.96 / 4.00 %; 0.0077 / 0.028 / 0.0051 uA |
 | biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 71.82 | 455.1 | atten_step, at most 0.75 dB | 0.380 / 0.415 / 0.301 dB |
 
 Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.5 and 2.1 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
 
-The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 4.53 and 2.06 mA at tt. The limit lies just under one M4 unit in twelve (8.3%), the smallest step of the ratios, and the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (32.7 to 34.1%). The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The second row, bias_off, comes from the same run of the bench, in which pa_en falls again at 1.2 us. It prints the current of both pairs, twice one side of each with its drain at vdd, from 500 to 600 ns after pa_en falls, against the chain's 1 uA power-down current at tt, so it judges the pull-downs M12 and M13 that discharge both taps. It was added after the drawn cells' review found no row on them (doc/design_review.rst, G3), and its figures are from `signoff run signoff/biapa_bias.toml` on commit a9d802c, whose other figures are those of the table. The planted fault open_tap_pulldowns leaves the drains of both pull-downs open in the layout, so the taps stay charged on their decoupling, and the pairs then draw 28.3 to 41.9 uA at the three corners, which fails the row. The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). With its first layout of 4 um fingers, its four RF nets carried 15 to 23 fF each and its first step read about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
+The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (4.11 mA for the driver side, 1.14 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 5.13 and 1.64 mA at tt. The limit lies under one M3 unit in seven (14%) and one M5 unit in four (25%), so the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (22.7 to 24.7%), while one M4 unit in 24 (4.2%) lies under it. These figures come from `signoff run signoff/biapa_bias.toml` with the mirror of section 5, and the bias_off figures from the run on commit a9d802c. The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The second row, bias_off, comes from the same run of the bench, in which pa_en falls again at 1.2 us. It prints the current of both pairs, twice one side of each with its drain at vdd, from 500 to 600 ns after pa_en falls, against the chain's 1 uA power-down current at tt, so it judges the pull-downs M12 and M13 that discharge both taps. It was added after the drawn cells' review found no row on them (doc/design_review.rst, G3), and its figures are from `signoff run signoff/biapa_bias.toml` on commit a9d802c, whose other figures are those of the table. The planted fault open_tap_pulldowns leaves the drains of both pull-downs open in the layout, so the taps stay charged on their decoupling, and the pairs then draw 28.3 to 41.9 uA at the three corners, which fails the row. The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). With its first layout of 4 um fingers, its four RF nets carried 15 to 23 fF each and its first step read about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
 
 The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of the power pair to its own side's gate. LVS of biapa_pa_pair fails under it, and in signoff/biapa.toml the same patch makes neut_pa read 95.8% at ff_cold.
 
@@ -141,7 +161,7 @@ The four cells are shown below, as drawn (`make layout-plot`, commit 2b992ac).
 
 ## 5. Operating point
 
-The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws 4.5 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.5 mA a side by the mirror ratio (2.1 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of the driver and of its own current, so the chain's gain stays flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt is 12.6, 13.7 and 14.6 mA at 1.62, 1.8 and 1.98 V (`signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98` on commit b08a273, every transistor block extracted). The supply current at OCP1dB at 1.98 V is 30.4 mA at ff_cold and 31.7 mA at ff_hot, the supply power given by the pae, ocp1db and icp1db figures of the pcomp bench in the section 2 run, divided by 1.98 V. The attenuator draws no supply current but its inverters' leakage, so the supply current is that of full gain at every setting. The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so the slow corners, whose tanks sit lowest, keep 13.5 dB at 2.4835 GHz. A lower damping resistor or a tank tuned higher still costs band gain or OCP1dB at ff_cold (doc/failures.rst, note 15). S21 at 2.4 GHz lay within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the run on commit 55836cd, before the attenuator, whose peaks fall at 2.37 GHz at tt and the slow corners and at 2.51 GHz at the fast corners. The output balun presents about 170 ohm differential to the power drains, which allows a drain swing of about 1.3 V a side at the compression point (peak drain 3.08 V at tt).
+The driver pair runs class A at 4.11 mA a side by the mirror ratio, and draws 5.13 mA at vdd = 1.8 V through channel-length modulation. The power pair is biased class AB near threshold at 1.14 mA a side by the mirror ratio (1.64 mA at 1.8 V), where the rise of its transconductance with drive offsets the compression of its own current, so its gain stays flat up to the knee at every corner. At 1.5 mA a side the power pair sat too far above threshold at the fast corners, where its current at 1.98 V lies furthest above the ratio, and it compressed from small signals. Together with the soft compression that the power gates' capacitance brings about through the interstage, this held the model's two-tone intercept only 7.7 dB above its OCP1dB at ff_cold (doc/failures.rst, note 30). The driver's current was raised from 3.6 mA to win back the gain at the top of the band at ss_hot that the lower power current costs. The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the stages' finger width and length, so the bias tracks process and temperature, while channel-length modulation lets the idle current rise with supply. The quiescent current at tt and 1.8 V is 14.06 mA (`signoff sim signoff/biapa.toml idle --corner tt` on commit 69f9beb, every transistor block extracted), and the run at 1.62 and 1.98 V was not repeated after the change. The supply current at OCP1dB at 1.98 V is 37.0 mA at ff_cold and 36.7 mA at ff_hot, the supply power given by the pae, ocp1db and icp1db figures of `signoff sim signoff/biapa.toml pcomp` on the same commit, divided by 1.98 V. The attenuator draws no supply current but its inverters' leakage, so the supply current is that of full gain at every setting. The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so the slow corners, whose tanks sit lowest, keep 13.5 dB at 2.4835 GHz. A lower damping resistor or a tank tuned higher still costs band gain or OCP1dB at ff_cold (doc/failures.rst, note 15). The interstage's gate capacitor Xcg also trades the two-tone margin at ff_cold against the band gain at ss_hot, and 8.4 um holds both (note 30). S21 at 2.4 GHz lay within 0.7 dB of each corner's largest S21 on the 40-points-a-decade sweep of the run on commit 55836cd, before the attenuator, whose peaks fall at 2.37 GHz at tt and the slow corners and at 2.51 GHz at the fast corners. The output balun presents about 170 ohm differential to the power drains, which allows a drain swing of about 1.4 V a side at the compression point (peak drain 3.22 V at tt in the pcomp run on commit 69f9beb).
 
 ## 6. Testbenches
 
@@ -192,7 +212,7 @@ The exchanged windings load the power drains with about 15 ohm in place of about
 
 The neut and idle benches were run once at tt with 30 mismatch samples on the extracted pairs (`signoff sim signoff/biapa.toml neut idle --corner tt --samples 30`, commit fb6d926). The worst residual was 3.06% for the driver pair and 1.89% for the power pair, the worst ripple after the kicks was 1.5e-7 mV, so no sample oscillated, and iq_ma ranged from 12.5 to 13.9 mA.
 
-Every bench was also run at four crossings by `make crossings` on commit fd5d3e3, with every transistor block extracted as in section 2. The crossings are ss_cold, ff at 1.62 V and 85 C with low resistance and capacitance (ff_hot_lowvdd), ss at 1.62 V and 85 C with low resistance and capacitance (ss_lowcap), and ff at 1.98 V and -40 C with high resistance and capacitance (ff_highcap). The last three are corners of crossings/biapa_crossings.toml, which includes signoff/biapa.toml and lies outside CI. Each crossing is one `signoff sim crossings/biapa_crossings.toml sp pcomp neut idle model enable steps ramp --corner NAME`, so signoff judges every row there, including iq, function_tt and the 30 mismatch samples of s12. signoff gave every binding row as met at every crossing. The least OCP1dB was 9.02 dBm, the least model OCP1dB 8.95 dBm, the least gain and in-band gain 16.37 dB and the least PAE 19.4%, all at ss_lowcap, the worst residual 20.4% (driver, ff_hot_lowvdd) and the largest model error 0.094 dB (ff_highcap). The gain steps lay within 2.67 to 3.45 dB and the range within 8.38 dB (ss_lowcap) and 9.66 dB (ff_highcap), the turn-on within 69.2 to 99.2 ns, and the power-down current under 0.12 uA. The stretch row s11 was missed at ff_hot_lowvdd and ss_lowcap (-7.62 and -7.23 dB), oip3 was met at every crossing (at least 9.46 dB, ff_highcap), and stress_vds and stress_vdg were missed at every crossing, with a peak Vds of 3.39 V and Vdg of 3.15 V at ff_highcap. doc/crossings.rst is generated by `make crossings` from signoff's own tables and holds every figure, status and command line. The first run of the crossings gave no compression figures at ff_highcap, and the pcomp ladder was mended (doc/failures.rst, note 11). The previous run, on commit 0bc778c with the bias generator and the attenuator as schematics with estimated wire loads, gave a least OCP1dB of 9.71 dBm and a least gain of 15.46 dB at ss_lowcap, so the drawn cells cost about 0.7 dB of OCP1dB at that crossing and added about 0.9 dB of gain. The first try of this run on commit b2f2365 gave no ramp figures at ff_highcap, because `make crossings` did not build the controller's cosimulation, and the target now builds it.
+Every bench was also run at four crossings by `make crossings` on commit fd5d3e3, with every transistor block extracted as in section 2. The crossings are ss_cold, ff at 1.62 V and 85 C with low resistance and capacitance (ff_hot_lowvdd), ss at 1.62 V and 85 C with low resistance and capacitance (ss_lowcap), and ff at 1.98 V and -40 C with high resistance and capacitance (ff_highcap). The last three are corners of crossings/biapa_crossings.toml, which includes signoff/biapa.toml and lies outside CI. Each crossing is one `signoff sim crossings/biapa_crossings.toml sp pcomp neut idle model enable steps ramp --corner NAME`, so signoff judges every row there, including iq, function_tt and the 30 mismatch samples of s12. signoff gave every binding row as met at every crossing. The least OCP1dB was 9.02 dBm, the least model OCP1dB 8.95 dBm, the least gain and in-band gain 16.37 dB and the least PAE 19.4%, all at ss_lowcap, the worst residual 20.4% (driver, ff_hot_lowvdd) and the largest model error 0.094 dB (ff_highcap). The gain steps lay within 2.67 to 3.45 dB and the range within 8.38 dB (ss_lowcap) and 9.66 dB (ff_highcap), the turn-on within 69.2 to 99.2 ns, and the power-down current under 0.12 uA. The stretch row s11 was missed at ff_hot_lowvdd and ss_lowcap (-7.62 and -7.23 dB), oip3 was met at every crossing (at least 9.46 dB, ff_highcap, and after the bias change of section 5 at least 11.75 dB at ff_hot_lowvdd and 16.09 dB at ff_highcap from `signoff sim crossings/biapa_crossings.toml model --corner ff_hot_lowvdd,ff_highcap` on commit 69f9beb, where the other benches were not run again), and stress_vds and stress_vdg were missed at every crossing, with a peak Vds of 3.39 V and Vdg of 3.15 V at ff_highcap. doc/crossings.rst is generated by `make crossings` from signoff's own tables and holds every figure, status and command line. The first run of the crossings gave no compression figures at ff_highcap, and the pcomp ladder was mended (doc/failures.rst, note 11). The previous run, on commit 0bc778c with the bias generator and the attenuator as schematics with estimated wire loads, gave a least OCP1dB of 9.71 dBm and a least gain of 15.46 dB at ss_lowcap, so the drawn cells cost about 0.7 dB of OCP1dB at that crossing and added about 0.9 dB of gain. The first try of this run on commit b2f2365 gave no ramp figures at ff_highcap, because `make crossings` did not build the controller's cosimulation, and the target now builds it.
 
 ## 8. Real-number model
 
@@ -217,17 +237,17 @@ The settings table holds one `off` line with the chain's gain and phase with pa_
 
 The AM-AM table of each corner is written by the model bench (benches/model.tcl, the command bench `model` of signoff/biapa.toml), which simulates the chain through signoff's header and netlist of that corner, so the pairs are extracted as in every other bench. It runs pcomp's own deck with its adaptive ladder for the transistor OCP1dB, then eight fit levels, one 1 dB above the -25 dBm reference and one half a ladder step above each of the seven other levels, so that the highest lies past that corner's knee. Each fit level settles 20 cycles and is measured over 30. The gain and phase are those of the rfout fundamental against half the open-circuit source, and amfit::fit (tcl/amfit.tcl) computes the slopes. No fit level may lie within 0.05 dB of a ladder level. The model then runs in Icarus at the ladder's eight levels, and the same rfmeas::compression that pcomp uses gives model.ocp1db_dbm, with model.error_db the absolute difference from the transistors. Two equal tones each 10 dB below the model's own input compression point drive it over 256 samples of one beat period, and the third-order products at three times the tone offset give OIP3 = P_tone + (P_tone - P_IM3)/2, from the weaker tone and the stronger product. model.oip3_margin_db is OIP3 less the model's OCP1dB. The bench takes about 95 s at one corner.
 
-The model's figures of the section 2 run are listed in the following table. OCP1dB of the transistors is the pcomp row, and the other columns are the model rows as signoff wrote them, with OIP3 from the model bench's log.
+The model's figures after the bias change of section 5 are listed in the following table, from `signoff sim signoff/biapa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 69f9beb, every transistor block extracted. The transistor OCP1dB is that of the bench's own run of pcomp's ladder, and OIP3 comes from the bench's log.
 
 | Corner | Transistor OCP1dB (dBm) | Model OCP1dB (dBm) | Error (dB) | OIP3 (dBm) | OIP3 less OCP1dB (dB) |
 |---|---|---|---|---|---|
-| tt | 10.92 | 10.85 | 0.066 | 22.64 | 11.79 |
-| ss_cold | 10.75 | 10.75 | 0.004 | 25.29 | 14.54 |
-| ss_hot | 10.08 | 10.08 | 0.005 | 27.69 | 17.60 |
-| ff_cold | 9.61 | 10.04 | 0.421 | 17.73 | 7.69 |
-| ff_hot | 10.62 | 10.47 | 0.146 | 19.42 | 8.95 |
+| tt | 11.68 | 11.65 | 0.030 | 28.72 | 17.07 |
+| ss_cold | 11.22 | 11.23 | 0.010 | 21.23 | 10.01 |
+| ss_hot | 10.71 | 10.72 | 0.008 | 23.15 | 12.43 |
+| ff_cold | 11.93 | 11.94 | 0.009 | 21.87 | 9.93 |
+| ff_hot | 12.05 | 12.00 | 0.049 | 23.82 | 11.82 |
 
-The model meets both model rows at every corner, and its error is within the 0.3 dB aim except at ff_cold. There the chain compresses softly from small signals, and its gain at the -25 dBm reference lies above that of the lowest fit level, which the model holds below -24 dBm. The model's compression at each ladder level therefore reads low, which moves its 1 dB point 0.42 dB up the gentle slope. The stretch row oip3 is missed at ff_cold and ff_hot, where OIP3 lies 7.69 and 8.95 dB above OCP1dB against the 9 dB asked.
+The model meets both model rows and the stretch row oip3 at every corner, and its error is within the 0.3 dB aim. In the section 2 run, with the power pair at 1.5 mA a side, the chain compressed softly from small signals at ff_cold, the model's error there was 0.42 dB and OIP3 lay only 7.69 dB above OCP1dB at ff_cold and 8.95 dB at ff_hot. The two-tone intercept at the fast corners is set by two nonlinearities of the power stage (doc/failures.rst, note 30). The power pair's own transconductance compressed from the lowest level when it idled well above threshold, and the power gates' capacitance changes with drive, which the interstage, tuned above 2.4 GHz and highest at the low-capacitance corners, turns into a gain that falls by about 0.5 dB between -25 and -12 dBm at the driver drains. With the power pair at 1.14 mA a side its stage is flat to within 0.05 dB up to -12 dBm at ff_cold, and the interstage term is what remains.
 
 The model is memoryless. A transistor two-tone run at tt compares its OIP3 with the chain's own (section 11).
 
@@ -367,7 +387,7 @@ A magnetic coupling k between T3's secondary and T1's primary was added to a cop
 
 Any coupling of 0.005 or more sets the isolation in place of the pairs, so only about 49, 43 and 37 dB of the simulated 82 dB survive couplings of 0.005, 0.01 and 0.02. The s12 limit still holds at 0.02, but stability does not, so the transformers must be drawn with this coupling under 0.01 (doc/failures.rst, note 13).
 
-The model's OIP3 was compared with a transistor two-tone transient at tt by `make twotone-record` (commit db2eb78, doc/twotone_record.rst). Tones at 2.39 and 2.41 GHz, each -17.57 dBm available and 10 dB below the model's input compression point, gave an OIP3 of 22.07 dBm and third-order products of -40.5 dBc at rfout, against 23.75 dBm and -43.8 dBc from the model at the same drive. The memoryless model is optimistic by about 1.7 dB of OIP3 at tt.
+The model's OIP3 was compared with a transistor two-tone transient at tt and ff_cold by `make twotone-record` (commit d79ddc9, doc/twotone_record.rst). Tones at 2.39 and 2.41 GHz, each 10 dB below the model's input compression point, gave a transistor OIP3 of 26.65 dBm at tt and 21.39 dBm at ff_cold, against 28.72 and 21.87 dBm from the model at the same drive. The chain's own OIP3 lies 14.98 dB above its OCP1dB at tt and 9.47 dB at ff_cold, and the memoryless model is optimistic by 2.1 dB of OIP3 at tt and 0.5 dB at ff_cold.
 
 The attenuator alone between 50 ohm ports was run at the five corners and at the crossings ss_lowcap and ff_highcap by `make atten-record` (records/biapa_atten.toml, circuits of commit 266143f with the attenuator from its schematic and estimated wire loads, doc/atten_record.rst). Its loss at full gain is 0.71 to 1.18 dB, its worst S11 at full gain -9.2 to -11.0 dB, and its loss changes by at most 0.026 dB from -27 to +3 dBm available at every setting, so it adds no compression of its own ahead of the chain's. The drawn attenuator alone, as its own configuration runs it (`signoff run signoff/biapa_atten.toml`, commit 6bb354a, extracted), loses 1.03, 1.14 and 0.90 dB at full gain at tt, ss_cold and ff_hot, with a full-gain S11 of -8.31, -7.82 and -8.98 dB, and its loss changes by at most 0.022 dB at +3 dBm.
 
@@ -375,6 +395,6 @@ The attenuator alone between 50 ohm ports was run at the five corners and at the
 
 ## 12. Open items
 
-The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss, and exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (section 6, doc/failures.rst, note 14). Four stretch rows of signoff/biapa.toml are missed and stand there too. S11 is -9.12 dB at tt and -7.22 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match, and the drawn attenuator adds 15 to 23 fF on each of its RF nets (doc/failures.rst, notes 8, 16 and 21). The model's OIP3 lies 7.69 dB above its OCP1dB at ff_cold and 8.95 dB at ff_hot against 9 dB (section 8). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2), and more under a load mismatch, where the stretch rows of the load mismatch record are missed as section 10 lists. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 11). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
+The five flow rows of the controller stand in signoff/pending with a reason starting 'tool:', because signoff refuses the figures of a command bench that reads no netlist of the chain, and the flow script's own check stands in for them (section 9). The planted fault swapped_output_balun is a listed miss, and exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (section 6, doc/failures.rst, note 14). Three stretch rows of signoff/biapa.toml are missed and stand there too, and the stretch row oip3, missed in the section 2 run, was met at every corner after the bias change (section 8). S11 is -9.12 dB at tt and -7.22 dB at ff_cold against -10 dB, because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match, and the drawn attenuator adds 15 to 23 fF on each of its RF nets (doc/failures.rst, notes 8, 16 and 21). The power pair's peak Vds and Vdg at OCP1dB exceed the kit's documented 1.95 V at every corner (section 2), and more under a load mismatch, where the stretch rows of the load mismatch record are missed as section 10 lists. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (section 11). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
