@@ -4,10 +4,10 @@ biapa driver pair alone, drains driven at 2.4 GHz
 * ==============================================================================
 
 * The gates are held at the side current that biapa_bias sets at tt and 1.8 V
-* (4.5 mA) by an ideal servo, which follows process and temperature as the
+* (5.13 mA) by an ideal servo, which follows process and temperature as the
 * replica does. The 1 F capacitor makes each bias node an AC ground, so the
 * 0 V sources read the gate current alone.
-.param idrain = 4.5m
+.param idrain = 5.13m
 
 * ------------------------------------------------------------------------------
 * Differential drive

@@ -4,10 +4,10 @@ biapa power pair alone, drains driven at 2.4 GHz
 * ==============================================================================
 
 * The gates are held at the side current that biapa_bias sets at tt and 1.8 V
-* (2.1 mA) by an ideal servo, which follows process and temperature as the
+* (1.64 mA) by an ideal servo, which follows process and temperature as the
 * replica does. The 1 F capacitor makes each bias node an AC ground, so the
 * 0 V sources read the gate current alone.
-.param idrain = 2.1m
+.param idrain = 1.64m
 
 * ------------------------------------------------------------------------------
 * Differential drive

@@ -93,7 +93,7 @@ signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row h
 
 The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 16.06 dB and a least s21_band of 14.05 dB at ss_hot, an OCP1dB of 9.61 dBm, a PAE of 15.14% and a mu of 1.205 at ff_cold, and a worst S12 sample of -117.9 dB. The model error is 0.42 dB at ff_cold, above its aim (section 8). Against the run on commit 9c9f598, where the attenuator and the bias generator were schematics with estimated wire loads and the bias generator's pfet mirror was of pfet_01v8, the lvt mirror raises both pairs' currents, most at ss_cold, so the least gain rose by 0.95 dB at ss_hot, while OCP1dB fell by 0.52 dB and PAE by 1.5 points at ff_cold (doc/failures.rst, note 20). The attenuator's switches are drawn in wide fingers (section 3).
 
-After that run the bias generator's mirror was changed to 4.11 mA a side for the driver and 1.14 mA for the power pair, and T2's Xcg from 8.5 to 8.4 um, so that the model's OIP3 lies at least 9.9 dB above its OCP1dB at every corner (sections 5 and 8, doc/failures.rst, note 30). No full sign-off run has been made of that design yet. The rows that the change moves were run with `signoff sim signoff/biapa.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 69f9beb, every transistor block extracted, for the benches sp (with `--samples 0`, so the s12 row's mismatch samples were not run), pcomp, idle and model. The figures are listed in the following table.
+After that run the bias generator's mirror was changed to 4.11 mA a side for the driver and 1.14 mA for the power pair, and T2's Xcg from 8.5 to 8.4 um, so that the model's OIP3 lies at least 9.9 dB above its OCP1dB at every corner (sections 5 and 8, doc/failures.rst, note 30). No full sign-off run has been made of that design yet. The rows that the change moves were run with `signoff sim signoff/biapa.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 69f9beb, every transistor block extracted, for the benches sp (with `--samples 0`, so the s12 row's mismatch samples were not run), pcomp, neut, idle and model. The figures are listed in the following table.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst |
 |---|---|---|---|---|---|---|
@@ -107,11 +107,13 @@ After that run the bias generator's mirror was changed to 4.11 mA a side for the
 | model_ocp1db (dBm) | 11.65 | 11.23 | 10.72 | 11.94 | 12.00 | 10.72 |
 | model_error (dB) | 0.030 | 0.010 | 0.008 | 0.009 | 0.049 | 0.049 |
 | oip3 (dB) | 17.07 | 10.01 | 12.43 | 9.93 | 11.82 | 9.93 |
+| neut_drv (%) | 2.76 | 18.57 | 18.75 | 20.71 | 20.48 | 20.71 |
+| neut_pa (%) | 1.72 | 18.45 | 18.40 | 18.01 | 17.86 | 18.45 |
 | s11 (dB) | -9.12 | -11.09 | -11.29 | -7.21 | -7.53 | -7.21 |
 | stress_vds (V) | 3.22 | 3.00 | 2.94 | 3.32 | 3.43 | 3.43 |
 | stress_vdg (V) | 3.23 | 2.88 | 3.00 | 3.17 | 3.55 | 3.55 |
 
-Every binding row of these benches was met, and every design aim of gain, band gain, OCP1dB, PAE and mu was held, with OCP1dB and PAE least at ss_hot (10.71 dBm) and ff_cold (21.14%). The quiescent current at tt rose from 13.66 to 14.06 mA. Because OCP1dB rose by up to 2.3 dB at ff_cold, the power pair's peak Vds and Vdg at OCP1dB rose too, to 3.43 and 3.55 V at ff_hot, so the stress rows are missed by more than in the section 2 run. The neutralization, enable, steps and ramp benches were not run again after the change.
+Every binding row of these benches was met, and every design aim of gain, band gain, OCP1dB, PAE and mu was held, with OCP1dB and PAE least at ss_hot (10.71 dBm) and ff_cold (21.14%). The quiescent current at tt rose from 13.66 to 14.06 mA. Because OCP1dB rose by up to 2.3 dB at ff_cold, the power pair's peak Vds and Vdg at OCP1dB rose too, to 3.43 and 3.55 V at ff_hot, so the stress rows are missed by more than in the section 2 run. The enable, steps, ramp and ctrl benches and the planted faults of signoff/biapa.toml were not run again after the change.
 
 The compression curves and the S-parameters of the same run are plotted below (`make plots`, which needs matplotlib from PyPI and reads the last sign-off run). The right-hand panel shows the model's curve over the transistor levels of the model bench at tt and at ff_cold, the corner with the largest model error.
 
@@ -135,12 +137,12 @@ The drawn cells are listed in the following table, with the figures of `signoff 
 
 | Cell | Script | Matching | Size (um) | Wiring (fF) | Own row | tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|---|
-| biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.70 / 18.6 / 20.3 % |
-| biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.73 / 18.5 / 17.9 % |
+| biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.76 / 18.5 / 20.4 % |
+| biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.72 / 18.5 / 17.9 % |
 | biapa_bias | biapa_bias.tcl | 37 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 96.61 x 24.03 | 230.3 | bias_side, at most 8%; bias_off, at most 1 uA (run of commit a9d802c) | 1.65 / 5.96 / 4.00 %; 0.0077 / 0.028 / 0.0051 uA |
 | biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 71.82 | 455.1 | atten_step, at most 0.75 dB | 0.380 / 0.415 / 0.301 dB |
 
-Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (4.5 and 2.1 mA) through an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
+Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (5.13 and 1.64 mA) through an ideal servo. The rows of biapa_drv_pair, biapa_pa_pair and biapa_bias in the table come from `signoff run` of their configurations on commit 9d69da9 with these servo currents and the mirror of section 5, which ended SIGNOFF PASS with the LVS matches given here. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
 
 The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (4.11 mA for the driver side, 1.14 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 5.13 and 1.64 mA at tt. The limit lies under one M3 unit in seven (14%) and one M5 unit in four (25%), so the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (22.7 to 24.7%), while one M4 unit in 24 (4.2%) lies under it. These figures come from `signoff run signoff/biapa_bias.toml` with the mirror of section 5, and the bias_off figures from the run on commit a9d802c. The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The second row, bias_off, comes from the same run of the bench, in which pa_en falls again at 1.2 us. It prints the current of both pairs, twice one side of each with its drain at vdd, from 500 to 600 ns after pa_en falls, against the chain's 1 uA power-down current at tt, so it judges the pull-downs M12 and M13 that discharge both taps. It was added after the drawn cells' review found no row on them (doc/design_review.rst, G3), and its figures are from `signoff run signoff/biapa_bias.toml` on commit a9d802c, whose other figures are those of the table. The planted fault open_tap_pulldowns leaves the drains of both pull-downs open in the layout, so the taps stay charged on their decoupling, and the pairs then draw 28.3 to 41.9 uA at the three corners, which fails the row. The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). With its first layout of 4 um fingers, its four RF nets carried 15 to 23 fF each and its first step read about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
 
