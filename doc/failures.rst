@@ -455,7 +455,7 @@ On commit 69f9beb, with every transistor block extracted, ``signoff sim
 signoff/biapa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` gave
 an OIP3 of 17.07, 10.01, 12.43, 9.93 and 11.82 dB above the model's OCP1dB,
 and ``signoff sim crossings/biapa_crossings.toml model --corner
-ff_hot_lowvdd,ff_highcap`` gave 11.75 and 16.09 dB. The sp, pcomp and idle
+ff_hot_lowvdd,ff_highcap`` gave 11.75 and 16.09 dB. The sp, pcomp, neut and idle
 benches of the same commit at the five corners met every binding row, with
 a least gain of 15.10 dB and a least band gain of 13.21 dB at ss_hot, a
 least OCP1dB of 10.71 dBm (ss_hot), a least PAE of 21.14% (ff_cold), a

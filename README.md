@@ -104,6 +104,7 @@ After that run the bias generator's mirror was changed to 4.11 mA a side for the
 | mu | 1.230 | 1.243 | 1.262 | 1.205 | 1.219 | 1.205 |
 | s12, nominal (dB) | -119.3 | -83.5 | -82.9 | -82.6 | -82.4 | -82.4 |
 | iq (mA) | 14.06 | | | | | 14.06 |
+| quiet (mV) | 1.8e-10 | 2.0e-06 | 4.1e-06 | 2.0e-11 | 1.2e-11 | 4.1e-06 |
 | model_ocp1db (dBm) | 11.65 | 11.23 | 10.72 | 11.94 | 12.00 | 10.72 |
 | model_error (dB) | 0.030 | 0.010 | 0.008 | 0.009 | 0.049 | 0.049 |
 | oip3 (dB) | 17.07 | 10.01 | 12.43 | 9.93 | 11.82 | 9.93 |
@@ -142,7 +143,7 @@ The drawn cells are listed in the following table, with the figures of `signoff 
 | biapa_bias | biapa_bias.tcl | 37 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 96.61 x 24.03 | 230.3 | bias_side, at most 8%; bias_off, at most 1 uA (run of commit a9d802c) | 1.65 / 5.96 / 4.00 %; 0.0077 / 0.028 / 0.0051 uA |
 | biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 71.82 | 455.1 | atten_step, at most 0.75 dB | 0.380 / 0.415 / 0.301 dB |
 
-Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (5.13 and 1.64 mA) through an ideal servo. The rows of biapa_drv_pair, biapa_pa_pair and biapa_bias in the table come from `signoff run` of their configurations on commit 9d69da9 with these servo currents and the mirror of section 5, which ended SIGNOFF PASS with the LVS matches given here. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
+Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot, and every one ended SIGNOFF PASS, with no error in the kit's KLayout and Magic DRC decks and an LVS match (4 devices and 5 ports for each pair, 15 devices and 6 ports for biapa_bias, 56 devices and 7 ports for biapa_atten, after signoff merges parallel devices and series resistors and drops shorted dummies). The pairs' row is the neutralization residual, from benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the side current that biapa_bias sets at tt (5.13 and 1.64 mA) through an ideal servo. The rows of biapa_drv_pair, biapa_pa_pair and biapa_bias in the table come from `signoff run` of their configurations on commit afafa59 with these servo currents and the mirror of section 5, which ended SIGNOFF PASS with the LVS matches given here. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244 against extracted pairs of commit fb6d926), so the power pair's Cn was enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
 
 The bias generator's row, bias_side, comes from benches/bias.sp, which holds the cell with chip_iref, the centre-tap decoupling and one side of each pair as the tap loads. It prints the worse error of the two side currents against iref times the mirror ratios (4.11 mA for the driver side, 1.14 mA for the power side) after pa_en rises, with each side's drain held at its tap voltage by an ideal follower of the bench, so that channel-length modulation does not hide the ratio. With the drains at vdd the same run gives 5.13 and 1.64 mA at tt. The limit lies under one M3 unit in seven (14%) and one M5 unit in four (25%), so the planted fault bias_missing_unit, one M5 unit left unconnected in the layout, fails it at every corner (22.7 to 24.7%), while one M4 unit in 24 (4.2%) lies under it. These figures come from `signoff run signoff/biapa_bias.toml` with the mirror of section 5, and the bias_off figures from the run on commit a9d802c. The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because standard pfet units left the reference mirror too little headroom at ss_cold, where the side currents fell 21% under the ratios (doc/failures.rst, note 20). The second row, bias_off, comes from the same run of the bench, in which pa_en falls again at 1.2 us. It prints the current of both pairs, twice one side of each with its drain at vdd, from 500 to 600 ns after pa_en falls, against the chain's 1 uA power-down current at tt, so it judges the pull-downs M12 and M13 that discharge both taps. It was added after the drawn cells' review found no row on them (doc/design_review.rst, G3), and its figures are from `signoff run signoff/biapa_bias.toml` on commit a9d802c, whose other figures are those of the table. The planted fault open_tap_pulldowns leaves the drains of both pull-downs open in the layout, so the taps stay charged on their decoupling, and the pairs then draw 28.3 to 41.9 uA at the three corners, which fails the row. The attenuator's row, atten_step, is the largest departure of its three steps from 3 dB, alone between 50 ohm ports (benches/atten.sp). With its first layout of 4 um fingers, its four RF nets carried 15 to 23 fF each and its first step read about 0.12 dB less than on the schematic (doc/failures.rst, note 21).
 
