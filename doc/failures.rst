@@ -451,7 +451,8 @@ chain off at ff_cold (0.4 mW from the supply), because a dummy unit joins
 its gate to the ring under the gate bus, which then shorted the mirror's
 gates to vdd. Dummies stand at the row's ends only.
 
-On commit 69f9beb, with every transistor block extracted, ``signoff sim
+On commit 69f9beb (and the commits up to 9d69da9, whose circuits and
+benches are the same), with every transistor block extracted, ``signoff sim
 signoff/biapa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` gave
 an OIP3 of 17.07, 10.01, 12.43, 9.93 and 11.82 dB above the model's OCP1dB,
 and ``signoff sim crossings/biapa_crossings.toml model --corner

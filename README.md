@@ -93,7 +93,7 @@ signoff judges s12 over 30 fixed-seed mismatch samples at tt alone, so the row h
 
 The design aims above the limits gate nothing and are not in the table: 2 dB on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a least mu of 1.2, and a model error of 0.3 dB. The run holds every aim but one, with a least gain of 16.06 dB and a least s21_band of 14.05 dB at ss_hot, an OCP1dB of 9.61 dBm, a PAE of 15.14% and a mu of 1.205 at ff_cold, and a worst S12 sample of -117.9 dB. The model error is 0.42 dB at ff_cold, above its aim (section 8). Against the run on commit 9c9f598, where the attenuator and the bias generator were schematics with estimated wire loads and the bias generator's pfet mirror was of pfet_01v8, the lvt mirror raises both pairs' currents, most at ss_cold, so the least gain rose by 0.95 dB at ss_hot, while OCP1dB fell by 0.52 dB and PAE by 1.5 points at ff_cold (doc/failures.rst, note 20). The attenuator's switches are drawn in wide fingers (section 3).
 
-After that run the bias generator's mirror was changed to 4.11 mA a side for the driver and 1.14 mA for the power pair, and T2's Xcg from 8.5 to 8.4 um, so that the model's OIP3 lies at least 9.9 dB above its OCP1dB at every corner (sections 5 and 8, doc/failures.rst, note 30). No full sign-off run has been made of that design yet. The rows that the change moves were run with `signoff sim signoff/biapa.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 69f9beb, every transistor block extracted, for the benches sp (with `--samples 0`, so the s12 row's mismatch samples were not run), pcomp, neut, idle and model. The figures are listed in the following table.
+After that run the bias generator's mirror was changed to 4.11 mA a side for the driver and 1.14 mA for the power pair, and T2's Xcg from 8.5 to 8.4 um, so that the model's OIP3 lies at least 9.9 dB above its OCP1dB at every corner (sections 5 and 8, doc/failures.rst, note 30). No full sign-off run has been made of that design yet. The rows that the change moves were run with `signoff sim signoff/biapa.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 69f9beb (sp, idle and neut on the commits up to 9d69da9 that followed it, whose circuits and benches are the same), every transistor block extracted, for the benches sp (with `--samples 0`, so the s12 row's mismatch samples were not run), pcomp, neut, idle and model. The figures are listed in the following table.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst |
 |---|---|---|---|---|---|---|
