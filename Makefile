@@ -57,8 +57,14 @@ endef
 signoff: netlists cosim layout
 	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
 
+# signoff gives each [[fault]] an equal share of its jobs and reruns the
+# fault's row corner after corner within that share, so the jobs are set to
+# six a core. Nine faults then rerun their five corners side by side, and no
+# run slows past six times its own length.
+SIGNOFF_JOBS := $(shell echo $$((6 * $$(nproc))))
+
 $(SIGNOFF_RUNS): signoff-run-%:
-	@$(call logged,signoff run signoff/$*.toml,build/signoff-$*.log)
+	@$(call logged,signoff run -j $(SIGNOFF_JOBS) signoff/$*.toml,build/signoff-$*.log)
 
 check: test netlists cosim layout
 	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
