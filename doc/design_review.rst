@@ -454,3 +454,71 @@ LVS, which refuses a dangling series unit of the attenuator; the bias row at
 the crossings (at most 5.0%); the fault exchanged_return_resistor, whose
 model OCP1dB read -12.51 dBm at tt; the extracted buffer; the removal of the
 wire loads; and the load and ring-down arithmetic of the record.
+
+9. Review of the input match, bias point and bench changes
+----------------------------------------------------------
+
+The T1 retune for S11, the bias point and interstage change for the two-tone
+margin, the harmonic rows and the bench changes for CI time were reviewed by
+one reviewer given only the specification, the plan and a description of the
+changes with their figures. The reviewer ran no simulation. The findings are
+listed in the following table with their disposition and the runs made for
+them.
+
++--------+--------------------------------------+-----------------+---------------------------------------+---------------------------------------+
+| Id     | Failing case                         | Severity        | Fix or disposition                    | Test or run                           |
++========+======================================+=================+=======================================+=======================================+
+| H1     | After the T1 retune the gain at      | medium          | Confirmed in part. The merged design  | clean-clone CI of 2e83046 (sp,        |
+|        | ff_cold reads 25.76 dB in its own    |                 | reads 24.12 dB at ff_cold (24.44 dB   | model), make crossings                |
+|        | runs, above the plan's 23 dB budget  |                 | before both changes) with mu 1.205    |                                       |
+|        | for the corner with the least        |                 | there, unchanged, and oip3 10.6 dB at |                                       |
+|        | stability margin, and the oip3       |                 | ff_cold and 9.55 dB at ss_cold, the   |                                       |
+|        | margin was taken before the retune   |                 | least. The budget stays exceeded and  |                                       |
+|        |                                      |                 | is stated in the design report        |                                       |
++--------+--------------------------------------+-----------------+---------------------------------------+---------------------------------------+
+| H2     | The plan says S11 is no worse at the | medium          | Fixed in the documents: the stretch   | s11_steps, -13.31 dB worst at ff_cold |
+|        | lower settings, but at ff_cold the   |                 | row s11_steps bounds the worst        |                                       |
+|        | worst setting reads -13.32 dB        |                 | setting, and the design report no     |                                       |
+|        | against -17.28 dB at full gain       |                 | longer claims the lower settings are  |                                       |
+|        |                                      |                 | better                                |                                       |
++--------+--------------------------------------+-----------------+---------------------------------------+---------------------------------------+
+| H3     | pcomp's step is not shown to be      | medium          | Run. At ff_cold OCP1dB read 12.17,    | signoff sim pcomp at ff_cold and      |
+|        | converged: 96 to 128 points a cycle  |                 | 12.03 and 11.76 dBm at 96, 128 and    | ss_hot on copies of 2e83046           |
+|        | moved OCP1dB at ff_cold by 0.46 dB   |                 | 192 points a cycle, at ss_hot 10.70,  |                                       |
+|        |                                      |                 | 10.71 and 10.72 dBm. The least OCP1dB |                                       |
+|        |                                      |                 | (ss_hot) is converged, ff_cold        |                                       |
+|        |                                      |                 | carries about 0.3 dB of step error,   |                                       |
+|        |                                      |                 | and the deck stays at 128 points, as  |                                       |
+|        |                                      |                 | stated in the design report           |                                       |
++--------+--------------------------------------+-----------------+---------------------------------------+---------------------------------------+
+| H4     | At 13 ps the trapezoidal rule warps  | low             | Run. At ss_hot the enable bench read  | signoff sim enable and ramp at ss_hot |
+|        | the tanks' frequency by 0.32%, and   |                 | 108.3 ns and 0.021 dB at 6.5 ps       | on a copy of 2e83046                  |
+|        | the step change was compared at tt   |                 | against 113.3 ns and 0.125 dB at 13   |                                       |
+|        | alone                                |                 | ps, and the ramp gain 15.98 against   |                                       |
+|        |                                      |                 | 15.87 dB. The coarser step reads on   |                                       |
+|        |                                      |                 | the safe side of those rows and is    |                                       |
+|        |                                      |                 | kept                                  |                                       |
++--------+--------------------------------------+-----------------+---------------------------------------+---------------------------------------+
+| H5     | The larger mirror and the lower      | medium          | Run. The merged design turns on in    | turn_on_wait in the clean-clone CI of |
+|        | power replica current may slow the   |                 | 111.7 and 113.3 ns at ss_cold and     | 2e83046, make crossings               |
+|        | turn-on past the controller's 125 ns |                 | ss_hot, met with 11.7 ns to spare     |                                       |
+|        | wait at the slow corners             |                 |                                       |                                       |
++--------+--------------------------------------+-----------------+---------------------------------------+---------------------------------------+
+| H6     | With 4 power units the two-thirds    | medium          | Open for the low-current mode, whose  | architecture section 12, next step    |
+|        | power current of the planned low-    |                 | split is chosen from its own sp runs. |                                       |
+|        | current mode cannot be built, a      |                 | The 7, 24 and 4 units allow the       |                                       |
+|        | three-quarter setting needs the      |                 | driver in steps of 1/24 and the power |                                       |
+|        | switched unit at the row's centre,   |                 | pair in quarters, and the row's order |                                       |
+|        | and 16 driver units switch at one    |                 | is to be chosen with that split       |                                       |
+|        | third                                |                 |                                       |                                       |
++--------+--------------------------------------+-----------------+---------------------------------------+---------------------------------------+
+| H7     | The CI netlist has no mismatch and a | medium          | Confirmed. The datasheet states hd2   | make harmonics-record                 |
+|        | symmetric balun, so hd2 stays near   |                 | from the worst sample of make         |                                       |
+|        | -80 dBc and the row cannot fail      |                 | harmonics-record and gives the CI     |                                       |
+|        |                                      |                 | figure as nominal                     |                                       |
++--------+--------------------------------------+-----------------+---------------------------------------+---------------------------------------+
+
+The reviewer also found sound: the mirror arithmetic (4.114 and 1.143 mA, one
+M4 unit 4.17% and one M5 unit 25%), the quiescent current against the ratios,
+the margins of OCP1dB, PAE, S12 and bias_side, the capacitor values against one
+MIM density, and the off bench's averaging window.

@@ -392,7 +392,13 @@ from the powered-down operating point instead, which is the state after a
 long off time. In the same run the turn-on read 103.3 and 105.8 ns at ss_cold
 and ss_hot against 99.2 and 100.8 ns from the ramped supply, and
 turn_on_settled 0.14 dB against 0.04 dB, so the slow corners keep about 19 ns
-of the controller's 125 ns bias wait.
+of the controller's 125 ns bias wait. After the bias change of note 27 the
+clean-clone CI of commit 2e83046 read 111.7 and 113.3 ns there, 11.7 ns inside
+the wait. At ss_hot the same deck at 6.5 ps read 108.3 ns and 0.021 dB, so
+about 5 ns and 0.1 dB of those figures come from the coarser step, on the safe
+side of both rows. At 192 points a cycle pcomp read 11.76 dBm at ff_cold
+against 12.03 dBm at 128, while ss_hot, the corner of the least OCP1dB, moved
+by 0.02 dB, so the ff_cold figure carries about 0.3 dB of step error.
 
 26. S11 missed at the fast and low-capacitance corners
 ------------------------------------------------------

@@ -35,7 +35,7 @@ def netlists():
     if inputs is None:
         fail(f"{path} lists no inputs")
     drawn = [name for name in inputs if name.endswith((".mag", ".gds"))]
-    return "pairs extracted" if drawn else "schematic"
+    return f"{len(drawn)} drawn cells extracted" if drawn else "schematic"
 
 
 # levelN_NAME_dbm figures of a bench log, by level

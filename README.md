@@ -45,48 +45,56 @@ The ports of the controller biapa_ctrl (rtl/biapa_ctrl.sv, clocked at 32 MHz fro
 
 ## 3. Electrical characteristics
 
-Every figure in the following table comes from `signoff run signoff/biapa.toml` in the clean-clone `.ci/run` of commit 078467b, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. Every transistor block (both pairs, the bias generator and the attenuator) and the kit's sky130_fd_sc_hd__buf_2 cells of the enable and ramp benches were simulated as extracted from their layouts (capacitance only), and the passives of the top level (transformers, matching capacitors, centre-tap and supply decoupling) from SPICE, so signoff marks no row "on the schematic". Every row is at the full-gain setting unless it names another. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, then signoff's own worst figure, its place and its status.
+Every figure in the following table comes from `signoff run signoff/biapa.toml` in the clean-clone `.ci/run` of commit 2e83046, whose verdict was SIGNOFF OPEN with every open item in signoff/pending. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with slow corners at high and fast corners at low resistance and capacitance. Every transistor block (both pairs, the bias generator and the attenuator) and the kit's sky130_fd_sc_hd__buf_2 cells of the enable and ramp benches were simulated as extracted from their layouts (capacitance only), and the passives of the top level (transformers, matching capacitors, centre-tap and supply decoupling) from SPICE, so signoff marks no row "on the schematic". Every row is at the full-gain setting unless it names another. The table was printed by `make results`, which quotes the run's spec/values.csv and spec/table.md through tcl/quote_table.tcl. It gives each row's figure at each corner as signoff wrote it, then signoff's own worst figure, its place and its status.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Where | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | at least 12 | 19.56 | 19.12 | 16.06 | 24.44 | 19.55 | 16.059 | ss_hot | met |
-| ocp1db (dBm) | at least 8 | 10.92 | 10.75 | 10.08 | 9.615 | 10.62 | 9.6148 | ff_cold | met |
-| pae (%) | at least 12 | 23.65 | 27.17 | 24.26 | 15.14 | 18.12 | 15.137 | ff_cold | met |
-| s12 (dB) | at most -25 | -120 to -117.8 (30 samples) |  |  |  |  | -117.85 | tt sample 15 | met |
+| gain (dB) | at least 12 | 19.41 | 19.13 | 15.96 | 24.12 | 19.16 | 15.956 | ss_hot | met |
+| ocp1db (dBm) | at least 8 | 11.66 | 11.2 | 10.71 | 12.03 | 12 | 10.707 | ss_hot | met |
+| pae (%) | at least 12 | 25.29 | 27.82 | 25.39 | 21.51 | 21.63 | 21.507 | ff_cold | met |
+| s12 (dB) | at most -25 | -119.2 to -116.2 (30 samples) |  |  |  |  | -116.15 | tt sample 15 | met |
 | mu | at least 1 | 1.23 | 1.243 | 1.262 | 1.205 | 1.219 | 1.2051 | ff_cold | met |
-| iq (mA) | at most 30 | 13.66 |  |  |  |  | 13.659 | tt | met |
-| neut_drv (%) | at most 30 | 2.708 | 18.61 | 18.79 | 20.64 | 20.42 | 20.641 | ff_cold | met |
-| neut_pa (%) | at most 30 | 1.732 | 18.48 | 18.44 | 18.04 | 17.88 | 18.483 | ss_cold | met |
-| function_tt (dB) | at least 12 | 19.62 |  |  |  |  | 19.622 | tt | met |
-| function (dB) | at least 12 | 19.62 | 19.13 | 16.08 | 24.26 | 19.69 | 16.082 | ss_hot | met |
-| quiet (mV) | at most 10 | 1e-07 | 1.2e-06 | 2.8e-06 | 1.187e-11 | 2.542e-11 | 2.8e-06 | ss_hot | met |
-| model_ocp1db (dBm) | at least 8 | 10.85 | 10.75 | 10.08 | 10.04 | 10.47 | 10.036 | ff_cold | met |
-| model_error (dB) | at most 1 | 0.06594 | 0.004215 | 0.005207 | 0.4214 | 0.1461 | 0.42135 | ff_cold | met |
-| s11 (dB) | at most -10 | -9.118 | -11.09 | -11.29 | -7.22 | -7.538 | -7.2203 | ff_cold | missed (stretch) |
-| oip3 (dB) | at least 9 | 11.79 | 14.54 | 17.6 | 7.69 | 8.945 | 7.6901 | ff_cold | missed (stretch) |
+| iq (mA) | at most 30 | 14.06 |  |  |  |  | 14.057 | tt | met |
+| neut_drv (%) | at most 30 | 2.756 | 18.57 | 18.75 | 20.71 | 20.48 | 20.705 | ff_cold | met |
+| neut_pa (%) | at most 30 | 1.723 | 18.45 | 18.4 | 18.01 | 17.86 | 18.45 | ss_cold | met |
+| function_tt (dB) | at least 12 | 19.67 |  |  |  |  | 19.673 | tt | met |
+| function (dB) | at least 12 | 19.67 | 19.3 | 16.09 | 24.18 | 19.54 | 16.087 | ss_hot | met |
+| quiet (mV) | at most 10 | 1.554e-10 | 2e-06 | 4.1e-06 | 4.973e-11 | 6.889e-12 | 4.1e-06 | ss_hot | met |
+| model_ocp1db (dBm) | at least 8 | 11.61 | 11.2 | 10.71 | 12.07 | 11.93 | 10.709 | ss_hot | met |
+| model_error (dB) | at most 1 | 0.04774 | 0.001009 | 0.00228 | 0.03999 | 0.07633 | 0.076328 | ff_hot | met |
+| s11 (dB) | at most -10 | -17.64 | -14.44 | -13.65 | -17.26 | -17.12 | -13.648 | ss_hot | met (stretch) |
+| oip3 (dB) | at least 9 | 16.47 | 9.55 | 11.75 | 10.6 | 11.78 | 9.5499 | ss_cold | met (stretch) |
 | ctrl_bench | at most 0 | 0 |  |  |  |  | 0 | tt | met |
 | ctrl_reset | at most 0 | 0 |  |  |  |  | 0 | tt | met |
-| spur (dBc) | at most -30 | -52.75 | -54.47 | -58.5 | -54.91 | -51.58 | -51.582 | ff_hot | met |
-| s21_band (dB) | at least 12 | 18.97 | 17.27 | 14.05 | 24.44 | 19.55 | 14.053 | ss_hot | met |
-| step1 (dB) | at least 2.25, at most 3.75 | 2.995 | 3.041 | 3.275 | 2.639 | 2.949 | 2.6388 | ff_cold | met |
-| step2 (dB) | at least 2.25, at most 3.75 | 3.017 | 3.133 | 2.975 | 3.175 | 2.839 | 3.1755 | ff_cold | met |
-| step3 (dB) | at least 2.25, at most 3.75 | 3.031 | 3.17 | 3.008 | 3.202 | 2.829 | 3.2018 | ff_cold | met |
-| step_range (dB) | at least 8, at most 10 | 9.043 | 9.344 | 9.258 | 9.016 | 8.617 | 8.6173 | ff_hot | met |
-| off_current_tt (uA) | at most 1 | 0.0009145 |  |  |  |  | 0.0009145 | tt | met |
-| off_current (uA) | at most 20 | 0.0009142 (vlogic=1.62), 0.0009151 (vlogic=1.98) | 0.0002046 (vlogic=1.62), 0.0002052 (vlogic=1.98) | 0.004916 (vlogic=1.62), 0.004917 (vlogic=1.98) | 0.0002734 (vlogic=1.62), 0.0002745 (vlogic=1.98) | 0.1314 (vlogic=1.62), 0.1313 (vlogic=1.98) | 0.13138 | ff_hot vlogic=1.62 | met |
-| turn_on_settled (dB) | at most 0.5 | 0.004602 | 0.0397 | 0.03471 | 0.0313 | 0.02982 | 0.039703 | ss_cold | met |
-| turn_on (ns) | at most 200 | 81.67 | 99.17 | 100.8 | 67.5 | 68.33 | 100.83 | ss_hot | met |
-| turn_on_wait (ns) | at most 125 | 81.67 | 99.17 | 100.8 | 67.5 | 68.33 | 100.83 | ss_hot | met |
-| ramp_turn_on (ns) | at most 200 | 81.67 | 97.5 | 99.17 | 66.67 | 68.33 | 99.167 | ss_hot | met |
-| ramp_gain (dB) | at least 12 | 19.51 | 19.02 | 16 | 24.15 | 19.57 | 16.004 | ss_hot | met |
-| ramp_step (dB) | at most 3.75 | 3.053 | 3.271 | 3.264 | 3.151 | 2.939 | 3.2707 | ss_cold | met |
-| ramp_range (dB) | at least 8, at most 10 | 9.001 | 9.285 | 9.236 | 8.755 | 8.608 | 8.6078 | ff_hot | met |
-| stress_vds (V) | at most 1.95 | 3.044 | 2.887 | 2.807 | 2.971 | 3.13 | 3.1295 | ff_hot | missed (stretch) |
-| stress_vdg (V) | at most 1.95 | 2.896 | 2.645 | 2.699 | 2.627 | 3.028 | 3.0278 | ff_hot | missed (stretch) |
+| flow_violations | at most 0 | 0 |  |  |  |  | 0 | tt | met |
+| flow_setup_slow (ns) | at least 0 | 18.3 |  |  |  |  | 18.302 | tt | met |
+| flow_hold_slow (ns) | at least 0 | 0.8028 |  |  |  |  | 0.8028 | tt | met |
+| flow_setup_fast (ns) | at least 0 | 20.15 |  |  |  |  | 20.154 | tt | met |
+| flow_hold_fast (ns) | at least 0 | 0.0937 |  |  |  |  | 0.0937 | tt | met |
+| spur (dBc) | at most -30 | -52.32 | -50.72 | -55.31 | -54.21 | -50.9 | -50.724 | ss_cold | met |
+| s21_band (dB) | at least 12 | 18.89 | 17.13 | 13.81 | 24.12 | 19.16 | 13.814 | ss_hot | met |
+| step1 (dB) | at least 2.25, at most 3.75 | 2.908 | 2.81 | 2.928 | 2.816 | 2.99 | 2.8103 | ss_cold | met |
+| step2 (dB) | at least 2.25, at most 3.75 | 3.164 | 3.195 | 2.999 | 3.42 | 3.049 | 3.4197 | ff_cold | met |
+| step3 (dB) | at least 2.25, at most 3.75 | 3.213 | 3.289 | 3.123 | 3.413 | 3.056 | 3.4127 | ff_cold | met |
+| step_range (dB) | at least 8, at most 10 | 9.286 | 9.294 | 9.05 | 9.648 | 9.095 | 9.648 | ff_cold | met |
+| s11_steps (dB) | at most -10 | -15.77 | -14.44 | -13.65 | -13.31 | -15.14 | -13.314 | ff_cold | met (stretch) |
+| off_current_tt (uA) | at most 1 | 0.001393 |  |  |  |  | 0.0013935 | tt | met |
+| off_current (uA) | at most 20 | 0.001393 (vlogic=1.62), 0.001394 (vlogic=1.98) | 0.0002255 (vlogic=1.62), 0.0002261 (vlogic=1.98) | 0.007254 (vlogic=1.62), 0.007255 (vlogic=1.98) | 0.0003152 (vlogic=1.62), 0.0003163 (vlogic=1.98) | 0.2336 (vlogic=1.62), 0.2334 (vlogic=1.98) | 0.23357 | ff_hot vlogic=1.62 | met |
+| turn_on_settled (dB) | at most 0.5 | 0.03147 | 0.1233 | 0.1249 | 0.06626 | 0.1424 | 0.14243 | ff_hot | met |
+| turn_on (ns) | at most 200 | 88.33 | 111.7 | 113.3 | 72.5 | 71.67 | 113.33 | ss_hot | met |
+| turn_on_wait (ns) | at most 125 | 88.33 | 111.7 | 113.3 | 72.5 | 71.67 | 113.33 | ss_hot | met |
+| ramp_turn_on (ns) | at most 200 | 89.17 | 106.7 | 107.5 | 74.17 | 75 | 107.5 | ss_hot | met |
+| ramp_gain (dB) | at least 12 | 19.52 | 19.03 | 15.87 | 24.12 | 19.44 | 15.872 | ss_hot | met |
+| ramp_step (dB) | at most 3.75 | 3.29 | 3.505 | 3.351 | 3.407 | 3.098 | 3.5051 | ss_cold | met |
+| ramp_range (dB) | at least 8, at most 10 | 9.367 | 9.32 | 9.091 | 9.584 | 9.237 | 9.5844 | ff_cold | met |
+| stress_vds (V) | at most 1.95 | 3.208 | 2.995 | 2.936 | 3.346 | 3.406 | 3.4061 | ff_hot | missed (stretch) |
+| stress_vdg (V) | at most 1.95 | 3.213 | 2.869 | 2.996 | 3.212 | 3.522 | 3.522 | ff_hot | missed (stretch) |
+| hd2 (dBc) | at most -40 | -81.85 | -81.93 | -79.89 | -81.28 | -78.13 | -78.129 | ff_hot | met (stretch) |
+| hd3 (dBc) | at most -30 | -29.07 | -30.5 | -30.75 | -28.2 | -27.86 | -27.86 | ff_hot | missed (stretch) |
 
-s12 is judged over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -83.7 to -82.0 dB. off_current is judged with the logic that drives pa_en and att at 1.62 V and at 1.98 V, and its cells give both. iq, function_tt, off_current_tt, ctrl_bench and ctrl_reset are bounded at tt only, and ctrl_bench and ctrl_reset come from a command bench that simulates no corner (biapa design report, section 4.3). model_ocp1db and model_error compare the real-number model with the transistors (biapa design report, section 5). The project's own rows are s21_band (the least S21 from 2.400 to 2.4835 GHz), spur, the gain step rows step1 to step_range, the enable rows off_current_tt to turn_on_wait, and the ramp rows with the controller in the loop (biapa design report, section 4). The stretch rows s11, oip3, stress_vds and stress_vdg gate nothing and are missed at one corner or more (section 8).
+s12 is judged over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -82.7 to -81.1 dB. off_current is judged with the logic that drives pa_en and att at 1.62 V and at 1.98 V, and its cells give both. iq, function_tt, off_current_tt, ctrl_bench, ctrl_reset and the five flow rows are bounded at tt only. ctrl_bench and ctrl_reset come from a command bench that simulates no corner, and the flow rows from the flow bench, which takes biapa_ctrl through the kit's stock OpenROAD flow and times it at the flow's own slow and fast library corners with a 5% derate (biapa design report, section 4.3). model_ocp1db and model_error compare the real-number model with the transistors (biapa design report, section 5).
 
-signoff judges the controller's flow through the five rows flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast, from the flow bench that takes biapa_ctrl through the kit's stock OpenROAD flow. The run above has no figure of theirs in the table, because signoff refused the flow bench's figures in that run. The flow bench of that run printed no router violation and a least slack of 0.094 ns (hold at the fast corner), and its figures are listed in the biapa design report, section 4.3.
+The project's own rows are s21_band (the least S21 from 2.400 to 2.4835 GHz), spur, the gain step rows step1 to step_range, the enable rows off_current_tt to turn_on_wait, the ramp rows with the controller in the loop (biapa design report, section 4), and the stretch rows s11_steps (the worst S11 over the four gain settings), stress_vds, stress_vdg, hd2 and hd3. Both stretch rows of the specification, s11 and oip3, are met at every corner. hd2 and hd3 are the second and third harmonics at rfout against the fundamental at OCP1dB. The netlist of the table has no mismatch, so its hd2 shows only the imbalance of the single-ended drive, and the spread of hd2 over mismatch is given by the record of the biapa design report, section 10. The stretch rows stress_vds, stress_vdg and hd3 gate nothing and are missed at one corner or more (section 8).
 
 The design aims above the limits, and the margins of this run against them, are given in the biapa design report, section 3.
 
@@ -94,15 +102,15 @@ The design aims above the limits, and the margins of this run against them, are 
 
 The power pair is stressed past the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET). The kit's documentation does not cover the device's lifetime at that stress, so no lifetime is stated. The stretch rows stress_vds and stress_vdg of section 3 give its peak drain and drain-gate voltages at OCP1dB into 50 ohm, and both are missed at every corner.
 
-The available input power at the full-gain setting should stay at or below the top level of the compression run of section 3, which is -6 dBm at tt and -12 dBm at ff_cold, at most 4 dB past the input compression point. There the power pair's peak Vds and Vdg reach 3.39 V and 3.44 V at ff_hot (pcomp.vds_top_v and vdg_top_v of the same run).
+The available input power at the full-gain setting should stay at or below the top level of the compression run of section 3, which is -6 dBm at tt, -9 dBm at ff_cold and -3 dBm at ff_hot, at most 4 dB past the input compression point. There the power pair's peak Vds and Vdg reach 3.79 V and 4.27 V at ff_hot (pcomp.vds_top_v and vdg_top_v of the same run).
 
-The chain is specified for an available input of at most ICP + 4 dB at the full-gain setting, which is -3.7 dBm at tt and -9.7 dBm at ff_cold, and for a load mismatch of at most 3:1 VSWR at any phase. ICP is the available input at which the gain has fallen 1 dB below its value at -25 dBm. These are the bounds of the load mismatch record (`make ruggedness-record` on commit 078467b, biapa design report, section 8), within which the chain stays stable and its figures are those of that record. The stress is what limits them. At ICP + 4 dB into the 3:1 load the power pair's peak Vds reaches 4.07 V and its peak Vdg 4.09 V.
+The chain is specified for an available input of at most ICP + 4 dB at the full-gain setting and for a load mismatch of at most 3:1 VSWR at any phase. ICP is the available input at which the gain has fallen 1 dB below its value at -25 dBm, -7.0 dBm at tt and -11.1 dBm at ff_cold in the run of section 3. These are the bounds of the load mismatch record (`make ruggedness-record` on commit 078467b, biapa design report, section 8), within which the chain stayed stable. The stress is what limits them, and at ICP + 4 dB into the 3:1 load that record read a peak Vds of 4.07 V and a peak Vdg of 4.09 V. The record was made before the bias and input match of section 3 were changed.
 
 ## 5. Curves
 
-The curves below were plotted by `make plots` (matplotlib from PyPI) from `signoff run signoff/biapa.toml` on commit 9c9f598 at tt, ss_cold, ss_hot, ff_cold and ff_hot, as the title of each plot names it. In that run both pairs were extracted, while the attenuator and the bias generator were simulated from their schematics and the kit's buffer cells from its SPICE library, so the curves predate the drawn cells and differ from the figures of section 3. `make plots` redraws them from the last sign-off run.
+The curves below were plotted by `make plots` (matplotlib from PyPI) from the run of section 3, `signoff run signoff/biapa.toml` in the clean-clone `.ci/run` of commit 2e83046, at tt, ss_cold, ss_hot, ff_cold and ff_hot, as the title of each plot names it. Every transistor block was simulated as extracted from its layout.
 
-The compression curves give the output power and the transducer gain against the available input power at 2.4 GHz from the pcomp bench. The right-hand panel shows the model's curve over the transistor levels of the model bench at tt and at ff_cold, the corner with the largest model error in section 3.
+The compression curves give the output power and the transducer gain against the available input power at 2.4 GHz from the pcomp bench. The right-hand panel shows the model's curve over the transistor levels of the model bench at tt and at ff_cold, the corner of the highest gain.
 
 ![Output power and gain against input power at 2.4 GHz, five corners, and the model against the transistors](doc/compression.png)
 
@@ -116,16 +124,16 @@ The ramp plot gives the ramp bench at tt with biapa_ctrl in the loop and -25 dBm
 
 ## 6. Drawn cells
 
-Every transistor block is drawn in Magic by its own Tcl script in layout/, which places the kit's device generator cells and wires them, and `make layout` writes the cells into build/layout/. The transformers, the matching capacitors and the decoupling are not drawn. The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations at tt, ss_cold and ff_hot in the clean-clone `.ci/run` of commit 078467b, where every one ended SIGNOFF PASS with no DRC error and an LVS match. Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds. The own rows are described in the biapa design report, section 6.
+Every transistor block is drawn in Magic by its own Tcl script in layout/, which places the kit's device generator cells and wires them, and `make layout` writes the cells into build/layout/. The transformers, the matching capacitors and the decoupling are not drawn. The drawn cells are listed in the following table, with the figures of `signoff run` on their own configurations at tt, ss_cold and ff_hot in the clean-clone `.ci/run` of commit 2e83046, where every one ended SIGNOFF PASS with no DRC error and an LVS match. Wiring is signoff's CELL.wiring_fF, the capacitance that the extraction adds. The own rows are described in the biapa design report, section 6.
 
 | Cell | Script | Matching | Size (um) | Wiring (fF) | Own row | tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|---|
-| biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.70 / 18.6 / 20.3 % |
-| biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.73 / 18.5 / 17.9 % |
-| biapa_bias | biapa_bias.tcl | 21 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 57.73 x 23.98 | 141.9 | bias_side, at most 8%; bias_off, at most 1 uA (run of commit a9d802c) | 1.71 / 6.66 / 2.03 %; 0.0077 / 0.028 / 0.0051 uA |
+| biapa_drv_pair | biapa_pairs.tcl | D A B A B A B D, 4 fingers of 4 um a unit | 34.98 x 7.40 | 49.5 | neut_drv, at most 30% | 2.76 / 18.5 / 20.4 % |
+| biapa_pa_pair | biapa_pairs.tcl | D A B A B A B A B A B D, 8 fingers of 4 um a unit | 70.60 x 7.40 | 145.0 | neut_pa, at most 30% | 1.72 / 18.5 / 17.9 % |
+| biapa_bias | biapa_bias.tcl | 37 lvt pfet units, one centroid, nfet D M2 M1 M2 D | 96.61 x 24.03 | 230.3 | bias_side, at most 8%; bias_off, at most 1 uA | 1.65 / 5.96 / 4.00 %; 0.0043 / 0.0071 / 0.0113 uA |
 | biapa_atten | biapa_atten.tcl | One row of unit resistors a cell, dummies at its ends | 92.70 x 71.82 | 455.1 | atten_step, at most 0.75 dB | 0.380 / 0.415 / 0.301 dB |
 
-The four cells are shown below (`make layout-plot`, commit 2b992ac). The plot was drawn before the bias generator's mirror units became pfet_01v8_lvt and the attenuator's switches were redrawn in wide fingers, so it shows the earlier bias generator and attenuator.
+The four cells are shown below (`make layout-plot` on commit 9d65346, whose cells are those of commit 2e83046).
 
 ![The four drawn cells, from the top: driver pair, power pair, bias generator and attenuator](doc/biapa_layout.png)
 
@@ -148,31 +156,30 @@ The other targets are listed in the following table.
 | `make layout`, `make layout-plot` | The four cells into build/layout/, and doc/biapa_layout.png through the klayout module of $PYTHON_EXE |
 | `make crossings` | Every bench at four crossings, written to doc/crossings.rst (biapa design report, section 9) |
 | `make ruggedness-record` | The load mismatch record (biapa design report, section 8) |
-| `make band-record`, `make coupling-record`, `make twotone-record`, `make atten-record`, `make touchstone` | The recorded runs of the biapa design report, section 10 |
+| `make band-record`, `make coupling-record`, `make twotone-record`, `make harmonics-record`, `make atten-record`, `make touchstone` | The recorded runs of the biapa design report, section 10 |
 | `make quiet-record` | The recorded oscillation run of doc/quiet_record.rst |
 | `make ctrl-sim`, `make ctrl-fault` | The controller's Icarus benches on hand-written model tables, and on a copy with the planted ramp fault |
 | `make flow` | The controller through the stock OpenROAD flow (biapa design report, section 4.3) |
 | `signoff sim signoff/biapa.toml BENCH --corner tt` | One testbench at one corner |
 | `tclsh tcl/match.tcl` | The matching networks and their impedances |
 
-The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts flow under FLOW_HOME, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Debian packages, installs Debian's Icarus where none is found, and stops if one of the others is missing. It runs `make check` and then `make run`.
+The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts flow under FLOW_HOME, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Debian packages, installs Debian's Icarus where none is found, and stops if one of the others is missing. It builds the netlists and layouts once, runs `make check` and `make run` side by side, and prints its own wall and CPU time. `make check` gives `signoff run` six jobs a core, because signoff shares the jobs among the planted faults and reruns each fault's row corner after corner within its share.
 
 ## 8. Open items
 
-The entries of signoff/pending are listed in the following table with their figures and runs. CI stands for the clean-clone `.ci/run` of commit 078467b, crossings for `make crossings` on commit fd5d3e3 and rugged for `make ruggedness-record` on commit 078467b.
+The entries of signoff/pending are listed in the following table with their figures and runs. CI stands for the clean-clone `.ci/run` of commit 2e83046, and rugged for `make ruggedness-record` on commit 078467b.
 
 | Entry | Open item | Figure and run |
 |---|---|---|
-| stretch_s11 | s11 missed (at most -10 dB) | -9.12 dB at tt, -7.22 dB at ff_cold and -7.54 dB at ff_hot (CI), -7.62 dB at ff_hot_lowvdd and -7.23 dB at ss_lowcap (crossings) |
-| stretch_oip3 | oip3 missed (at least 9 dB) | The model's OIP3 lies 7.69 dB above its OCP1dB at ff_cold and 8.95 dB at ff_hot (CI) |
-| stress_bound | stress_vds and stress_vdg missed (at most 1.95 V) | 3.13 V Vds and 3.03 V Vdg at ff_hot (CI), 3.39 V and 3.15 V at ff_highcap (crossings) |
+| stress_bound | stress_vds and stress_vdg missed (at most 1.95 V) | 3.41 V Vds and 3.52 V Vdg at ff_hot (CI) |
+| stretch_hd3 | hd3 missed (at most -30 dBc) | -29.07 dBc at tt, -28.20 dBc at ff_cold and -27.86 dBc at ff_hot (CI) |
 | rugged_spread | Load mismatch spread rows missed (at most 3 dB) | 4.09 dB at ICP at ff_cold and 3.41 dB at ICP + 4 dB at tt (rugged) |
 | rugged_stress | Load mismatch stress rows missed (at most 1.95 V) | 3.71 V Vds and 3.45 V Vdg at ICP, 4.07 V and 4.09 V at ICP + 4 dB (rugged) |
 | rugged_ringdown | Load mismatch ring-down rows missed (at most 5 ns) | 7.1 to 7.5 ns into 150 ohm, with the tail under -103 dBc (rugged) |
-| biapa:faults:swapped_output_balun | Listed miss of the model_ocp1db row | The model's OCP1dB rises to 13.05 dBm at tt (signoff run on commit 9c9f598), and the same patch is caught by gain |
+| biapa:faults:swapped_output_balun | Listed miss of the model_ocp1db row | The model's OCP1dB rises instead of falling (13.05 dBm at tt in the run on commit 9c9f598), and the same patch is caught by gain |
 | biapa:faults:slow_tap_feed | Listed miss of the turn_on_settled row | Not caught (CI), because the chain simulates the drawn bias generator, which the schematic patch leaves as it is, and the same patch fails LVS of biapa_bias (slow_tap_feed_lvs) |
 
-S11 is missed because the attenuator's thru switch, which holds the in-band gain at ss_hot, also takes away the loss that had improved the match, and the drawn attenuator adds 15 to 23 fF on each of its RF nets (doc/failures.rst, notes 8, 16 and 21). The stress is stated in section 4. The ring-down is a smooth decay of the output tank, whose loaded Q rises into 150 ohm (doc/failures.rst, note 23). exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (biapa design report, section 7).
+The stress is stated in section 4. It rose with the bias change that met oip3, because OCP1dB rose by up to 2.4 dB at ff_cold. The third harmonic is filtered by the output tank alone, and no design change to reduce it has been tried. The ring-down is a smooth decay of the output tank, whose loaded Q rises into 150 ohm (doc/failures.rst, note 23). exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (biapa design report, section 7).
 
 Two items stand outside signoff/pending. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (biapa design report, section 10). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
 
