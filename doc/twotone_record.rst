@@ -42,8 +42,9 @@ runs see the same drive.
 3. Results
 ----------
 
-Every figure below comes from ``make twotone-record`` on commit d79ddc9 at
-tt (1.80 V, 27 C) and ff_cold (1.98 V, -40 C), with every transistor block
+Every figure below comes from ``make twotone-record`` on commit 9d65346 at
+tt (1.80 V, 27 C) and ff_cold (1.98 V, -40 C), whose circuit is that of the
+clean-clone sign-off run of commit 2e83046, with every transistor block
 extracted from its layout (capacitance only) and the passives of the top
 level simulated from SPICE. The model's figures are quoted from the model
 bench's command.log and the transistors' from the twotone bench's post.log.
@@ -51,30 +52,35 @@ OCP1dB is that of the model and of the transistor ladder of the same model
 bench run.
 
 The figures of both runs are listed in the following table. Each tone was
--15.90 dBm available at tt and -19.93 dBm at ff_cold, 10 dB below the
-model's input compression point (-5.90 and -9.93 dBm, the transistors'
--5.82 and -9.98 dBm).
+-17.12 dBm available at tt and -21.06 dBm at ff_cold, 10 dB below the
+model's input compression point (-7.12 and -11.06 dBm, the transistors'
+-7.02 and -11.15 dBm).
 
 =========== ============ ========= ========= ========= ========= ===========
 Corner      Run          Tone out  IM3       OIP3      OCP1dB    OIP3 less
                          (dBm)     (dBc)     (dBm)     (dBm)     OCP1dB (dB)
 =========== ============ ========= ========= ========= ========= ===========
-tt          Model        not       -51.76    28.72     11.65     17.07
+tt          Model        not       -50.69    28.08     11.61     16.47
                          printed
-tt          Transistors  2.79      -47.72    26.65     11.68     14.98
-ff_cold     Model        not       -38.46    21.87     11.94     9.93
+tt          Transistors  2.70      -47.24    26.33     11.66     14.67
+ff_cold     Model        not       -39.64    22.67     12.07     10.60
                          printed
-ff_cold     Transistors  2.53      -37.73    21.39     11.93     9.47
+ff_cold     Transistors  2.75      -37.91    21.71     12.03     9.68
 =========== ============ ========= ========= ========= ========= ===========
 
-The model's OIP3 lies 2.07 dB above the transistors' at tt and 0.47 dB above
+The model's OIP3 lies 1.75 dB above the transistors' at tt and 0.96 dB above
 at ff_cold, so the memoryless model is optimistic at both corners. At
 ff_cold, where the soft compression of the power stage sets the intercept
-(doc/failures.rst, note 27), the chain's own OIP3 lies 9.47 dB above its
+(doc/failures.rst, note 27), the chain's own OIP3 lies 9.68 dB above its
 OCP1dB, above the 9 dB of the stretch row oip3. The model is fitted on
 single tones and holds no memory, while the chain's bias and centre-tap
 networks can follow a 20 MHz envelope. Which of these sets the difference
 was not investigated.
+
+The record on commit d79ddc9, with the present bias point but before the
+input balun was retuned, gave transistor OIP3 of 26.65 dBm at tt and 21.39
+dBm at ff_cold, 14.98 and 9.47 dB above OCP1dB, against 28.72 and 21.87 dBm
+from the model.
 
 The record on commit db2eb78, before the bias change of doc/failures.rst
 note 27, gave at tt an OIP3 of 22.07 dBm from the transistors and 23.75 dBm

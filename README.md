@@ -104,7 +104,7 @@ The power pair is stressed past the 0 to 1.95 V range in which the kit documents
 
 The available input power at the full-gain setting should stay at or below the top level of the compression run of section 3, which is -6 dBm at tt, -9 dBm at ff_cold and -3 dBm at ff_hot, at most 4 dB past the input compression point. There the power pair's peak Vds and Vdg reach 3.79 V and 4.27 V at ff_hot (pcomp.vds_top_v and vdg_top_v of the same run).
 
-The chain is specified for an available input of at most ICP + 4 dB at the full-gain setting and for a load mismatch of at most 3:1 VSWR at any phase. ICP is the available input at which the gain has fallen 1 dB below its value at -25 dBm, -7.0 dBm at tt and -11.1 dBm at ff_cold in the run of section 3. These are the bounds of the load mismatch record (`make ruggedness-record` on commit 078467b, biapa design report, section 8), within which the chain stayed stable. The stress is what limits them, and at ICP + 4 dB into the 3:1 load that record read a peak Vds of 4.07 V and a peak Vdg of 4.09 V. The record was made before the bias and input match of section 3 were changed.
+The chain is specified for an available input of at most ICP + 4 dB at the full-gain setting and for a load mismatch of at most 3:1 VSWR at any phase. ICP is the available input at which the gain has fallen 1 dB below its value at -25 dBm, -7.0 dBm at tt and -11.1 dBm at ff_cold in the run of section 3. These are the bounds of the load mismatch record (`make ruggedness-record` on commit 9d65346, whose circuit is that of section 3, doc/rugged_record.rst), within which the chain stays stable into every load, with no spur above -62.6 dBc. The stress is what limits them. At ICP + 4 dB into the 3:1 load the power pair's peak Vds reaches 4.32 V and its peak Vdg 4.50 V at ff_cold.
 
 ## 5. Curves
 
@@ -167,15 +167,15 @@ The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
 
 ## 8. Open items
 
-The entries of signoff/pending are listed in the following table with their figures and runs. CI stands for the clean-clone `.ci/run` of commit 2e83046, and rugged for `make ruggedness-record` on commit 078467b.
+The entries of signoff/pending are listed in the following table with their figures and runs. CI stands for the clean-clone `.ci/run` of commit 2e83046, and rugged for `make ruggedness-record` on commit 9d65346.
 
 | Entry | Open item | Figure and run |
 |---|---|---|
 | stress_bound | stress_vds and stress_vdg missed (at most 1.95 V) | 3.41 V Vds and 3.52 V Vdg at ff_hot (CI) |
 | stretch_hd3 | hd3 missed (at most -30 dBc) | -29.07 dBc at tt, -28.20 dBc at ff_cold and -27.86 dBc at ff_hot (CI) |
-| rugged_spread | Load mismatch spread rows missed (at most 3 dB) | 4.09 dB at ICP at ff_cold and 3.41 dB at ICP + 4 dB at tt (rugged) |
-| rugged_stress | Load mismatch stress rows missed (at most 1.95 V) | 3.71 V Vds and 3.45 V Vdg at ICP, 4.07 V and 4.09 V at ICP + 4 dB (rugged) |
-| rugged_ringdown | Load mismatch ring-down rows missed (at most 5 ns) | 7.1 to 7.5 ns into 150 ohm, with the tail under -103 dBc (rugged) |
+| rugged_spread | Load mismatch spread rows missed (at most 3 dB) | 3.23 dB at ICP and 4.15 dB at ICP + 4 dB at ff_cold (rugged) |
+| rugged_stress | Load mismatch stress rows missed (at most 1.95 V) | 3.98 V Vds and 3.82 V Vdg at ICP, 4.32 V and 4.50 V at ICP + 4 dB, at ff_cold (rugged) |
+| rugged_ringdown | Load mismatch ring-down rows missed (at most 5 ns) | 7.5 ns into 150 ohm, with the tail under -103 dBc (rugged) |
 | biapa:faults:swapped_output_balun | Listed miss of the model_ocp1db row | The model's OCP1dB rises instead of falling (13.05 dBm at tt in the run on commit 9c9f598), and the same patch is caught by gain |
 | biapa:faults:slow_tap_feed | Listed miss of the turn_on_settled row | Not caught (CI), because the chain simulates the drawn bias generator, which the schematic patch leaves as it is, and the same patch fails LVS of biapa_bias (slow_tap_feed_lvs) |
 
