@@ -94,7 +94,7 @@ Every figure in the following table comes from `signoff run signoff/biapa.toml` 
 
 s12 is judged over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -82.7 to -81.1 dB. off_current is judged with the logic that drives pa_en and att at 1.62 V and at 1.98 V, and its cells give both. iq, function_tt, off_current_tt, ctrl_bench, ctrl_reset and the five flow rows are bounded at tt only. ctrl_bench and ctrl_reset come from a command bench that simulates no corner, and the flow rows from the flow bench, which takes biapa_ctrl through the kit's stock OpenROAD flow and times it at the flow's own slow and fast library corners with a 5% derate (biapa design report, section 4.3). model_ocp1db and model_error compare the real-number model with the transistors (biapa design report, section 5).
 
-The project's own rows are s21_band (the least S21 from 2.400 to 2.4835 GHz), spur, the gain step rows step1 to step_range, the enable rows off_current_tt to turn_on_wait, the ramp rows with the controller in the loop (biapa design report, section 4), and the stretch rows s11_steps (the worst S11 over the four gain settings), stress_vds, stress_vdg, hd2 and hd3. Both stretch rows of the specification, s11 and oip3, are met at every corner. hd2 and hd3 are the second and third harmonics at rfout against the fundamental at OCP1dB. The netlist of the table has no mismatch, so its hd2 shows only the imbalance of the single-ended drive, and the spread of hd2 over mismatch is given by the record of the biapa design report, section 10. The stretch rows stress_vds, stress_vdg and hd3 gate nothing and are missed at one corner or more (section 8).
+The project's own rows are s21_band (the least S21 from 2.400 to 2.4835 GHz), spur, the gain step rows step1 to step_range, the enable rows off_current_tt to turn_on_wait, the ramp rows with the controller in the loop (biapa design report, section 4), and the stretch rows s11_steps (the worst S11 over the four gain settings), stress_vds, stress_vdg, hd2 and hd3. Both stretch rows of the specification, s11 and oip3, are met at every corner. hd2 and hd3 are the second and third harmonics at rfout against the fundamental at OCP1dB. The netlist of the table has no mismatch, so its hd2 shows only the imbalance of the single-ended drive. Over ten fixed-seed mismatch samples at tt, hd2 reads -71.5 dBc at worst and hd3 -27.3 dBc (`make harmonics-record` on commit 9d65346, doc/harmonics_record.rst). The stretch rows stress_vds, stress_vdg and hd3 gate nothing and are missed at one corner or more (section 8).
 
 The design aims above the limits, and the margins of this run against them, are given in the biapa design report, section 3.
 
