@@ -26,11 +26,13 @@ biapa            spice/biapa.spice            Top level, damped centre-tap and s
 biapa_atten      xschem/biapa_atten.sch,      Three switched 3 dB pi cells of
                  layout/biapa_atten.tcl       res_generic_po units, nfet_01v8 bypass,
                                               shunt and thru switches
-biapa_balun_in   spice/biapa_balun_in.spice   T1, lp 7 nH, ls 16 nH, MIM matching
-                                              capacitors
+biapa_balun_in   spice/biapa_balun_in.spice   T1, lp 7 nH, ls 16 nH, MIM of 18 um
+                                              square from rfin to vss and of 21 um
+                                              square across the gates
 biapa_drv_pair   xschem/biapa_drv_pair.sch,   2 x nfet_01v8 48 um / 0.15 um, Cn 11.6 fF
                  layout/biapa_pairs.tcl       crossed
-biapa_interstage spice/biapa_interstage.spice T2, lp 5.7 nH, ls 12 nH, MIM tuning, poly
+biapa_interstage spice/biapa_interstage.spice T2, lp 5.7 nH, ls 12 nH, MIM tuning (Xcg
+                                              8.4 um square across the gates), poly
                                               damping resistor across the driver drains
 biapa_pa_pair    xschem/biapa_pa_pair.sch,    2 x nfet_01v8 160 um / 0.18 um, Cn 40.5 fF
                  layout/biapa_pairs.tcl       crossed
@@ -40,9 +42,9 @@ biapa_balun_out  spice/biapa_balun_out.spice  T3, lp 5 nH, ls 1.5 nH, about 170 
                                               stability
 biapa_xfmr       spice/biapa_xfmr.spice       Lumped centre-tapped transformer, winding Q
                                               of 10 at 2.4 GHz
-biapa_bias       xschem/biapa_bias.sch,       Reference mirror, pfet mirrors, replica
-                 layout/biapa_bias.tcl        diodes, poly feed resistors, power-down
-                                              switches
+biapa_bias       xschem/biapa_bias.sch,       Reference mirror, pfet mirror of 7, 24 and
+                 layout/biapa_bias.tcl        4 units, replica diodes, poly feed
+                                              resistors, power-down switches
 biapa_ctrl       rtl/biapa_ctrl.sv            Enable and gain-ramp sequencer, synthesised
                                               on sky130hd
 biapa_model      model/biapa_model.sv         Real-number model of the chain on the
@@ -58,56 +60,94 @@ simulated from SPICE. A real-number SystemVerilog model of the chain, fitted
 from the transistors at each corner, gives the system view (section 5).
 
 Unless a figure names another run, it comes from ``signoff run
-signoff/biapa.toml`` in the clean-clone ``.ci/run`` of commit 078467b at the
+signoff/biapa.toml`` in the clean-clone ``.ci/run`` of commit 2e83046 at the
 corners tt, ss_cold, ss_hot, ff_cold and ff_hot, with every transistor block
 and the kit's buffer cells extracted (capacitance only) and the passives of
-the top level from SPICE. That run is called the 078467b sign-off run below.
+the top level from SPICE. That run is called the 2e83046 sign-off run below.
+The figures of the drawn cells' own configurations come from the same
+``.ci/run``. The 078467b sign-off run, the clean-clone run of commit 078467b
+made in the same way, is the design before the input balun was retuned and
+the bias point was moved (doc/failures.rst, notes 26 and 27), and its figures
+are quoted only where a section compares with it.
 
 2. Operating point
 ------------------
 
-The driver pair runs class A at 3.6 mA a side by the mirror ratio, and draws
-4.5 mA at vdd = 1.8 V through channel-length modulation. The power pair is
-biased class AB near threshold at 1.5 mA a side by the mirror ratio (2.1 mA at
-1.8 V). There the rise of its transconductance with drive offsets the
-compression of the driver and of its own current, so the chain's gain stays
-flat up to the knee. The power pair uses L = 0.18 um, because at 0.15 um
-drain-induced barrier lowering raised its idle current at 1.98 V and -40 C and
-the chain compressed 1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5).
-The replicas keep the stages' finger width and length, so the bias tracks
-process and temperature, while channel-length modulation lets the idle current
-rise with supply.
+The driver pair runs class A at 4.11 mA a side by the mirror ratio, and draws
+5.13 mA at vdd = 1.8 V through channel-length modulation. The power pair is
+biased class AB near threshold at 1.14 mA a side by the mirror ratio (1.64 mA
+at 1.8 V). There the rise of its transconductance with drive offsets the
+compression of its own current, so its gain stays flat up to the knee at every
+corner. The figures at 1.8 V are the side currents of the bias bench with the
+drains at vdd at tt (section 6).
 
-The quiescent current at tt is 12.6, 13.7 and 14.6 mA at 1.62, 1.8 and 1.98 V
-(``signoff sim signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98`` on
-commit b08a273, every transistor block extracted). The supply current at
-OCP1dB at 1.98 V is 30.4 mA at ff_cold and 31.7 mA at ff_hot, the supply power
-given by the pae, ocp1db and icp1db figures of the pcomp bench in the 078467b
-sign-off run, divided by 1.98 V. The attenuator draws no supply current but
-its inverters' leakage, so the supply current is that of full gain at every
-setting.
+Before commit 69f9beb the power pair ran at 1.5 mA a side and the driver at
+3.6 mA. The power pair then sat too far above threshold at the fast corners,
+where its current at 1.98 V lies furthest above the ratio, and it compressed
+from small signals. Together with the soft compression that the power gates'
+capacitance brings about through the interstage, this held the model's
+two-tone intercept only 7.69 dB above its OCP1dB at ff_cold in the 078467b
+sign-off run (doc/failures.rst, note 27). The driver's current was raised to
+win back the gain at the top of the band at ss_hot that the lower power
+current costs.
 
-The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so the
-slow corners, whose tanks sit lowest, keep 13.5 dB at 2.4835 GHz. A lower
+The power pair uses L = 0.18 um, because at 0.15 um drain-induced barrier
+lowering raised its idle current at 1.98 V and -40 C and the chain compressed
+1 dB below 8 dBm at ff_cold (doc/failures.rst, note 5). The replicas keep the
+stages' finger width and length, so the bias tracks process and temperature,
+while channel-length modulation lets the idle current rise with supply.
+
+The quiescent current at tt and 1.8 V is 14.06 mA (iq). The supply sweep was
+not run again after the bias change. Before it, the quiescent current at tt
+was 12.6, 13.7 and 14.6 mA at 1.62, 1.8 and 1.98 V (``signoff sim
+signoff/biapa.toml idle --corner tt --at vdd=1.62,1.8,1.98`` on commit
+b08a273, every transistor block extracted). The supply current at OCP1dB at
+1.98 V is 37.3 mA at ff_cold and 36.5 mA at ff_hot, the supply power given by
+the pae, ocp1db and icp1db figures of the pcomp bench divided by 1.98 V. The
+attenuator draws no supply current but its inverters' leakage, so the supply
+current is that of full gain at every setting.
+
+The tanks are sized on the extracted pairs and tuned above 2.4 GHz, so ss_hot,
+the corner whose tanks sit lowest, keeps 13.81 dB at 2.4835 GHz. A lower
 damping resistor or a tank tuned higher still costs band gain or OCP1dB at
-ff_cold (doc/failures.rst, note 15). In the run on commit 55836cd, made before
-the attenuator was added, S21 at 2.4 GHz lay within 0.7 dB of each corner's
+ff_cold (doc/failures.rst, note 15). The interstage's gate capacitor Xcg also
+trades the two-tone margin at ff_cold against the band gain at ss_hot, and
+8.4 um holds both (note 27). In the run on commit 55836cd, made before the
+attenuator was added, S21 at 2.4 GHz lay within 0.7 dB of each corner's
 largest S21 on the sweep of 40 points a decade, and the peaks fell at 2.37 GHz
 at tt and the slow corners and at 2.51 GHz at the fast corners. The output
 balun presents about 170 ohm differential to the power drains, which allows a
-drain swing of about 1.3 V a side at the compression point (peak drain 3.08 V
-at tt in the same run).
+drain swing of about 1.4 V a side at the compression point (peak drain 3.21 V
+at tt).
 
 3. Design aims
 --------------
 
-The design aims above the limits gate nothing and are not rows. They are 2 dB
-on gain, 1 dB on s21_band, 1 dB on OCP1dB, 3 points on PAE, 10 dB on S12, a
-least mu of 1.2 and a model error of 0.3 dB. The 078467b sign-off run holds
-every aim but the model error. Its least gain is 16.06 dB and its least
-s21_band 14.05 dB, both at ss_hot, its OCP1dB 9.61 dBm, its PAE 15.14% and its
-mu 1.205, all at ff_cold, and its worst S12 sample -117.9 dB. The model error
-is 0.42 dB at ff_cold, above its aim (section 5).
+The design aims gate nothing and are not rows. They ask for margins over the
+limits at the worst corner, and for a cap on the gain at ff_cold, the corner of
+the least stability margin. The aims and the figures of the 2e83046 sign-off
+run are listed in the following table.
+
+=============== ================= ============ ===========
+Figure          Aim               Worst        Where
+=============== ================= ============ ===========
+Gain            at least 14 dB    15.96 dB     ss_hot
+s21_band        at least 13 dB    13.81 dB     ss_hot
+OCP1dB          at least 9 dBm    10.71 dBm    ss_hot
+PAE             at least 15%      21.51%       ff_cold
+S12             at most -35 dB    -116.15 dB   tt sample 15
+mu              at least 1.2      1.205        ff_cold
+Model error     at most 0.3 dB    0.076 dB     ff_hot
+Gain at ff_cold at most 23 dB     24.12 dB     ff_cold
+=============== ================= ============ ===========
+
+Every aim is held but the cap on the gain at ff_cold, which is exceeded by
+1.12 dB. The cap was already exceeded in the 078467b sign-off run (24.44 dB).
+The retuned input balun raised the gain at ff_cold to 25.76 dB on commit
+4016472, and the bias change brought it back to 24.12 dB (doc/failures.rst,
+notes 26 and 27). mu at ff_cold is 1.205 in both sign-off runs, above its aim,
+and the cap stays exceeded. In the 078467b sign-off run the model error of
+0.42 dB at ff_cold missed its aim (section 5).
 
 In the run on commit 9c9f598 the attenuator and the bias generator were
 schematics with estimated wire loads, and the bias generator's pfet mirror was
@@ -116,12 +156,24 @@ most at ss_cold, so the least gain rose by 0.95 dB at ss_hot, while OCP1dB
 fell by 0.52 dB and PAE by 1.5 points at ff_cold (doc/failures.rst, note 20).
 The attenuator's switches are drawn in wide fingers (section 6).
 
-At OCP1dB the power pair's peak drain voltage is 2.81 to 3.13 V and its peak
-drain-gate voltage 2.63 to 3.03 V over the five corners (pcomp.vds_peak_v and
-vdg_peak_v, printed as the stretch rows stress_vds and stress_vdg). Their
+At OCP1dB the power pair's peak drain voltage is 2.94 to 3.41 V and its peak
+drain-gate voltage 2.87 to 3.52 V over the five corners, both highest at
+ff_hot (pcomp.vds_peak_v and vdg_peak_v, printed as the stretch rows
+stress_vds and stress_vdg, missed at every corner against 1.95 V). In the
+078467b sign-off run they were 2.81 to 3.13 V and 2.63 to 3.03 V. Their
 figures at the top compression level and the bound on the input power that
 follows are given in README section 4, and a load mismatch raises both peaks
 further (section 8).
+
+pcomp also prints the second and third harmonics at rfout against the
+fundamental at OCP1dB (hd2_dbc and hd3_dbc), interpolated between the ladder
+levels like the stress figures. They are the stretch rows hd2 (at most -40
+dBc) and hd3 (at most -30 dBc). hd2 reads -81.93 to -78.13 dBc over the five
+corners. hd3 reads -30.75 to -27.86 dBc and is missed at tt, ff_cold and
+ff_hot (-29.07, -28.20 and -27.86 dBc). The nominal netlist is symmetric, so
+the hd2 of the sign-off run shows only the imbalance of the single-ended
+drive. Its spread over mismatch comes from ``make harmonics-record``, whose
+record is in section 10.
 
 4. Gain step, enable and controller
 -----------------------------------
@@ -145,28 +197,37 @@ large drive. rfin sits at 0 V through T1, so the switches are fully on at vdd
 and off at 0 V.
 
 att[k] high switches cell k in. The codes and the gain of the chain at each
-code from the steps bench of the 078467b sign-off run (.sp at 2.4 GHz) are
-listed in the following table. Gains, steps and S11 are in dB.
+code from the steps bench (.sp at 2.4 GHz) are listed in the following table.
+Gains, steps and S11 are in dB.
 
-======= ========== =========== =========== =========== ====== ====== ====== ===== =========
-Corner  0 dB (000) -3 dB (001) -6 dB (011) -9 dB (111) Step 1 Step 2 Step 3 Range Worst S11
-======= ========== =========== =========== =========== ====== ====== ====== ===== =========
-tt      19.56      16.56       13.55       10.51       3.00   3.02   3.03   9.04  -9.12
-ss_cold 19.12      16.08       12.95       9.77        3.04   3.13   3.17   9.34  -11.09
-ss_hot  16.06      12.78       9.81        6.80        3.28   2.98   3.01   9.26  -11.29
-ff_cold 24.44      21.80       18.62       15.42       2.64   3.18   3.20   9.02  -7.22
-ff_hot  19.55      16.61       13.77       10.94       2.95   2.84   2.83   8.62  -7.54
-======= ========== =========== =========== =========== ====== ====== ====== ===== =========
+======= ========== =========== =========== =========== ====== ====== ====== ===== ====== =========
+Corner  0 dB (000) -3 dB (001) -6 dB (011) -9 dB (111) Step 1 Step 2 Step 3 Range S11 at Worst S11
+                                                                                  0 dB
+======= ========== =========== =========== =========== ====== ====== ====== ===== ====== =========
+tt      19.41      16.50       13.33       10.12       2.91   3.16   3.21   9.29  -17.64 -15.77
+ss_cold 19.13      16.32       13.13       9.84        2.81   3.19   3.29   9.29  -14.44 -14.44
+ss_hot  15.96      13.03       10.03       6.91        2.93   3.00   3.12   9.05  -13.65 -13.65
+ff_cold 24.12      21.30       17.88       14.47       2.82   3.42   3.41   9.65  -17.26 -13.31
+ff_hot  19.16      16.17       13.12       10.07       2.99   3.05   3.06   9.09  -17.12 -15.14
+======= ========== =========== =========== =========== ====== ====== ====== ===== ====== =========
 
-Every step lies within 3 +- 0.75 dB and the range within 9 +- 1 dB. Step 1
-spreads most over the corners (2.64 to 3.28 dB), because it trades the thru
-switch for two bypass switches, whose on-resistance follows the transistors
-and not the poly. The chain's input match is judged at full gain by the
-stretch row s11 and at every setting by the stretch row s11_steps. The attenuator alone between 50 ohm
-ports is judged by its own configuration (section 6), and its steps at the
-crossings of section 9 are recorded outside CI (doc/atten_record.rst). Its
-loss changes by at most 0.026 dB at +3 dBm available, at every corner and
-crossing.
+Every step lies within 3 +- 0.75 dB and the range within 9 +- 1 dB. Steps 2
+and 3 and the range are largest at ff_cold (3.42, 3.41 and 9.65 dB). T1 is
+matched at full gain, but with cells in the attenuator sees it as a reactive
+load, and at ff_cold the extracted attenuator alone between 50 ohm ports
+already loses 9.26 dB from 000 to 111 against 8.67 dB at tt (one .sp at each
+corner, doc/failures.rst, note 26). Step 1, which trades the thru switch for two bypass switches, now
+spreads least over the corners (2.81 to 2.99 dB).
+
+The chain's input match is judged at full gain by the stretch row s11 and at
+every setting by the stretch row s11_steps, both at most -10 dB. S11 at full
+gain is the sp bench's figure, and its worst is -13.65 dB at ss_hot. The worst
+over the four settings is -13.31 dB, at -9 dB at ff_cold. Before T1 was
+retuned, S11 at full gain read -7.22 dB at ff_cold and -9.12 dB at tt in the
+078467b sign-off run (note 26). The attenuator alone between 50 ohm ports is
+judged by its own configuration (section 6), and its steps at the crossings of
+section 9 are recorded outside CI (doc/atten_record.rst). Its loss changes by
+at most 0.026 dB at +3 dBm available, at every corner and crossing.
 
 4.2 Enable
 ~~~~~~~~~~
@@ -185,31 +246,49 @@ The off bench ramps vdd from 0 V with pa_en low and counts every vdd current
 once the supply is up. The enable bench starts from that powered-down
 operating point and times the turn-on after pa_en rises at the -9 dB setting
 against the small-signal gain of the same deck with pa_en high, so that a
-chain that never turns on cannot pass. Its figures in the 078467b sign-off run are listed in the following
-table. The supply currents with pa_en low are given with the logic at vdd, at
-1.62 V and at 1.98 V.
+chain that never turns on cannot pass. The supply currents with pa_en low are
+listed in the following table, with the logic at 1.62 V and at 1.98 V at every
+corner. With the logic at vdd the off bench runs at tt alone, where it reads
+1.39 nA.
 
-======= ======== ======== ======== ======= ============= =============
-Corner  Logic at Logic at Logic at Turn-on Gain at -9 dB Small-signal
-        vdd (nA) 1.62 V   1.98 V   (ns)    after turn-on gain at -9 dB
-                 (nA)     (nA)             (dB)          (dB)
-======= ======== ======== ======== ======= ============= =============
-tt      0.91     0.91     0.92     81.7    10.51         10.51
-ss_cold 0.205    0.205    0.205    99.2    9.73          9.77
-ss_hot  4.92     4.92     4.92     100.8   6.77          6.80
-ff_cold 0.275    0.273    0.275    67.5    15.39         15.42
-ff_hot  131      131      131      68.3    10.97         10.94
-======= ======== ======== ======== ======= ============= =============
+======= ================ ================
+Corner  Logic at 1.62 V  Logic at 1.98 V
+        (nA)             (nA)
+======= ================ ================
+tt      1.39             1.39
+ss_cold 0.225            0.226
+ss_hot  7.25             7.25
+ff_cold 0.315            0.316
+ff_hot  234              233
+======= ================ ================
+
+The turn-on figures of the enable bench are listed in the following table.
+
+======= ======= ============= =============
+Corner  Turn-on Gain at -9 dB Small-signal
+        (ns)    after turn-on gain at -9 dB
+                (dB)          (dB)
+======= ======= ============= =============
+tt      88.3    10.15         10.12
+ss_cold 111.7   9.71          9.84
+ss_hot  113.3   6.78          6.91
+ff_cold 72.5    14.54         14.47
+ff_hot  71.7    10.21         10.07
+======= ======= ============= =============
 
 The rows bound the power-down current to 1 uA at tt and 20 uA at every corner,
 and the turn-on to 200 ns at every corner. The pfet mirror's units are
-pfet_01v8_lvt (section 6), and their leakage sets most of the 131 nA at
-ff_hot. The turn-on begins with about 20 ns in which the reference and the
-mirrors start and no output appears. It then follows the centre taps, which
-settle through their 4.5 kohm feed resistors and 1.8 pF capacitors, while the
-power pair's gain near threshold follows its gate bias closely. The project
-row turn_on_wait also bounds the turn-on to 125 ns, the controller's bias wait
-(doc/failures.rst, note 18).
+pfet_01v8_lvt (section 6). Their leakage set most of the 131 nA at ff_hot in
+the 078467b sign-off run, when the row held 21 units, and the row now holds 37.
+The turn-on begins with about 20 ns in which the reference and the mirrors
+start and no output appears. It then follows the centre taps, which settle through
+their 4.5 kohm feed resistors and 1.8 pF capacitors, while the power pair's
+gain near threshold follows its gate bias closely. The project row
+turn_on_wait also bounds the turn-on to 125 ns, the controller's bias wait
+(doc/failures.rst, note 18), which the slow corners meet with 11.7 ns to
+spare. Starting from the powered-down point rather than from a ramped supply
+reads the turn-on slower (doc/failures.rst, note 25), and in the 078467b
+sign-off run the turn-on was 99.2 and 100.8 ns at ss_cold and ss_hot.
 
 4.3 Controller
 ~~~~~~~~~~~~~~
@@ -249,41 +328,43 @@ rtl/biapa_ctrl_reset_tb.sv drives en and gain unknown and random during reset,
 asserts rst_n between clock edges, and tests pa_en and each bit of att on its
 own for an unknown value during reset, at its release and after it. Both
 benches run on the RTL and on the gates that Yosys makes of it, because Icarus
-takes an unknown condition as false and hides most unknowns in the RTL. In the
-078467b sign-off run the bench gave 0 failures and the reset test 0 unknowns,
-and the planted fault ramp_skips_steps, which loads the requested code at
-once, is caught by ctrl_bench.
+takes an unknown condition as false and hides most unknowns in the RTL. The
+bench gave 0 failures and the reset test 0 unknowns, and the planted fault
+ramp_skips_steps, which loads the requested code at once, is caught by
+ctrl_bench (100 failures).
 
 flow/flow.tcl takes biapa_ctrl through the kit's stock OpenROAD flow on
 sky130hd (flow/config.mk, a 50 um by 50 um die, flow/biapa_ctrl.sdc at 32
 MHz). It reads the routed database once for each library corner, with
 parasitics from the kit's OpenRCX rules and a 5% derate (early 0.95, late
 1.05), prints the router violations and the four slacks, and exits non-zero
-when the flow fails or a figure cannot be read. signoff judges its figures as the
-five flow rows (flow_violations, flow_setup_slow, flow_hold_slow,
-flow_setup_fast and flow_hold_fast), which bound the router violations to 0
-and every slack to at least 0 ns. ``make flow`` runs the script alone.
+only when the flow fails or a report cannot be read. The flow bench lists no
+cell, and signoff judges its figures as the five flow rows (flow_violations,
+flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast), which
+bound the router violations to 0 and every slack to at least 0 ns. ``make
+flow`` runs the script alone.
 
-The flow bench of the 078467b sign-off run printed the figures in the
-following table. signoff refused them in that run, because the bench then read
-no netlist of the chain, so they carry no status of signoff's. The cell counts
-are those of the synthesised and routed netlists.
+The flow bench printed the figures in the following table, and signoff gave
+all five rows as met. The cell counts are those of the synthesised and routed
+netlists of the same run. In the 078467b sign-off run signoff refused the
+flow figures, because the bench then listed the attenuator as its cell but
+read no netlist of the chain.
 
 ============================================ ======================================================
 Figure                                       Value
 ============================================ ======================================================
 Router violations                            0
-Setup slack, slow corner (ss, 100 C, 1.60 V) 18.30 ns
-Hold slack, slow corner                      0.803 ns
-Setup slack, fast corner (ff, -40 C, 1.95 V) 20.15 ns
-Hold slack, fast corner                      0.094 ns
+Setup slack, slow corner (ss, 100 C, 1.60 V) 18.302 ns
+Hold slack, slow corner                      0.8028 ns
+Setup slack, fast corner (ff, -40 C, 1.95 V) 20.154 ns
+Hold slack, fast corner                      0.0937 ns
 Cells after synthesis                        53 (8 flip-flops), 511.7 um^2
 Cells in the routed netlist                  66, with 4 clock buffers and 11 delay buffers for hold
 ============================================ ======================================================
 
-The flow took 98 s in that run. The hold slack at the fast corner is the
-smallest margin, and the delay buffers that the flow inserted are what hold it
-positive.
+The flow took 72.3 s (98 s in the 078467b sign-off run). The hold slack at
+the fast corner is the smallest margin, and the delay buffers that the flow
+inserted are what hold it positive.
 
 The ramp bench (benches/ramp.sp) runs the whole circuit with its logic in
 ngspice at every corner. biapa_ctrl runs in Icarus through d_cosim
@@ -302,8 +383,8 @@ or the end of the run. The turn-on is taken from pa_en to the first cell out
 against the -9 dB gain at the end, and the clock-to-clock change over the 24
 cycles before each rising clock edge from the end of the wait. The ramp rows
 bound the turn-on to 200 ns, the full-gain transient gain to 12 dB, the range
-to 9 +- 1 dB and each clock's change to 3.75 dB. The figures of the 078467b
-sign-off run are listed in the following table. The wait is from pa_en to the
+to 9 +- 1 dB and each clock's change to 3.75 dB. The figures of the ramp
+bench are listed in the following table. The wait is from pa_en to the
 first cell out at the buffers' outputs, the gains are transient gains in dB,
 and the largest step is the largest change of the gain from one clock to the
 next.
@@ -313,16 +394,17 @@ Corner  Wait  Turn-on -6 dB -3 dB 0 dB  -9 dB Range Largest
         (ns)  (ns)                            (dB)  step
                                                     (dB)
 ======= ===== ======= ===== ===== ===== ===== ===== =======
-tt      125.0 81.7    13.53 16.54 19.51 10.51 9.00  3.05
-ss_cold 125.0 97.5    12.89 16.01 19.02 9.74  9.28  3.27
-ss_hot  125.0 99.2    9.77  12.74 16.00 6.77  9.24  3.26
-ff_cold 125.0 66.7    18.54 21.62 24.15 15.39 8.75  3.15
-ff_hot  125.0 68.3    13.79 16.63 19.57 10.97 8.61  2.94
+tt      125.0 89.2    13.38 16.57 19.52 10.15 9.37  3.29
+ss_cold 125.0 106.7   13.00 16.21 19.03 9.71  9.32  3.51
+ss_hot  125.0 107.5   9.91  12.93 15.87 6.78  9.09  3.35
+ff_cold 125.0 74.2    17.94 21.33 24.12 14.54 9.58  3.41
+ff_hot  125.0 75.0    13.29 16.38 19.44 10.21 9.24  3.10
 ======= ===== ======= ===== ===== ===== ===== ===== =======
 
-Every step of the ramp down from 0 to -9 dB is one cell, so the planted fault
-ramp_skips_steps, which switches all three cells in on one edge, reads 8.89 dB
-there at tt (section 7). A ramp run at tt is plotted in README section 5.
+Every step of the ramp down from 0 to -9 dB is one cell. The planted fault
+ramp_skips_steps_chain, which switches all three cells in on one edge, reads
+9.36 dB there at tt and 9.07 to 9.57 dB over the five corners (section 7).
+The largest step of the nominal ramp is 3.51 dB, at ss_cold. A ramp run at tt is plotted in README section 5.
 
 5. Real-number model
 --------------------
@@ -396,34 +478,46 @@ each 10 dB below the model's own input compression point drive it over 256
 samples of one beat period. The third-order products at three times the tone
 offset give OIP3 = P_tone + (P_tone - P_IM3)/2, from the weaker tone and the
 stronger product, and model.oip3_margin_db is OIP3 less the model's OCP1dB.
-The bench takes about 95 s at one corner.
+The bench took 175 to 190 s a corner in the 2e83046 sign-off run, from the
+times of its run folders.
 
-The model's figures of the 078467b sign-off run are listed in the following
-table. The transistor OCP1dB is the pcomp row, and the other columns are the
-model rows as signoff wrote them, with OIP3 from the model bench's log.
+The model's figures are listed in the following table. The transistor OCP1dB
+is the pcomp row, and the other columns are the model rows as signoff wrote
+them, with OIP3 from the model bench's log.
 
 ======= ========== ====== ===== ===== =========
 Corner  Transistor Model  Error OIP3  OIP3 less
         OCP1dB     OCP1dB (dB)  (dBm) OCP1dB
         (dBm)      (dBm)              (dB)
 ======= ========== ====== ===== ===== =========
-tt      10.92      10.85  0.066 22.64 11.79
-ss_cold 10.75      10.75  0.004 25.29 14.54
-ss_hot  10.08      10.08  0.005 27.69 17.60
-ff_cold 9.61       10.04  0.421 17.73 7.69
-ff_hot  10.62      10.47  0.146 19.42 8.95
+tt      11.66      11.61  0.048 28.08 16.47
+ss_cold 11.20      11.20  0.001 20.75 9.55
+ss_hot  10.71      10.71  0.002 22.46 11.75
+ff_cold 12.03      12.07  0.040 22.67 10.60
+ff_hot  12.00      11.93  0.076 23.71 11.78
 ======= ========== ====== ===== ===== =========
 
-The model meets both model rows at every corner, and its error is within the
-0.3 dB aim except at ff_cold. There the chain compresses softly from small
-signals, and its gain at the -25 dBm reference lies above that of the lowest
-fit level, which the model holds below -24 dBm. The model's compression at
-each ladder level therefore reads low, which moves its 1 dB point 0.42 dB up
-the gentle slope. The stretch row oip3 is missed at ff_cold and ff_hot, where
-OIP3 lies 7.69 and 8.95 dB above OCP1dB against the 9 dB asked.
+The model meets both model rows and the stretch row oip3 at every corner, and
+its error is within the 0.3 dB aim. The least OIP3 margin is 9.55 dB, at
+ss_cold, against the 9 dB asked.
 
-The model is memoryless. A transistor two-tone run at tt compares its OIP3
-with the chain's own (section 10).
+In the 078467b sign-off run, with the power pair at 1.5 mA a side, the chain
+compressed softly from small signals at ff_cold. Its gain at the -25 dBm
+reference lay above that of the lowest fit level, which the model holds below
+-24 dBm, so the model's compression at each ladder level read low and its 1 dB
+point lay 0.42 dB up the gentle slope. OIP3 lay only 7.69 dB above OCP1dB at
+ff_cold and 8.95 dB at ff_hot. Two nonlinearities of the power stage set the
+two-tone intercept at the fast corners (doc/failures.rst, note 27). The power
+pair's own transconductance compressed from the lowest level while it idled
+well above threshold. The power gates' capacitance also changes with drive,
+and the interstage, tuned above 2.4 GHz and highest at the low-capacitance
+corners, turns that change into a gain that falls by about 0.5 dB between -25
+and -12 dBm at the driver drains. With the power pair at 1.14 mA a side its
+stage is flat to within 0.05 dB up to -12 dBm at ff_cold (pcomp on commit
+69f9beb), and the interstage term is what remains.
+
+The model is memoryless. Transistor two-tone runs at tt and ff_cold compare its
+OIP3 with the chain's own (section 10).
 
 6. Layout
 ---------
@@ -447,13 +541,22 @@ have the same length.
 
 The bias generator is drawn by layout/biapa_bias.tcl. Every ratio of the pfet
 mirror is built from one pfet_01v8_lvt unit of 4 um by 1 um in a single row of
-21 units with abutted rings, ordered D B B A B B C B A B C B A B C B B A B B D
-(A the diode M3, B the driver's M4, C the power pair's M5, D a dummy on vdd).
+37 units with abutted rings, ordered as follows (A the diode M3 of seven
+units, B the driver's M4 of 24 units, C the power pair's M5 of four units, D a
+dummy on vdd).
+
+::
+
+   D B B A B B C B B A B B C B B A B B A B B A B B C B B A B B C B B A B B D
+
 The row is symmetric about its middle unit, so the three devices share one
-centroid. The reference mirror is D M2 M1 M2 D of an nfet unit of the same
-size. The replicas keep the pairs' 4 um fingers at L = 0.15 and 0.18 um, each
-between two copies of itself tied to vss, and the feed resistors and the
-power-down switches sit beside them.
+centroid. Dummies stand only at the ends of the row, because a dummy ties its
+gate to the ring under the gate bus, and one in the middle would short the
+mirror's gates to vdd (doc/failures.rst, note 27). The row of 21 units of the
+078467b sign-off run held 4, 12 and 3 units. The reference mirror is D M2 M1
+M2 D of an nfet unit of the same size. The replicas keep the pairs' 4 um
+fingers at L = 0.15 and 0.18 um, each between two copies of itself tied to
+vss, and the feed resistors and the power-down switches sit beside them.
 
 The attenuator is drawn by layout/biapa_atten.tcl. Each pi cell is one row of
 identical res_generic_po units (2 by 3.8 um) in one guard ring, ordered dummy,
@@ -468,7 +571,7 @@ transistors, and the chain's benches run in about the time that the schematic
 took (doc/failures.rst, note 24).
 
 Each cell has an analog configuration in signoff/ at tt, ss_cold and ff_hot.
-In the clean-clone ``.ci/run`` of commit 078467b every one ended SIGNOFF PASS,
+In the clean-clone ``.ci/run`` of commit 2e83046 every one ended SIGNOFF PASS,
 with no error in the kit's KLayout and Magic DRC decks and an LVS match. The
 match holds 4 devices and 5 ports for each pair, 15 devices and 6 ports for
 biapa_bias and 56 devices and 7 ports for biapa_atten, after signoff merges
@@ -476,41 +579,44 @@ parallel devices and series resistors and drops shorted dummies.
 
 The pairs' own row is the neutralization residual, from
 benches/neut_pair_drv.sp and neut_pair_pa.sp, which hold the pair alone at the
-side current that biapa_bias sets at tt (4.5 and 2.1 mA) through an ideal
-servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair and 6.6 fF
-to the power pair (neut at tt, schematic pairs of commit 3bba244 against
-extracted pairs of commit fb6d926). The power pair's Cn was therefore enlarged
-from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd at tt.
-The planted fault tests/faults/layout_uncrossed_cn.patch wires one drawn Cn of
-the power pair to its own side's gate. LVS of biapa_pa_pair fails under it,
-and in signoff/biapa.toml the same patch makes neut_pa read 95.8% at ff_cold.
+side current that biapa_bias sets at tt and 1.8 V (5.13 and 1.64 mA) through
+an ideal servo. The drawn wiring adds about 1.8 fF of Cgd to the driver pair
+and 6.6 fF to the power pair (neut at tt, schematic pairs of commit 3bba244
+against extracted pairs of commit fb6d926). The power pair's Cn was therefore
+enlarged from 4.25 to 4.35 um a side to stay about 2% under its extracted Cgd
+at tt. The planted fault tests/faults/layout_uncrossed_cn.patch wires one
+drawn Cn of the power pair to its own side's gate. LVS of biapa_pa_pair fails
+under it, and in signoff/biapa.toml the same patch makes neut_pa read 95.8% at
+ff_cold.
 
 The bias generator's first row, bias_side, comes from benches/bias.sp, which
 holds the cell with chip_iref, the centre-tap decoupling and one side of each
 pair as the tap loads. It prints the worse error of the two side currents
-against iref times the mirror ratios (3.6 mA for the driver side, 1.5 mA for
+against iref times the mirror ratios (4.11 mA for the driver side, 1.14 mA for
 the power side) after pa_en rises. Each side's drain is held at its tap
 voltage by an ideal follower of the bench, so that channel-length modulation
-does not hide the ratio. With the drains at vdd the same run gives 4.53 and
-2.06 mA at tt. The limit lies just under one M4 unit in twelve (8.3%), the
-smallest step of the ratios, and the planted fault bias_missing_unit, one M5
-unit left unconnected in the layout, fails it at every corner (32.7 to 34.1%).
-The planted fault slow_tap_feed_lvs lengthens the power pair's feed resistor
-in the schematic alone and fails LVS. The pfet mirror is built of
-pfet_01v8_lvt units, because standard pfet units left the reference mirror too
-little headroom at ss_cold, where the side currents fell 21% under the ratios
-(doc/failures.rst, note 20).
+does not hide the ratio. The row reads 1.65, 5.96 and 4.00% at tt, ss_cold and
+ff_hot, and with the drains at vdd the same run gives 5.13 and 1.64 mA at tt.
+The drawn cell carries 230.3 fF of extracted wiring.
+
+The 8% limit lies under one M3 unit in seven (14%) and one M5 unit in four
+(25%), so the planted fault bias_missing_unit, one M5 unit left unconnected in
+the layout, fails it at every corner (22.7 to 24.7%). One M4 unit in 24 (4.2%)
+lies under the limit and is not caught by the row. The planted fault
+slow_tap_feed_lvs lengthens the power pair's feed resistor in the schematic
+alone and fails LVS. The pfet mirror is built of pfet_01v8_lvt units, because
+standard pfet units left the reference mirror too little headroom at ss_cold,
+where the side currents fell 21% under the ratios (doc/failures.rst, note 20).
 
 The second row, bias_off, comes from the same run of the bench, in which pa_en
 falls again at 1.2 us. It prints the current of both pairs, twice one side of
 each with its drain at vdd, from 500 to 600 ns after pa_en falls, against the
 chain's 1 uA power-down current at tt, so it judges the pull-downs M12 and M13
 that discharge both taps. It was added after the drawn cells' review found no
-row on them (doc/design_review.rst, G3), and its figures are from ``signoff
-run signoff/biapa_bias.toml`` on commit a9d802c, whose other figures are those
-of the 078467b run. The planted fault open_tap_pulldowns leaves the drains of
-both pull-downs open in the layout, so the taps stay charged on their
-decoupling, and the pairs then draw 28.3 to 41.9 uA at the three corners,
+row on them (doc/design_review.rst, G3), and it reads 4.3, 7.1 and 11.3 nA at
+tt, ss_cold and ff_hot. The planted fault open_tap_pulldowns leaves the drains
+of both pull-downs open in the layout, so the taps stay charged on their
+decoupling, and the pairs then draw 28.5 to 47.1 uA at the three corners,
 which fails the row.
 
 The attenuator's row, atten_step, is the largest departure of its three steps
@@ -610,15 +716,31 @@ rugged                      Recorded run outside CI: the input       icp_dbm, an
                             section 8)
 =========================== ======================================== ==============================
 
-In the 078467b sign-off run the four drawn cells' configurations and the flow
-ran beside it on the machine's eight cores. The longest single runs took 170 s
-(ramp at tt), 162 s (model at ff_hot), 142 s (pcomp at tt), 121 s (idle at
-ss_hot and enable at ff_cold), 118 s (ctrl) and 60 s (flow), each under the
-4-minute budget of one bench at one corner, from the times of their run
-folders. That ``.ci/run``, on a clean clone of commit 078467b with an empty
-HOME, took 29 min 34 s. The faults take about half of it, because each fault
-reruns its row at every corner on one core, and the two faults on the model
-row rerun the model bench five times.
+The enable and ramp decks run at 32 points a cycle (13 ps), and the step sizes
+were compared outside CI by ``signoff sim signoff/biapa.toml BENCH --corner
+CORNER`` on copies of commit 2e83046 with only the step changed. At ss_hot the
+enable bench read a turn-on of 108.3 ns and turn_on_settled 0.021 dB at 6.5 ps
+against 113.3 ns and 0.125 dB at 13 ps, and the ramp bench a gain of 15.98
+against 15.87 dB and ramp_step 3.349 against 3.351 dB. The coarser step thus
+reads the turn-on slower and the ramp gain lower, which is the safe side of
+those rows. pcomp's OCP1dB read 12.17, 12.03 and 11.76 dBm at 96, 128 and 192
+points a cycle at ff_cold, and 10.70, 10.71 and 10.72 dBm at ss_hot. At 128
+points a cycle the figure at ff_cold therefore carries about 0.3 dB of step
+error, while at ss_hot, the corner of the least OCP1dB, it is converged within
+0.02 dB. doc/failures.rst, note 25, records what the step changes moved.
+
+``.ci/run`` builds the netlists, the cosimulation and the layouts once, then
+runs ``make check`` and ``make run`` side by side and prints its wall and CPU
+time. On a clean clone of commit 2e83046 it took 1521 s wall and 7092 s CPU on
+the machine's eight cores, and exited 0. The longest bench at one corner was
+the model bench, at 175 to 190 s (section 5), under the budget of 4 minutes
+for one bench at one corner. Within one fault signoff reruns the corners one
+after another on that fault's share of the jobs, so the faults on the model
+row set the wall time. Under swapped_output_balun the model bench took about
+3.5 min a corner, its wait for a job included. ``signoff run`` is therefore
+given six jobs a core (SIGNOFF_JOBS in the Makefile), so that each fault's
+corners run side by side. The wall time with that setting is given in the
+README.
 
 The crossings run every bench once more at four corners outside the
 specification's set (``make crossings``, section 9). ``make results`` prints
@@ -639,8 +761,8 @@ curves.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy
 of the project, each as a [[fault]] of signoff/biapa.toml unless the table
-names another configuration. They are listed in the following table with the
-result of the 078467b sign-off run.
+names another configuration. They are listed in the following table with
+their results.
 
 ========================= ========================================== =============== ==================
 Fault                     Slip                                       Row             Result
@@ -675,36 +797,46 @@ slow_tap_feed_lvs         The patch of slow_tap_feed                 lvs        
                           (signoff/biapa_bias.toml)
 ========================= ========================================== =============== ==================
 
-The exchanged windings load the power drains with about 15 ohm in place of
-about 170 ohm, so the chain loses gain but compresses later, and the model's
-OCP1dB rises to 13.05 dBm at tt instead of falling (doc/failures.rst, note
-14). LVS of biapa_pa_pair also fails under the layout patch (section 6).
+The caught faults gave the following figures. Under
+uncrossed_neutralization neut_pa reads 95.4 to 95.8%, and under
+undamped_centre_tap quiet reads 4535 to 9328 mV. The gain under
+swapped_output_balun_gain falls to 4.57 dB at ss_hot, and 4 of the 5 corners
+fail. Under exchanged_return_resistor about 800 ohm lie in series with the
+output winding, and the model OCP1dB reads -12.00 dBm at tt and -14.70 dBm at
+ss_hot. ramp_skips_steps fails 100 checks of ctrl_bench, and
+ramp_skips_steps_chain reads a clock-to-clock step of 9.07 to 9.57 dB. Under
+oversized_tap_capacitor the power pair has not turned on when the enable run
+ends, and turn_on_settled reads 43.0 to 55.0 dB, with a turn-on of 319 ns at
+every corner. In biapa_bias.toml bias_missing_unit reads 22.7 to 24.7% and
+open_tap_pulldowns 28.5 to 47.1 uA, and slow_tap_feed_lvs fails LVS on the
+length of the feed resistor R2. LVS of biapa_pa_pair also fails under the
+patch of uncrossed_neutralization (section 6).
+
+Under swapped_output_balun the exchanged windings load the power drains with
+about 15 ohm in place of about 170 ohm, so the chain loses gain but compresses
+later, and the model's OCP1dB rises to 13.29 dBm at tt (10.97 to 14.77 dBm
+over the corners) instead of falling (doc/failures.rst, note 14).
 
 slow_tap_feed was caught by turn_on_settled while the bias generator was
 simulated from its schematic (52.8 dB and a turn-on of 319 ns at tt on a
 patched copy of commit 266143f). The chain now simulates the drawn bias
-generator, which the patch leaves as it is, so the entry is a listed miss, and
-the same patch fails LVS of biapa_bias. Under oversized_tap_capacitor the
-power pair has not turned on when the enable run ends, and on a patched copy
-of commit b08a273 ``signoff sim signoff/biapa.toml enable --corner tt`` read
-turn_on_settled 55.2 dB and turn_on 319 ns. Under exchanged_return_resistor
-about 800 ohm lie in series with the output winding, and on a patched copy of
-commit bded466 the model bench read a model OCP1dB of -12.3 dBm at tt.
+generator, which the patch leaves as it is, so turn_on_settled reads 0.03 to
+0.14 dB as without the patch. The entry is a listed miss, and the same patch
+fails LVS of biapa_bias.
 
 8. Load mismatch
 ----------------
 
 An antenna seldom presents 50 ohm, so the chain was driven into a 3:1 VSWR
 load (a reflection of 0.5) at eight phases, 0 to 315 degrees in steps of 45,
-and into 50 ohm, at tt and at ff_cold, the corner of the highest gain and the
-lowest OCP1dB. benches/rugged.sp first finds that corner's input compression
-point into 50 ohm (ICP, the available input power at which the gain has fallen
-1 dB below its value at -25 dBm), then drives the chain at ICP and at ICP + 4
-dB. The load is a lossless 50 ohm line ahead of 150 ohm (or of 50 ohm), whose
-delay sets the phase at 2.4 GHz. Each run settles 30 cycles, is measured over
-30 and gates the source off at a zero crossing, then follows the ring-down for
-20 ns. tcl/post_rugged.tcl prints each load's figures and the worst over the
-loads.
+and into 50 ohm, at tt and at ff_cold, the corner of the highest gain. benches/rugged.sp first finds
+that corner's input compression point into 50 ohm (ICP, the available input
+power at which the gain has fallen 1 dB below its value at -25 dBm), then
+drives the chain at ICP and at ICP + 4 dB. The load is a lossless 50 ohm line
+ahead of 150 ohm (or of 50 ohm), whose delay sets the phase at 2.4 GHz. Each
+run settles 30 cycles, is measured over 30 and gates the source off at a zero
+crossing, then follows the ring-down for 20 ns. tcl/post_rugged.tcl prints
+each load's figures and the worst over the loads.
 
 The ring-down is the time from drive-off until the one-cycle peak-to-peak
 swing of rfout and of both power drains stays below 1% of its driven swing.
@@ -713,32 +845,32 @@ driven swing, so an oscillation that outlives the drive reads the full span
 and a tail near 0 dBc.
 
 The figures below come from ``make ruggedness-record`` (``signoff sim
-records/biapa_rugged.toml rugged --corner tt,ff_cold``, commit 078467b, with
-every transistor block extracted as in the 078467b sign-off run), as signoff's
-spec/values.csv and table.md give them through tcl/quote_table.tcl. Every row
-is a stretch row of records/biapa_rugged.toml and gates nothing. ICP was -7.69
-dBm at tt and -13.68 dBm at ff_cold. The rows are listed in the following
-table.
+records/biapa_rugged.toml rugged --corner tt,ff_cold`` on the working tree of
+commit 9d65346, whose circuit is that of the 2e83046 sign-off run, every
+transistor block extracted), as signoff's spec/values.csv gives them. Every
+row is a stretch row of records/biapa_rugged.toml and gates nothing. ICP was
+-7.05 dBm at tt and -11.17 dBm at ff_cold. The rows are listed in the
+following table.
 
 ================================== ============ ====== ======= ======= ======= ================
 Row                                Limit        tt     ff_cold Worst   Where   Status
 ================================== ============ ====== ======= ======= ======= ================
-rugged_icp_pload_min (dBm)         at least 5   8.163  6.202   6.2021  ff_cold met (stretch)
-rugged_icp_plus4_pload_min (dBm)   at least 5   9.429  9.591   9.4292  tt      met (stretch)
-rugged_icp_pload_spread (dB)       at most 3    2.703  4.089   4.0885  ff_cold missed (stretch)
-rugged_icp_plus4_pload_spread (dB) at most 3    3.406  3.017   3.4062  tt      missed (stretch)
-rugged_icp_spur_rfout (dBc)        at most -30  -61.82 -60.41  -60.407 ff_cold met (stretch)
-rugged_icp_plus4_spur_rfout (dBc)  at most -30  -62.18 -59.87  -59.871 ff_cold met (stretch)
-rugged_icp_spur_cm (dBc)           at most -30  -67.89 -68.93  -67.887 tt      met (stretch)
-rugged_icp_plus4_spur_cm (dBc)     at most -30  -62.9  -64.04  -62.901 tt      met (stretch)
-rugged_icp_vds (V)                 at most 1.95 3.627  3.711   3.711   ff_cold missed (stretch)
-rugged_icp_plus4_vds (V)           at most 1.95 3.906  4.072   4.0718  ff_cold missed (stretch)
-rugged_icp_vdg (V)                 at most 1.95 3.452  3.35    3.4524  tt      missed (stretch)
-rugged_icp_plus4_vdg (V)           at most 1.95 4.089  3.928   4.0894  tt      missed (stretch)
-rugged_icp_ringdown (ns)           at most 5    7.083  7.5     7.5     ff_cold missed (stretch)
-rugged_icp_plus4_ringdown (ns)     at most 5    7.5    7.5     7.5     tt      missed (stretch)
-rugged_icp_tail (dBc)              at most -60  -107.1 -104.5  -104.55 ff_cold met (stretch)
-rugged_icp_plus4_tail (dBc)        at most -60  -105.5 -103    -103.03 ff_cold met (stretch)
+rugged_icp_pload_min (dBm)         at least 5   8.93   9.082   8.9295  tt      met (stretch)
+rugged_icp_plus4_pload_min (dBm)   at least 5   9.637  10.16   9.6366  tt      met (stretch)
+rugged_icp_pload_spread (dB)       at most 3    2.604  3.225   3.2252  ff_cold missed (stretch)
+rugged_icp_plus4_pload_spread (dB) at most 3    3.922  4.15    4.1498  ff_cold missed (stretch)
+rugged_icp_spur_rfout (dBc)        at most -30  -63.8  -62.8   -62.797 ff_cold met (stretch)
+rugged_icp_plus4_spur_rfout (dBc)  at most -30  -65.19 -64.43  -64.428 ff_cold met (stretch)
+rugged_icp_spur_cm (dBc)           at most -30  -67.15 -66.87  -66.868 ff_cold met (stretch)
+rugged_icp_plus4_spur_cm (dBc)     at most -30  -62.65 -63.01  -62.649 tt      met (stretch)
+rugged_icp_vds (V)                 at most 1.95 3.724  3.978   3.9778  ff_cold missed (stretch)
+rugged_icp_plus4_vds (V)           at most 1.95 3.992  4.32    4.32    ff_cold missed (stretch)
+rugged_icp_vdg (V)                 at most 1.95 3.705  3.819   3.8194  ff_cold missed (stretch)
+rugged_icp_plus4_vdg (V)           at most 1.95 4.414  4.499   4.4993  ff_cold missed (stretch)
+rugged_icp_ringdown (ns)           at most 5    7.5    7.5     7.5     ff_cold missed (stretch)
+rugged_icp_plus4_ringdown (ns)     at most 5    7.5    7.5     7.5     ff_cold missed (stretch)
+rugged_icp_tail (dBc)              at most -60  -110.6 -105.6  -105.65 ff_cold met (stretch)
+rugged_icp_plus4_tail (dBc)        at most -60  -105.7 -103.4  -103.42 ff_cold met (stretch)
 ================================== ============ ====== ======= ======= ======= ================
 
 The power into the load is the least over the eight phases and the spread is
@@ -746,20 +878,23 @@ the most less the least. Every spur and tail figure is the worst over the
 eight phases and 50 ohm. The per-load figures are in doc/rugged_record.rst.
 
 The chain stays stable into every load. No non-harmonic component rose above
--59.8 dBc at rfout or -62.9 dBc at the power pair's common-mode drains, and 18
+-62.8 dBc at rfout or -62.6 dBc at the power pair's common-mode drains, and 18
 to 20 ns after drive-off every swing lay below -103 dBc. The ring-down is
 longest at 0 degrees, where the chain sees 150 ohm, because the high load
-raises the output tank's loaded Q. It takes 7.1 to 7.5 ns against 3.8 to 4.6
-ns into 50 ohm, and the 5 ns rows are missed there (doc/failures.rst, note
-23). The power into the load is at least 6.20 dBm at ICP and 9.43 dBm at ICP +
-4 dB at every phase, and it spreads by 2.7 to 4.1 dB over the phases, so the 3
-dB spread rows are missed.
+raises the output tank's loaded Q. It takes 7.5 ns against 3.8 to 4.6 ns into
+50 ohm, and the 5 ns rows are missed there (doc/failures.rst, note 23). The
+power into the load is at least 8.93 dBm at ICP and 9.64 dBm at ICP + 4 dB at
+every phase, and it spreads by 2.6 to 4.2 dB over the phases, so the 3 dB
+spread rows are missed except at ICP at tt.
 
 The stress is what limits the chain's use into a mismatch (README section 4).
-At ICP + 4 dB into the 3:1 load the power pair's peak Vds reaches 4.07 V and
-its peak Vdg 4.09 V, and into 50 ohm at ICP they are already 3.05 and 2.90 V
-at tt, against the 0 to 1.95 V range in which the kit documents nfet_01v8
-(SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET).
+At ICP + 4 dB into the 3:1 load the power pair's peak Vds reaches 4.32 V and
+its peak Vdg 4.50 V at ff_cold, and into 50 ohm at ICP they are already 3.21
+V at tt, against the 0 to 1.95 V range in which the kit documents nfet_01v8
+(SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET). The
+record of commit 078467b, before the input balun and the bias point were
+changed, read ICP of -7.69 and -13.68 dBm, a spread up to 4.09 dB, and peaks
+of 4.07 V Vds and 4.09 V Vdg.
 
 9. Mismatch and crossings
 -------------------------
@@ -771,29 +906,36 @@ pair and 1.89% for the power pair, the worst ripple after the kicks was 1.5e-7
 mV, so no sample oscillated, and iq_ma ranged from 12.5 to 13.9 mA.
 
 Every bench was also run at four crossings by ``make crossings`` on commit
-fd5d3e3, with every transistor block extracted as in the 078467b sign-off run.
-The crossings are ss_cold, ff at 1.62 V and 85 C with low resistance and
-capacitance (ff_hot_lowvdd), ss at 1.62 V and 85 C with low resistance and
-capacitance (ss_lowcap), and ff at 1.98 V and -40 C with high resistance and
-capacitance (ff_highcap). The last three are corners of
-crossings/biapa_crossings.toml, which includes signoff/biapa.toml and lies
+9d65346, whose circuit is that of the 2e83046 sign-off run, with every
+transistor block extracted. The crossings are ss_cold, ff at 1.62 V and 85 C
+with low resistance and capacitance (ff_hot_lowvdd), ss at 1.62 V and 85 C
+with low resistance and capacitance (ss_lowcap), and ff at 1.98 V and -40 C
+with high resistance and capacitance (ff_highcap). The last three are corners
+of crossings/biapa_crossings.toml, which includes signoff/biapa.toml and lies
 outside CI. Each crossing is one ``signoff sim crossings/biapa_crossings.toml
-sp pcomp neut idle model enable steps ramp --corner NAME``, so signoff judges
-every row there, including iq, function_tt and the 30 mismatch samples of s12.
-doc/crossings.rst is generated by ``make crossings`` from signoff's own tables
-and holds every figure, status and command line.
+sp pcomp neut idle model off enable steps ramp --corner NAME``, so signoff
+judges every row there, including iq, function_tt and the 30 mismatch samples
+of s12. doc/crossings.rst is generated by ``make crossings`` from signoff's
+own tables and holds every figure, status and command line.
 
 signoff gave every binding row as met at every crossing. The least OCP1dB was
-9.02 dBm, the least model OCP1dB 8.95 dBm, the least gain and in-band gain
-16.37 dB and the least PAE 19.4%, all at ss_lowcap. The worst residual was
-20.4% (driver, ff_hot_lowvdd) and the largest model error 0.094 dB
-(ff_highcap). The gain steps lay within 2.67 to 3.45 dB and the range within
-8.38 dB (ss_lowcap) and 9.66 dB (ff_highcap), the turn-on within 69.2 to 99.2
-ns, and the power-down current under 0.12 uA. The stretch row s11 was missed
-at ff_hot_lowvdd and ss_lowcap (-7.62 and -7.23 dB), oip3 was met at every
-crossing (at least 9.46 dB, ff_highcap), and stress_vds and stress_vdg were
-missed at every crossing, with a peak Vds of 3.39 V and Vdg of 3.15 V at
-ff_highcap.
+10.11 dBm, the least model OCP1dB 10.07 dBm and the least gain and in-band
+gain 16.29 dB, all at ss_lowcap, and the least PAE 21.6% at ff_hot_lowvdd.
+The worst residual was 20.5% (driver, ff_hot_lowvdd) and the largest model
+error 0.047 dB (ff_hot_lowvdd). The gain steps lay within 2.71 to 3.54 dB and
+the range within 8.80 dB (ss_lowcap) and 9.73 dB (ff_highcap), the turn-on
+within 73.3 to 111.7 ns, and the power-down current under 0.21 uA. The largest
+clock-to-clock step of the ramp was 3.71 dB at ff_highcap, the smallest
+margin of any binding row against its 3.75 dB limit. Both stretch rows of the
+specification were met at every crossing: S11 was -14.17 dB or lower at full
+gain and at every setting, and oip3 at least 9.55 dB (ss_cold). hd3 was
+missed at ff_hot_lowvdd and ss_lowcap (-26.59 and -28.28 dBc), and stress_vds
+and stress_vdg at every crossing, with a peak Vds of 3.58 V and Vdg of 3.48 V
+at ff_highcap.
+
+The previous run, on commit fd5d3e3 before the input balun and the bias point
+were changed, missed s11 at ff_hot_lowvdd and ss_lowcap (-7.62 and -7.23 dB)
+and gave a least OCP1dB of 9.02 dBm at ss_lowcap.
 
 The first run of the crossings gave no compression figures at ff_highcap, and
 the pcomp ladder was mended (doc/failures.rst, note 11). The previous run, on
@@ -854,12 +996,21 @@ only about 49, 43 and 37 dB of the simulated 82 dB survive couplings of 0.005,
 the transformers must be drawn with this coupling under 0.01
 (doc/failures.rst, note 13).
 
-The model's OIP3 was compared with a transistor two-tone transient at tt by
-``make twotone-record`` (commit db2eb78, doc/twotone_record.rst). Tones at
-2.39 and 2.41 GHz, each -17.57 dBm available and 10 dB below the model's input
-compression point, gave an OIP3 of 22.07 dBm and third-order products of -40.5
-dBc at rfout, against 23.75 dBm and -43.8 dBc from the model at the same
-drive. The memoryless model is optimistic by about 1.7 dB of OIP3 at tt.
+The model's OIP3 was compared with a transistor two-tone transient at tt and
+ff_cold by ``make twotone-record`` (commit 9d65346, doc/twotone_record.rst).
+Tones at 2.39 and 2.41 GHz, each 10 dB below the model's input compression
+point (-17.12 dBm at tt and -21.06 dBm at ff_cold), gave a transistor OIP3 of
+26.33 and 21.71 dBm, 14.67 and 9.68 dB above the transistors' OCP1dB, against
+28.08 and 22.67 dBm from the model at the same drive. The memoryless model is
+optimistic by 1.75 dB of OIP3 at tt and 0.96 dB at ff_cold.
+
+The harmonics at OCP1dB were run over ten fixed-seed mismatch samples at tt by
+``make harmonics-record`` (``signoff sim signoff/biapa.toml pcomp --corner tt
+--samples 10``, commit 9d65346, doc/harmonics_record.rst). hd2 lay between
+-92.0 and -71.5 dBc and hd3 between -30.4 and -27.3 dBc, with OCP1dB between
+11.37 and 11.96 dBm. The lumped transformers are exactly symmetric, so the
+record shows the imbalance of the drawn pairs and of the single-ended drive
+alone.
 
 The attenuator alone between 50 ohm ports was run at the five corners and at
 the crossings ss_lowcap and ff_highcap by ``make atten-record``

@@ -176,7 +176,7 @@ The entries of signoff/pending are listed in the following table with their figu
 | rugged_spread | Load mismatch spread rows missed (at most 3 dB) | 3.23 dB at ICP and 4.15 dB at ICP + 4 dB at ff_cold (rugged) |
 | rugged_stress | Load mismatch stress rows missed (at most 1.95 V) | 3.98 V Vds and 3.82 V Vdg at ICP, 4.32 V and 4.50 V at ICP + 4 dB, at ff_cold (rugged) |
 | rugged_ringdown | Load mismatch ring-down rows missed (at most 5 ns) | 7.5 ns into 150 ohm, with the tail under -103 dBc (rugged) |
-| biapa:faults:swapped_output_balun | Listed miss of the model_ocp1db row | The model's OCP1dB rises instead of falling (13.05 dBm at tt in the run on commit 9c9f598), and the same patch is caught by gain |
+| biapa:faults:swapped_output_balun | Listed miss of the model_ocp1db row | The model's OCP1dB rises instead of falling (13.29 dBm at tt, CI), and the same patch is caught by gain |
 | biapa:faults:slow_tap_feed | Listed miss of the turn_on_settled row | Not caught (CI), because the chain simulates the drawn bias generator, which the schematic patch leaves as it is, and the same patch fails LVS of biapa_bias (slow_tap_feed_lvs) |
 
 The stress is stated in section 4. It rose with the bias change that met oip3, because OCP1dB rose by up to 2.4 dB at ff_cold. The third harmonic is filtered by the output tank alone, and no design change to reduce it has been tried. The ring-down is a smooth decay of the output tank, whose loaded Q rises into 150 ohm (doc/failures.rst, note 23). exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (biapa design report, section 7).
