@@ -54,25 +54,34 @@ let probe_stop = 30.5/fc
 * after a transient belongs to that transient's plot and is lost with it.
 * A level is probed by the rfout fundamental alone, taken by integration
 * inside ngspice. It only places the measured levels, which the post script
-* measures again from the written waveforms.
+* measures again from the written waveforms. The ladder looks for the first
+* level on a 3 dB grid above -25 dBm that is 1 dB compressed. It starts 9 dB
+* up, which every corner's chain passes uncompressed, and steps back down the
+* grid where that first probe is already compressed.
 let ref_dbm   = -25
 let probe_dbm = ref_dbm
 let gain_ref  = 0
 let found     = 0
 let tries     = 0
+let down      = 0
+let squeezed  = 0
 let level     = 0
 let pin_dbm   = 0
 let top_dbm   = 0
 let bottom_dbm = 0
 let spacing   = 0
 let mto       = 0
-while tries < 12
+while tries < 14
+  if probe_dbm > ref_dbm + 33
+    break
+  end
   let amp = sqrt(8*50*1e-3*10^(probe_dbm/10))
   alterparam amp = $&amp
   reset
   if tries = 0
     let mto = tto
     tran $&tstep $&tstop $&tsave $&tstep
+    wrdata level0.txt v(src) v(rfout) v(vsup) i(vsup) v(xdut.ddp) v(xdut.ddn) v(xdut.gpp) v(xdut.gpn) v(xdut.dpp) v(xdut.dpn)
   else
     let mto = probe_to
     tran $&tstep $&probe_stop $&tsave $&tstep
@@ -85,14 +94,38 @@ while tries < 12
   let gain = 10*log10(out_amp^2/100/1e-3) - probe_dbm
   if tries = 0
     let gain_ref = gain
-    wrdata level0.txt v(src) v(rfout) v(vsup) i(vsup) v(xdut.ddp) v(xdut.ddn) v(xdut.gpp) v(xdut.gpn) v(xdut.dpp) v(xdut.dpn)
-    let probe_dbm = ref_dbm + 3
+    let probe_dbm = ref_dbm + 9
   else
+    let squeezed = 0
     if gain < gain_ref - 1
-      let found = 1
-      break
+      let squeezed = 1
     end
-    let probe_dbm = probe_dbm + 3
+    if down = 0
+      if squeezed = 1
+        if tries = 1
+          let down = 1
+        else
+          let found = 1
+          break
+        end
+      else
+        let probe_dbm = probe_dbm + 3
+      end
+    end
+    if down = 1
+      if squeezed = 1
+        if probe_dbm > ref_dbm + 3
+          let probe_dbm = probe_dbm - 3
+        else
+          let found = 1
+          break
+        end
+      else
+        let probe_dbm = probe_dbm + 3
+        let found = 1
+        break
+      end
+    end
   end
   let tries = tries + 1
 end
