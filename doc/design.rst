@@ -739,8 +739,16 @@ after another on that fault's share of the jobs, so the faults on the model
 row set the wall time. Under swapped_output_balun the model bench took about
 3.5 min a corner, its wait for a job included. ``signoff run`` is therefore
 given six jobs a core (SIGNOFF_JOBS in the Makefile), so that each fault's
-corners run side by side. The wall time with that setting is given in the
-README.
+corners run side by side. With that setting the clean clone of commit
+f36b8b1 took 968 s wall and 7267 s CPU. pcomp's probe ladder then started
+9 dB above the reference, which places the same ladder with two probes fewer
+(every post.log of pcomp was unchanged at the five corners), and the clean
+clone of commit 972a243 took 946 s wall and 7162 s CPU, with 434 s in the
+sign-off's spec runs and 500 s in its faults. That is 46 s over the budget of
+15 minutes on eight cores, and the item stands in signoff/pending. Both
+phases are bound by CPU time. The largest shares are the model bench (five
+runs in the spec and ten under the two faults on its row), then idle, ramp,
+enable and pcomp.
 
 The crossings run every bench once more at four corners outside the
 specification's set (``make crossings``, section 9). ``make results`` prints
