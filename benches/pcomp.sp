@@ -100,28 +100,23 @@ while tries < 14
     if gain < gain_ref - 1
       let squeezed = 1
     end
-    if down = 0
-      if squeezed = 1
-        if tries = 1
-          let down = 1
-        else
-          let found = 1
-          break
-        end
-      else
-        let probe_dbm = probe_dbm + 3
+    if squeezed = 1
+      if tries = 1
+        let down = 1
       end
-    end
-    if down = 1
-      if squeezed = 1
-        if probe_dbm > ref_dbm + 3
-          let probe_dbm = probe_dbm - 3
-        else
-          let found = 1
-          break
-        end
+      if down = 0
+        let found = 1
+        break
+      end
+      if probe_dbm > ref_dbm + 3
+        let probe_dbm = probe_dbm - 3
       else
-        let probe_dbm = probe_dbm + 3
+        let found = 1
+        break
+      end
+    else
+      let probe_dbm = probe_dbm + 3
+      if down = 1
         let found = 1
         break
       end
