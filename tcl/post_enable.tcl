@@ -8,13 +8,13 @@ set run        $env(SIGNOFF_DIR)
 set vdd        [rfmeas::positive $env(SIGNOFF_VDD) vdd]
 set freq       2.4e9
 set enable_at  50e-9
-set stop       380e-9
 set cycles     2
 set final_span 24
 set band_db    0.5
 
 set table [rfmeas::read_table [file join $run enable.txt]]
 set times [dict get $table time]
+set stop  [lindex $times end]
 
 # ------------------------------------------------------------------------------
 # Turn-on
