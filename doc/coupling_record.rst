@@ -117,5 +117,10 @@ and output tanks were retuned for the band, gave mu of 1.078 at -0.01 and
 0.877 at -0.02. The retuned chain has more gain at the top of the band and
 less margin under coupling.
 
-Other corners, pcomp under coupling, and the coupling of T2 to either balun
-were not run.
+The record couples T3's secondary alone, so its bound of 0.01 holds for that
+winding only. The coupling from T1's primary to T3's primary, the winding on
+the power pair's drains, was not run by this record. A run of the same
+coupling model on that pair of windings, outside the record, took mu below 1
+at ff_cold at couplings well under 0.01, so that coupling must be kept lower
+still, and its bound is not established. Other corners, pcomp under coupling,
+and the coupling of T2 to either balun were not run.

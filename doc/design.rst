@@ -483,7 +483,8 @@ times of its run folders.
 
 The model's figures are listed in the following table. The transistor OCP1dB
 is the pcomp row, and the other columns are the model rows as signoff wrote
-them, with OIP3 from the model bench's log.
+them, with OIP3 from the model bench's log. Every OIP3 is the model's, with
+two tones each 10 dB below the model's input compression point.
 
 ======= ========== ====== ===== ===== =========
 Corner  Transistor Model  Error OIP3  OIP3 less
@@ -497,9 +498,9 @@ ff_cold 12.03      12.07  0.040 22.67 10.60
 ff_hot  12.00      11.93  0.076 23.71 11.78
 ======= ========== ====== ===== ===== =========
 
-The model meets both model rows and the stretch row oip3 at every corner, and
-its error is within the 0.3 dB aim. The least OIP3 margin is 9.55 dB, at
-ss_cold, against the 9 dB asked.
+The model meets both model rows at every corner, and its error is within the
+0.3 dB aim. At that tone level it also meets the stretch row oip3 at every
+corner, with the least margin of 9.55 dB at ss_cold against the 9 dB asked.
 
 In the 078467b sign-off run, with the power pair at 1.5 mA a side, the chain
 compressed softly from small signals at ff_cold. Its gain at the -25 dBm
@@ -517,7 +518,10 @@ stage is flat to within 0.05 dB up to -12 dBm at ff_cold (pcomp on commit
 69f9beb), and the interstage term is what remains.
 
 The model is memoryless. Transistor two-tone runs at tt and ff_cold compare its
-OIP3 with the chain's own (section 10).
+OIP3 with the chain's own at the same tone level (section 10). Below its
+lowest fit level the model holds that level's gain and phase, so it gives no
+third-order products there, and it does not follow the chain's intercept at
+lower tone levels (section 10).
 
 6. Layout
 ---------
@@ -936,7 +940,8 @@ within 73.3 to 111.7 ns, and the power-down current under 0.21 uA. The largest
 clock-to-clock step of the ramp was 3.71 dB at ff_highcap, the smallest
 margin of any binding row against its 3.75 dB limit. Both stretch rows of the
 specification were met at every crossing: S11 was -14.17 dB or lower at full
-gain and at every setting, and oip3 at least 9.55 dB (ss_cold). hd3 was
+gain and at every setting, and oip3, the model's figure with two tones each
+10 dB below its input compression point, at least 9.55 dB (ss_cold). hd3 was
 missed at ff_hot_lowvdd and ss_lowcap (-26.59 and -28.28 dBc), and stress_vds
 and stress_vdg at every crossing, with a peak Vds of 3.58 V and Vdg of 3.48 V
 at ff_highcap.
@@ -1001,16 +1006,28 @@ k     S12, worst sample (dB) Least mu Rows
 Any coupling of 0.005 or more sets the isolation in place of the pairs, so
 only about 49, 43 and 37 dB of the simulated 82 dB survive couplings of 0.005,
 0.01 and 0.02. The s12 limit still holds at 0.02, but stability does not, so
-the transformers must be drawn with this coupling under 0.01
-(doc/failures.rst, note 13).
+the transformers must be drawn with the coupling from T3's secondary to T1's
+primary under 0.01 (doc/failures.rst, note 13). The record couples no other
+pair of windings. A coupling from T1's primary to T3's primary, the winding on
+the power pair's drains, takes mu below 1 at ff_cold at couplings well under
+0.01 in a run of the same coupling model outside the record, so it must be
+kept lower still, and its bound is not established.
 
 The model's OIP3 was compared with a transistor two-tone transient at tt and
 ff_cold by ``make twotone-record`` (commit 9d65346, doc/twotone_record.rst).
 Tones at 2.39 and 2.41 GHz, each 10 dB below the model's input compression
-point (-17.12 dBm at tt and -21.06 dBm at ff_cold), gave a transistor OIP3 of
-26.33 and 21.71 dBm, 14.67 and 9.68 dB above the transistors' OCP1dB, against
-28.08 and 22.67 dBm from the model at the same drive. The memoryless model is
-optimistic by 1.75 dB of OIP3 at tt and 0.96 dB at ff_cold.
+point (-17.12 dBm available at tt and -21.06 dBm at ff_cold), gave a
+transistor OIP3 of 26.33 and 21.71 dBm, 14.67 and 9.68 dB above the
+transistors' OCP1dB, against 28.08 and 22.67 dBm from the model at the same
+drive. At that tone level the memoryless model is optimistic by 1.75 dB of
+OIP3 at tt and 0.96 dB at ff_cold.
+
+These intercepts hold at the record's tone level only, where the chain's
+third-order products sit in a shallow minimum. At lower tone levels, where
+the products rise 3 dB per dB, two-tone transients of the chain run outside
+the record put its own intercept at about its OCP1dB, short of the 9 dB of
+the stretch row oip3. The model, flat below its lowest fit level (section
+5), does not show this.
 
 The harmonics at OCP1dB were run over ten fixed-seed mismatch samples at tt by
 ``make harmonics-record`` (``signoff sim signoff/biapa.toml pcomp --corner tt

@@ -163,8 +163,10 @@ doc/coupling_record.rst). The coupling feeds rfout back to rfin around the
 24.5 dB chain. After the tanks were retuned for the band (note 15), the same
 target on commit dd853dc gave 0.811 at -0.02, 0.919 at +0.02 and 1.011 at
 -0.01. No circuit change was made, because the transformers are not drawn
-and the coupling is not known. Their layout must keep this coupling under
-0.01 in magnitude.
+and the coupling is not known. Their layout must keep this coupling, from
+T3's secondary to T1's primary, under 0.01 in magnitude. A coupling from
+T1's primary to T3's primary must be kept lower still, and its bound is not
+established (doc/coupling_record.rst).
 
 14. Exchanged output balun windings not caught by the model's OCP1dB
 ---------------------------------------------------------------------
@@ -575,7 +577,8 @@ rfout stays within 0.05 dB from -25 to -12 dBm, while the gain from the
 source to the driver drains still falls by 0.50 dB, so the interstage's
 conversion of the power gates' capacitance sets the intercept at the fast
 corners now. ``make twotone-record`` on commit d79ddc9 drove the transistor
-chain itself with two tones at ff_cold and gave an OIP3 9.47 dB above its
-OCP1dB (doc/twotone_record.rst). ``signoff run signoff/biapa_bias.toml``
+chain itself with two tones at ff_cold, each 10 dB below the model's input
+compression point, and gave an OIP3 9.47 dB above its OCP1dB at that tone
+level (doc/twotone_record.rst). ``signoff run signoff/biapa_bias.toml``
 on that commit passed, with side errors of 1.65, 5.96 and 4.00% at tt,
 ss_cold and ff_hot.

@@ -10,7 +10,7 @@ are fitted from single-tone transients at eight levels, and its OIP3 comes
 from a two-tone run of the model alone. This record drives the transistor
 chain itself with two tones at tt and at ff_cold, the corner of the smallest
 margin of the model's OIP3 over its OCP1dB, and compares its third-order
-intercept with the model's.
+intercept with the model's at one tone level a corner.
 
 2. Testbench
 ------------
@@ -68,22 +68,32 @@ ff_cold     Model        not       -39.64    22.67     12.07     10.60
 ff_cold     Transistors  2.75      -37.91    21.71     12.03     9.68
 =========== ============ ========= ========= ========= ========= ===========
 
-The model's OIP3 lies 1.75 dB above the transistors' at tt and 0.96 dB above
-at ff_cold, so the memoryless model is optimistic at both corners. At
-ff_cold, where the soft compression of the power stage sets the intercept
-(doc/failures.rst, note 27), the chain's own OIP3 lies 9.68 dB above its
-OCP1dB, above the 9 dB of the stretch row oip3. The model is fitted on
+At this tone level the model's OIP3 lies 1.75 dB above the transistors' at
+tt and 0.96 dB above at ff_cold, so the memoryless model is optimistic there
+at both corners. At ff_cold, where the soft compression of the power stage
+sets the intercept (doc/failures.rst, note 27), the chain's own OIP3 at this
+tone level lies 9.68 dB above its OCP1dB. The model is fitted on
 single tones and holds no memory, while the chain's bias and centre-tap
 networks can follow a 20 MHz envelope. Which of these sets the difference
 was not investigated.
 
+Every intercept of this record holds at its own tone level only, where the
+chain's third-order products sit in a shallow minimum. At lower tone levels,
+where the products rise 3 dB per dB, two-tone transients of the chain run
+outside this record put its own intercept at about its OCP1dB, short of the
+9 dB of the stretch row oip3. The model holds the gain and phase of its
+lowest fit level below that level, so it shows no third-order products there
+and does not show this.
+
 The record on commit d79ddc9, with the present bias point but before the
-input balun was retuned, gave transistor OIP3 of 26.65 dBm at tt and 21.39
-dBm at ff_cold, 14.98 and 9.47 dB above OCP1dB, against 28.72 and 21.87 dBm
-from the model.
+input balun was retuned, and with tones again 10 dB below the model's input
+compression point, gave transistor OIP3 of 26.65 dBm at tt and 21.39 dBm at
+ff_cold, 14.98 and 9.47 dB above OCP1dB, against 28.72 and 21.87 dBm from
+the model.
 
 The record on commit db2eb78, before the bias change of doc/failures.rst
 note 27, gave at tt an OIP3 of 22.07 dBm from the transistors and 23.75 dBm
 from the model, with tones of -17.57 dBm available.
 
-Other corners and other tone spacings were not run.
+Other corners, other tone levels and other tone spacings were not run by
+this record.

@@ -94,13 +94,13 @@ Every figure in the following table comes from `signoff run signoff/biapa.toml` 
 
 s12 is judged over 30 fixed-seed mismatch samples at tt alone, so the row has no figure at the other corners, where the sp runs of the same sign-off read -82.7 to -81.1 dB. off_current is judged with the logic that drives pa_en and att at 1.62 V and at 1.98 V, and its cells give both. iq, function_tt, off_current_tt, ctrl_bench, ctrl_reset and the five flow rows are bounded at tt only. ctrl_bench and ctrl_reset come from a command bench that simulates no corner, and the flow rows from the flow bench, which takes biapa_ctrl through the kit's stock OpenROAD flow and times it at the flow's own slow and fast library corners with a 5% derate (biapa design report, section 4.3). model_ocp1db and model_error compare the real-number model with the transistors (biapa design report, section 5).
 
-The project's own rows are s21_band (the least S21 from 2.400 to 2.4835 GHz), spur, the gain step rows step1 to step_range, the enable rows off_current_tt to turn_on_wait, the ramp rows with the controller in the loop (biapa design report, section 4), and the stretch rows s11_steps (the worst S11 over the four gain settings), stress_vds, stress_vdg, hd2 and hd3. Both stretch rows of the specification, s11 and oip3, are met at every corner. hd2 and hd3 are the second and third harmonics at rfout against the fundamental at OCP1dB. The netlist of the table has no mismatch, so its hd2 shows only the imbalance of the single-ended drive. Over ten fixed-seed mismatch samples at tt, hd2 reads -71.5 dBc at worst and hd3 -27.3 dBc (`make harmonics-record` on commit 9d65346, doc/harmonics_record.rst). The stretch rows stress_vds, stress_vdg and hd3 gate nothing and are missed at one corner or more (section 8).
+The project's own rows are s21_band (the least S21 from 2.400 to 2.4835 GHz), spur, the gain step rows step1 to step_range, the enable rows off_current_tt to turn_on_wait, the ramp rows with the controller in the loop (biapa design report, section 4), and the stretch rows s11_steps (the worst S11 over the four gain settings), stress_vds, stress_vdg, hd2 and hd3. The stretch row s11 of the specification is met at every corner. Its other stretch row, oip3, is the model's figure, taken with two tones each 10 dB below the model's input compression point, and it is met at every corner at that tone level. At lower tone levels, where the third-order products rise 3 dB per dB, the chain's own intercept falls to about its OCP1dB, short of the 9 dB of the row. The model holds the gain and phase of its lowest fit level below that level, so it shows no third-order products there and does not show this (biapa design report, sections 5 and 10). hd2 and hd3 are the second and third harmonics at rfout against the fundamental at OCP1dB. The netlist of the table has no mismatch, so its hd2 shows only the imbalance of the single-ended drive. Over ten fixed-seed mismatch samples at tt, hd2 reads -71.5 dBc at worst and hd3 -27.3 dBc (`make harmonics-record` on commit 9d65346, doc/harmonics_record.rst). The stretch rows stress_vds, stress_vdg and hd3 gate nothing and are missed at one corner or more (section 8).
 
 The design aims above the limits, and the margins of this run against them, are given in the biapa design report, section 3.
 
 ## 4. Operating limits
 
-The power pair is stressed past the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET). The kit's documentation does not cover the device's lifetime at that stress, so no lifetime is stated. The stretch rows stress_vds and stress_vdg of section 3 give its peak drain and drain-gate voltages at OCP1dB into 50 ohm, and both are missed at every corner.
+The power pair is stressed past the 0 to 1.95 V range in which the kit documents nfet_01v8 (SkyWater SKY130 PDK documentation, device details, 1.8V NMOS FET). The kit's documentation does not cover the device's lifetime at that stress, so no lifetime is stated. The stretch rows stress_vds and stress_vdg of section 3 give its peak drain and drain-gate voltages at OCP1dB into 50 ohm, and both are missed at every corner. The driver pair, whose drains idle at vdd, is stressed past the same range too, with a peak drain voltage at OCP1dB into 50 ohm of 2.24 V at tt, 2.00 V at ss_cold, 2.06 V at ss_hot, 2.38 V at ff_cold and 2.49 V at ff_hot (pcomp.drv_vds_peak_v of `signoff sim signoff/biapa.toml pcomp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 2e83046, which repeats every pcomp figure that sections 3 and 4 quote from the run of section 3).
 
 The available input power at the full-gain setting should stay at or below the top level of the compression run of section 3, which is -6 dBm at tt, -9 dBm at ff_cold and -3 dBm at ff_hot, at most 4 dB past the input compression point. There the power pair's peak Vds and Vdg reach 3.79 V and 4.27 V at ff_hot (pcomp.vds_top_v and vdg_top_v of the same run).
 
@@ -182,6 +182,6 @@ The entries of signoff/pending are listed in the following table with their figu
 
 The stress is stated in section 4. It rose with the bias change that met oip3, because OCP1dB rose by up to 2.4 dB at ff_cold. The third harmonic is filtered by the output tank alone, and no design change to reduce it has been tried. The ring-down is a smooth decay of the output tank, whose loaded Q rises into 150 ohm (doc/failures.rst, note 23). exchanged_return_resistor is the circuit fault that the model's OCP1dB row catches (biapa design report, section 7).
 
-Two items stand outside signoff/pending. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations, and the coupling between the baluns must be kept under 0.01 once they are drawn (biapa design report, section 10). The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
+Two items stand outside signoff/pending. The transformers, the matching capacitors and the decoupling are not drawn, so the wiring between the drawn cells and the transformers is not in the simulations. Once they are drawn, the magnetic coupling from T3's secondary (rfout) to T1's primary (rfin) must be kept under 0.01 (biapa design report, section 10). A coupling from T1's primary to T3's primary, the winding on the power pair's drains, takes mu below 1 at ff_cold at couplings well under 0.01, so it must be kept lower still, and its bound is not established. The model's gain steps are small-signal, so its output at the lower settings does not show the attenuator's own distortion, which doc/atten_record.rst bounds to 0.026 dB at +3 dBm.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far is described in doc/failures.rst.
