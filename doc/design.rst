@@ -749,7 +749,12 @@ f36b8b1 took 968 s wall and 7267 s CPU. pcomp's probe ladder then started
 (every post.log of pcomp was unchanged at the five corners), and the clean
 clone of commit 972a243 took 946 s wall and 7162 s CPU, with 434 s in the
 sign-off's spec runs and 500 s in its faults. That is 46 s over the budget of
-15 minutes on eight cores, and the item stands in signoff/pending. Both
+15 minutes on eight cores, and the item stands in signoff/pending. The clean
+clone of commit 21f5ec4, whose benches place the same ladders and give the
+same figures, took 1880 s wall and 14253 s CPU on an eight-core machine that
+needed twice the CPU time for the same work, with 826 s in the spec runs and
+1035 s in the faults. On two cores of such a machine that is about two hours.
+Both
 phases are bound by CPU time. The largest shares are the model bench (five
 runs in the spec and ten under the two faults on its row), then idle, ramp,
 enable and pcomp.

@@ -163,7 +163,7 @@ The other targets are listed in the following table.
 | `signoff sim signoff/biapa.toml BENCH --corner tt` | One testbench at one corner |
 | `tclsh tcl/match.tcl` | The matching networks and their impedances |
 
-The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts flow under FLOW_HOME, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Debian packages, installs Debian's Icarus where none is found, and stops if one of the others is missing. It builds the netlists and layouts once, runs `make check` and `make run` side by side, and prints its own wall and CPU time. `make check` gives `signoff run` six jobs a core, because signoff shares the jobs among the planted faults and reruns each fault's row corner after corner within its share. On a clean clone of commit 972a243 with an empty HOME, `.ci/run` took 946 s wall and 7162 s CPU on eight cores and exited 0, 46 s over the 15-minute budget (section 8). On two cores the same CPU time comes to about an hour.
+The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts flow under FLOW_HOME, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. `.ci/run` installs the Debian packages, installs Debian's Icarus where none is found, and stops if one of the others is missing. It builds the netlists and layouts once, runs `make check` and `make run` side by side, and prints its own wall and CPU time. `make check` gives `signoff run` six jobs a core, because signoff shares the jobs among the planted faults and reruns each fault's row corner after corner within its share. On a clean clone of commit 972a243 with an empty HOME, `.ci/run` took 946 s wall and 7162 s CPU on eight cores and exited 0, 46 s over the 15-minute budget (section 8). On two cores the same CPU time comes to about an hour. A clean clone of commit 21f5ec4, which differs from 972a243 only in the control flow of pcomp's probe ladder, the enable bench's post script and the documents, gave every figure of section 3 unchanged, but `.ci/run` took 1880 s wall and 14253 s CPU on an eight-core machine whose sign-off spec runs took 826 s against the 434 s of the 972a243 run. On two cores of such a machine the CPU time alone comes to about two hours, the limit of a CI run.
 
 ## 8. Open items
 
@@ -176,7 +176,7 @@ The entries of signoff/pending are listed in the following table with their figu
 | rugged_spread | Load mismatch spread rows missed (at most 3 dB) | 3.23 dB at ICP and 4.15 dB at ICP + 4 dB at ff_cold (rugged) |
 | rugged_stress | Load mismatch stress rows missed (at most 1.95 V) | 3.98 V Vds and 3.82 V Vdg at ICP, 4.32 V and 4.50 V at ICP + 4 dB, at ff_cold (rugged) |
 | rugged_ringdown | Load mismatch ring-down rows missed (at most 5 ns) | 7.5 ns into 150 ohm, with the tail under -103 dBc (rugged) |
-| ci_time | CI over its 15-minute budget on eight cores | 946 s wall, 7162 s CPU (clean clone of commit 972a243) |
+| ci_time | CI over its 15-minute budget on eight cores | 946 s wall, 7162 s CPU (clean clone of commit 972a243), and 1880 s wall, 14253 s CPU on a slower machine (clean clone of commit 21f5ec4) |
 | biapa:faults:swapped_output_balun | Listed miss of the model_ocp1db row | The model's OCP1dB rises instead of falling (13.29 dBm at tt, CI), and the same patch is caught by gain |
 | biapa:faults:slow_tap_feed | Listed miss of the turn_on_settled row | Not caught (CI), because the chain simulates the drawn bias generator, which the schematic patch leaves as it is, and the same patch fails LVS of biapa_bias (slow_tap_feed_lvs) |
 
